@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# catalog.py : cells of the library, ports and storage nodes
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str          # INPUT, OUTPUT or INOUT
+    use: str = "SIGNAL"     # SIGNAL, CLOCK, POWER or GROUND
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple[Port, ...]
+    function: str
+    generator: str
+    transistors: str
+    built: bool = False
+    storage_nodes: tuple[str, ...] = ()
+    well_tap: bool = False
+    description: str = ""
+    rules: tuple[str, ...] = field(default=())
+
+    @property
+    def signal_ports(self) -> tuple[Port, ...]:
+        return tuple(p for p in self.ports if p.use not in ("POWER", "GROUND"))
+
+    @property
+    def port_names(self) -> tuple[str, ...]:
+        return tuple(p.name for p in self.ports)
+
+
+# ------------------------------------------------------------------------------
+# Port sets
+# ------------------------------------------------------------------------------
+
+VDD = Port("VDD", "INOUT", "POWER")
+VSS = Port("VSS", "INOUT", "GROUND")
+SUPPLY = (VDD, VSS)
+
+A = Port("A", "INPUT")
+B = Port("B", "INPUT")
+C = Port("C", "INPUT")
+Y = Port("Y", "OUTPUT")
+D = Port("D", "INPUT")
+CLK = Port("CLK", "INPUT", "CLOCK")
+Q = Port("Q", "OUTPUT")
+S = Port("S", "INPUT")
+R = Port("R", "INPUT")
+
+FLOP = (D, CLK, Q) + SUPPLY
+
+QUATRO_NODES = ("MA", "MB", "MC", "MD", "SA", "SB", "SC", "SD")
+
+# Rules every hardened flip-flop must keep once it is drawn.
+HARDENED_RULES = (
+    "Every storage node is written by its own inverter through its own "
+    "clocked pass device, fed from the previous stage's node of the "
+    "opposite state. No latch is joined node to node to another.",
+    "No single internal clock node may open the pass devices of more than "
+    "one storage node of a latch. A strike on a shared clock node writes "
+    "D into every master node at once, which no interlock can mask.",
+    "Strike rows and the write bench also run at the skewed corners sf and "
+    "fs, at both supply and temperature extremes, because recovery and "
+    "writing rest on PMOS-to-NMOS ratios that tt, ss and ff do not move.",
+)
+
+# ------------------------------------------------------------------------------
+# Cells, in the order they are built
+# ------------------------------------------------------------------------------
+
+CELLS = (
+    Cell("INV_X1", (A, Y) + SUPPLY, "!A", "flexcell", "2", built=True),
+    Cell("TAP", SUPPLY, "", "flexcell", "0", built=True, well_tap=True,
+         description="Well ties only, two sites wide."),
+    Cell("MULLERC2_X1", (A, B, Y) + SUPPLY, "statetable", "klayout",
+         "10 to 12",
+         description="Static two-input Muller C-element."),
+    Cell("DFF_X1", FLOP, "IQ", "klayout", "about 20",
+         storage_nodes=("M", "MN", "S", "SN"),
+         description="Rising-edge D flip-flop, unhardened reference."),
+    Cell("DICEFF_X1", FLOP, "IQ", "klayout", "about 28",
+         storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
+         description="Master-slave DICE flip-flop, Q from one slave node."),
+    Cell("GQFF_X1", FLOP, "IQ", "klayout", "about 46",
+         storage_nodes=QUATRO_NODES, rules=HARDENED_RULES + (
+             "Nodes A and B are guarded as C and D are: A has a PMOS gated "
+             "by B in series with P1 and an NMOS gated by D in series with "
+             "N1, B has a PMOS gated by A in series with P2 and an NMOS gated "
+             "by C in series with N2, unless a strike on every node in both "
+             "states recovers without them at every corner.",
+         ),
+         description="Guard-gated Quatro flip-flop, Q through a C-element "
+                     "on SB and SD."),
+    Cell("BUF_X4", (A, Y) + SUPPLY, "A", "flexcell", "6",
+         description="Buffer, four times the drive of INV_X1."),
+    Cell("TIEHI", (Y,) + SUPPLY, "1", "flexcell", "2"),
+    Cell("TIELO", (Y,) + SUPPLY, "0", "flexcell", "2"),
+    Cell("FILL", SUPPLY, "", "flexcell", "0"),
+    Cell("QUATROFF_X1", FLOP, "IQ", "klayout", "about 36",
+         storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
+         description="Unguarded Quatro flip-flop."),
+    Cell("TDICEFF_X1", FLOP, "IQ", "klayout", "about 42",
+         storage_nodes=QUATRO_NODES + ("MBL", "MBR", "MQL", "MQR", "MQ",
+                                       "SBL", "SBR", "SQL", "SQR", "SQ"),
+         rules=HARDENED_RULES,
+         description="Feedback-transistor DICE D flip-flop."),
+    Cell("MAJ3_X1", (A, B, C, Y) + SUPPLY, "(A&B)|(B&C)|(A&C)", "klayout",
+         "about 12", description="Three-input majority voter."),
+    Cell("TMRFF_X1", FLOP, "IQ", "klayout", "about 70",
+         rules=HARDENED_RULES,
+         description="Three DFF_X1 cores and a MAJ3_X1 voter."),
+    Cell("TDICESRFF_X1", (S, R, CLK, Q) + SUPPLY, "IQ", "klayout",
+         "not planned yet", rules=HARDENED_RULES,
+         description="Feedback-transistor DICE S-R flip-flop."),
+    Cell("CLKBUF_HARD_X1", (A, Y) + SUPPLY, "A", "klayout",
+         "not planned yet",
+         description="Hardened clock buffer."),
+    Cell("CLKGATE_HARD_X1", (Port("E", "INPUT"), CLK, Port("GCLK", "OUTPUT"))
+         + SUPPLY, "IQ", "klayout", "not planned yet",
+         description="Hardened clock gate."),
+)
+
+BY_NAME = {cell.name: cell for cell in CELLS}
+
+
+def built() -> tuple[Cell, ...]:
+    return tuple(cell for cell in CELLS if cell.built)
+
+
+def get(name: str) -> Cell:
+    try:
+        return BY_NAME[name]
+    except KeyError:
+        raise KeyError(f"no cell {name} in the catalog") from None

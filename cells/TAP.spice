@@ -1,0 +1,5 @@
+* ------------------------------------------------------------------------------
+* TAP.spice : well tie cell, no devices
+* ------------------------------------------------------------------------------
+.subckt TAP VDD VSS
+.ends TAP

@@ -1,0 +1,121 @@
+=========================
+bulqa design review table
+=========================
+
+1 Findings
+==========
+
+Each row below is a failing case found against the design, with its
+severity, the fix taken or the reason for none, and the test or run that
+covers it. Where the covering part is not built yet, the row names the part
+that will carry it and the matching entry of signoff/pending. The first nine
+rows come from the review of the architecture before any design work, whose
+cases were shown by short schematic-level ngspice runs with the kit's models
+or by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Slave nodes written from the master nodes through nMOS passes join two
+       equal latches at the clock edge. A GQFF with 0.30 um latch devices and
+       2 fF added on SB and SD kept Q stuck at tt and ss, and at ss the slave
+       wrote the master back. Two DICE latches joined this way failed too.
+     - critical
+     - Every storage node is written by its own inverter through its own
+       clocked pass device, fed from the previous stage's node of the
+       opposite state (SA from MB, SB from MA, SC from MD, SD from MC), in
+       every flip-flop. The rule is part of each flip-flop's catalog entry.
+     - Spec row ``transfer`` (write bench at the slow corner, 5 fF on every
+       slave node, both polarities). Not built yet:
+       ``cells:spec:transfer``.
+   * - 2
+     - A 100 fC strike with the specification's pulse holds a slave node that
+       drives Q through one inverter past VDD/2 for 250 to 450 ps, so DICE and
+       TDICE glitch Q whatever the interlock does, and the unguarded Quatro
+       flips by design. One zero-glitch row for every hardened cell fails on
+       a clean build.
+     - critical
+     - One row per cell. GQFF_X1 is bound on state upsets and output
+       glitches, DICEFF_X1 and TDICEFF_X1 on state upsets with glitches
+       printed, QUATROFF_X1 is a stretch row, and both layout faults point at
+       ``seu_gqff``.
+     - Spec rows ``seu_gqff``, ``seu_dice``, ``seu_tdice`` and
+       ``seu_quatro`` in signoff/cells.limits.toml. Not built yet:
+       ``cells:spec:seu_*``.
+   * - 3
+     - Separate ngspice runs for 7 x 7 tables, 4 x 4 constraint grids and
+       11-step bisections come to about 13,000 runs for five flip-flops at
+       three corners, about 124 minutes on 2 cores against a 60-minute CI.
+     - critical
+     - One ngspice process per table, cell and corner, stepping with
+       ``alter`` and ``alterparam`` so the models load once; constraints on a
+       3 x 3 subset with at most six runs per point; the budget kept as
+       counts and measured seconds.
+     - The CI budget, measured on 2 cores before the second flip-flop is
+       characterised. Not built yet: ``brief:view:liberty``.
+   * - 4
+     - A guard-gated Quatro latch struck on A in state 0 is left with A
+       floating high when N2 is as strong as P2. The C-element holds Q, so a
+       Q-only bench passes while the latch waits for a second strike.
+     - major
+     - Three outcomes per strike (state upset including a stuck half-flip,
+       output glitch, recovery time) and a recovery limit of 2.0 ns.
+     - Spec rows ``seu_gqff`` and ``seu_gqff_recovery``. Not built yet.
+   * - 5
+     - A strike of the wrong sense pushes a node towards its own rail, Q never
+       moves and the node reads as immune up to 1000 fC.
+     - major
+     - The sense is taken from the node's voltage before the strike, a run
+       whose struck node does not cross VDD/2 at the specification's charge
+       fails, and DFF_X1 is a control that must upset.
+     - Spec row ``seu_dff_control`` and the capacitor strike test in both
+       senses. Not built yet: ``brief:fault:halve_charge``,
+       ``cells:spec:seu_dff_control``.
+   * - 6
+     - Under a layout fault a bench reaches only nets labelled in the top
+       cell, so a probe of ``xdut.sa`` voids the run, and a crash is no
+       catch.
+     - major
+     - Generators label every storage node on its Metal1 in the top cell.
+       The LEF writer takes pins from the catalog's ports only.
+     - ``tests/test_lef.py`` (an inner label never becomes a pin); the N6
+       fault run end to end comes with GQFF_X1 (``brief:fault:delete_n6``).
+   * - 7
+     - A layout fault with no build command leaves the copy's extracted
+       netlist unpatched, so the fault reads as not caught; with the whole
+       build as its command each fault repeats characterisation.
+     - major
+     - Each layout fault redraws GQFF_X1 and runs ``signoff extract`` on it
+       alone, with relative paths.
+     - The faults check. Not built yet: ``brief:fault:delete_n6``,
+       ``brief:fault:bypass_celement``.
+   * - 8
+     - The fast corner's Liberty was to ship unchecked although the die's
+       hold timing rests on it.
+     - major
+     - All three corners are characterised and signed off.
+     - Three ``[[corner]]`` entries in signoff/cells.limits.toml. Liberty is
+       not built yet: ``cells:liberty``.
+   * - 9
+     - sg13g2_io rails join only through abutting corner and filler cells,
+       so a lab ring without them leaves sides isolated and LVS reports
+       opens.
+     - major
+     - Both die uses have a complete ring, each with its own configuration,
+       differing only in seal ring, fill and density.
+     - Whole-die LVS of both configurations. Not built yet:
+       ``brief:die:bench_probe``, ``brief:die:shuttle_submit``.
+   * - 10
+     - The template's rails of 0.56 um inside each cell, drawn by
+       c4m-flexcell, break Cnt, Act, pSD and LU rules in INV_X1 and TAP.
+     - major
+     - Rails are 1.12 um inside each cell (2.24 um across an abutted edge).
+     - ``signoff run`` drc and abutment on INV_X1 and TAP, and
+       ``tests/test_template.py`` (a rail 0.01 um narrow fails).

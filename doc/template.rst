@@ -1,0 +1,93 @@
+==========================
+bulqa row template
+==========================
+
+1 Row and site
+==============
+
+Every cell of the library is drawn on one row template of 12 Metal1 tracks.
+The height leaves room for tap stripes between the redundant node pairs of
+the hardened latches. The library has its own site, so rows of this library
+never mix with the kit's 3.78 um rows. The values are held in
+``bulqa/template.py``, which every generator reads.
+
+The row is described by the values below.
+
+======================  ==========================  ===============================
+item                    value                       note
+======================  ==========================  ===============================
+cell height             5.04 um                     12 tracks of 0.42 um
+site                    ``HardenedSite``            0.48 x 5.04 um, CLASS CORE
+site symmetry           Y
+cell symmetry           X Y
+cell width              whole number of sites
+cell origin             lower left corner           prBoundary from 0, 0
+======================  ==========================  ===============================
+
+2 Supply rails
+==============
+
+VSS runs along the lower edge and VDD along the upper edge, both on Metal1
+over the full cell width. Each rail is drawn 1.12 um wide inside the cell,
+measured from the edge. Flipped rows that abut therefore share a rail of
+2.24 um.
+
+Note that the first plan of the template called for 1.12 um across an abutted
+edge, that is 0.56 um inside each cell. A trial build of INV_X1 and TAP with
+``RAIL_WIDTH = 0.56``, run through the kit's ``run_drc.py`` with density off,
+gave Cnt.b, Cnt.d, Cnt.f, Cnt.g2, Cnt.j, Act.c, pSD.c, pSD.i and LU.a
+violations in the inverter and pSD.c and LU.a in the tie. The same build with
+1.12 um was clean there and in ``signoff run``, so 1.12 um inside each cell is
+the template value.
+
+3 Wells and implants
+====================
+
+The wells and implants are placed as listed below. Abutted flipped rows share
+one NWell.
+
+======================  ==========================================================
+layer                   placement
+======================  ==========================================================
+NWell                   lower edge at 2.52 um, over the upper part of the cell
+                        and 0.31 um beyond its top and side edges
+pSD, p-tap row          covers the cell from its lower edge up to 0.585 um
+pSD, PMOS               from 2.52 um up to 4.45 um
+n-tap row               free of pSD above 4.45 um
+======================  ==========================================================
+
+4 Tap policy
+============
+
+Every cell ties its own wells with a p-tap row under VSS and an n-tap row
+under VDD. Each tap row reaches to within 0.105 um of both side edges, so a
+lone cell passes LVS with its wells tied and no cell relies on a neighbour.
+Extra ties also lower the well resistance, which limits well debiasing after
+a strike.
+
+TAP is a CLASS CORE WELLTAP cell of two sites that holds only the tap rows.
+The block flow places it at each row end and every 40 sites. A one-site tie
+fails Act.d on its own, so TAP is never narrower than two sites.
+
+Inside the hardened cells, p-tap and n-tap stripes are placed between the
+diffusions of same-state node pairs (A and C, B and D of each latch).
+
+5 Pins
+======
+
+Signal pins are Metal1 shapes. Every signal pin must contain at least one
+crossing of the Metal2 tracks, which lie at x = 0.24 + k x 0.48 um and
+y = k x 0.42 um from the cell origin. Metal2 is used only where a cell needs
+it. LEF pins are taken from the ports that ``bulqa/catalog.py`` lists, never
+from every label, so the storage-node labels inside the hardened cells never
+become pins.
+
+6 Checks
+========
+
+``tests/test_template.py`` reads every built GDS and LEF and holds each cell
+to the values above, including the tap rows and the pin rule, which the
+sign-off does not judge. Each limit is also tested with a cell altered just
+past it (a width 0.01 um off the site grid, a rail 0.01 um narrow, an NWell
+edge 0.01 um off in either direction, a pSD edge 0.01 um short and a pin that
+misses the nearest track crossing by 0.01 um), and each of these must fail.

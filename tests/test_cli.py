@@ -1,0 +1,68 @@
+# ------------------------------------------------------------------------------
+# test_cli.py : the bulqa command's refusals
+# ------------------------------------------------------------------------------
+
+import pytest
+from click.testing import CliRunner
+
+from bulqa import cli, kit
+
+
+def run(*arguments, **environment):
+    return CliRunner().invoke(cli.main, list(arguments), env=environment)
+
+
+def test_build_without_pdk_root(tmp_path):
+    result = run("cells", "build", "--out", str(tmp_path), PDK_ROOT="")
+    assert result.exit_code != 0
+    assert "PDK_ROOT is not set" in result.output
+    assert not any(tmp_path.iterdir())
+
+
+def test_build_with_wrong_kit(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "KIT", "nokit")
+    result = run("cells", "build", "--out", str(tmp_path))
+    assert result.exit_code != 0
+    assert "nokit not found" in result.output
+
+
+def test_build_writes_only_its_out_folder(tmp_path, monkeypatch):
+    out = tmp_path / "lib"
+    monkeypatch.chdir(tmp_path)
+    result = run("cells", "build", "--out", str(out))
+    assert result.exit_code == 0, result.output
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["lib"]
+    assert (out / "gds" / "INV_X1.gds").is_file()
+    assert (out / "lef" / "site.lef").is_file()
+
+
+def test_check_unknown_corner():
+    result = run("cells", "check", "INV_X1", "--corners", "typ,hot")
+    assert result.exit_code != 0
+    assert "unknown corner 'hot'" in result.output
+
+
+def test_check_unknown_cell():
+    result = run("cells", "check", "NOCELL_X1")
+    assert result.exit_code != 0
+    assert "NOCELL_X1" in result.output
+
+
+def test_check_without_signoff(monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    result = run("cells", "check", "INV_X1")
+    assert result.exit_code != 0
+    assert "signoff" in result.output
+
+
+@pytest.mark.parametrize("kept", [["typ_1p20V_25C"], ["slow_1p08V_125C", "fast_1p32V_m40C"]])
+def test_check_config_keeps_named_corners(tmp_path, monkeypatch, kept):
+    import tomllib
+    from conftest import ROOT
+    monkeypatch.chdir(ROOT)
+    path = cli.write_check_config("INV_X1", kept, tmp_path)
+    config = tomllib.loads(path.read_text())
+    limits = tomllib.loads((tmp_path / "cells.limits.toml").read_text())
+    assert [c["name"] for c in limits["corner"]] == kept
+    assert config["library"]["cells"] == ["INV_X1", "TAP"]
+    assert config["include"] == str(tmp_path / "cells.limits.toml")

@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------------
+# test_template.py : built cells against the row template
+# ------------------------------------------------------------------------------
+
+import pytest
+
+import variants
+from bulqa import catalog
+from bulqa.layout.templatecheck import TemplateError, check_gds, check_lef
+
+BUILT = [cell.name for cell in catalog.built()]
+
+
+def faults_of(path, name="INV_X1"):
+    return check_gds(path, catalog.get(name))
+
+
+# ------------------------------------------------------------------------------
+# Every built cell
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", BUILT)
+def test_built_cell_holds_template(built, name):
+    cell = catalog.get(name)
+    gds = built / "gds" / f"{name}.gds"
+    assert check_gds(gds, cell) == []
+    assert check_lef(built / "lef" / f"{name}.lef", gds, cell) == []
+
+
+# ------------------------------------------------------------------------------
+# Cases just past each limit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delta", [0.01, -0.01])
+def test_width_off_site_grid(built, tmp_path, delta):
+    path = variants.widen_outline(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", delta)
+    assert any("no whole number" in fault for fault in faults_of(path))
+
+
+def test_width_on_site_grid_passes(built, tmp_path):
+    path = variants.widen_outline(built / "gds/TAP.gds", tmp_path / "TAP.gds", 0.0)
+    assert faults_of(path, "TAP") == []
+
+
+@pytest.mark.parametrize("supply", ["VSS", "VDD"])
+def test_rail_narrow(built, tmp_path, supply):
+    path = variants.trim_rail(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", supply, 0.01)
+    assert any(f"{supply} rail" in fault for fault in faults_of(path))
+
+
+@pytest.mark.parametrize("delta", [0.01, -0.01])
+def test_nwell_edge_off(built, tmp_path, delta):
+    path = variants.move_nwell_edge(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", delta)
+    assert any("NWell" in fault for fault in faults_of(path))
+
+
+def test_psd_tap_edge_short(built, tmp_path):
+    path = variants.move_psd_tap_edge(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", -0.01)
+    assert any("pSD does not cover" in fault for fault in faults_of(path))
+
+
+def test_pin_missing_track_crossing(built, tmp_path):
+    # track at x = 0.24; a bar from 0.25 misses it by 10 nm and stops short of 0.72
+    path = variants.set_pin_span(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "A", 0.25, 0.46)
+    assert any("pin A covers no Metal2 track crossing" in fault for fault in faults_of(path))
+
+
+def test_pin_on_track_crossing_passes(built, tmp_path):
+    path = variants.set_pin_span(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "A", 0.14, 0.35)
+    assert faults_of(path) == []
+
+
+def test_tap_too_narrow(built, tmp_path):
+    path = variants.widen_outline(built / "gds/TAP.gds", tmp_path / "TAP.gds", -0.48)
+    assert any("tap narrower" in fault for fault in faults_of(path, "TAP"))
+
+
+# ------------------------------------------------------------------------------
+# Inputs that cannot be judged
+# ------------------------------------------------------------------------------
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(TemplateError):
+        faults_of(tmp_path / "INV_X1.gds")
+
+
+def test_garbled_gds(built, tmp_path):
+    path = variants.garble(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds")
+    with pytest.raises(TemplateError):
+        faults_of(path)
+
+
+def test_missing_lef(built, tmp_path):
+    with pytest.raises(TemplateError):
+        check_lef(tmp_path / "INV_X1.lef", built / "gds/INV_X1.gds", catalog.get("INV_X1"))
+
+
+def test_garbled_lef(built, tmp_path):
+    lef = tmp_path / "INV_X1.lef"
+    lef.write_text((built / "lef/INV_X1.lef").read_text().replace("SIZE 1.44 BY", "SIZE x BY"))
+    with pytest.raises(TemplateError):
+        check_lef(lef, built / "gds/INV_X1.gds", catalog.get("INV_X1"))
+
+
+@pytest.mark.parametrize("edit, fault", [
+    (("SITE HardenedSite", "SITE CoreSite"), "LEF site"),
+    (("SIZE 1.44 BY 5.04", "SIZE 1.92 BY 5.04"), "LEF size"),
+    (("CLASS CORE ;", "CLASS CORE WELLTAP ;"), "LEF class"),
+    (("PIN A\n", "PIN AN\n"), "LEF pins"),
+])
+def test_lef_faults(built, tmp_path, edit, fault):
+    lef = tmp_path / "INV_X1.lef"
+    lef.write_text((built / "lef/INV_X1.lef").read_text().replace(*edit))
+    faults = check_lef(lef, built / "gds/INV_X1.gds", catalog.get("INV_X1"))
+    assert any(fault in f for f in faults)

@@ -1,0 +1,52 @@
+# bulqa
+
+bulqa builds an upset-hardened flip-flop library for the IHP SG13G2 process
+(sg13_lv devices, 1.2 V core) on its own 12-track row template, and the test
+die that characterises it. The guard-gated Quatro flip-flop GQFF_X1 is the
+central cell. DICE, feedback-transistor DICE, unguarded Quatro and an
+unhardened reference flip-flop stand beside it, and every one is compared
+after extraction with the kit's sg13g2_dfrbp_1.
+
+The library so far holds INV_X1 and the well-tie cell TAP. The cells still to
+come, and every figure of the specification not met yet, are listed in
+signoff/pending.
+
+## 1 Requirements
+
+The tools below must be on the machine. The Python packages are installed
+into a virtual environment by the Makefile.
+
+| tool | use |
+|---|---|
+| Python 3.11 | bulqa and its pinned packages (pyproject.toml) |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, layer table, DRC and LVS decks |
+| KLayout, Magic, Netgen, ngspice | used by the sign-off |
+| `signoff` | the project's sign-off command |
+
+## 2 Use
+
+The two commands below set up and run bulqa on a fresh machine.
+
+| command | result |
+|---|---|
+| `make cells` | creates `.venv`, installs bulqa and builds GDS, LEF and Verilog of every built cell into `build/lib` |
+| `make test` | builds, runs the tests, then `signoff run signoff/cells.toml` on what was just built |
+
+`make test` is the test command that CI runs. `make views` copies the built
+LEF and Verilog into the committed `lef/` and `verilog/` folders. The checks of
+one cell are run with `bulqa cells check INV_X1 --corners typ,slow`, which
+passes the output and exit status of `signoff run` through unchanged.
+
+## 3 Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs and does
+not contain. Its last line is the verdict. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item stands in
+signoff/pending with its reason, and it is not a sign-off.
+
+## 4 Documents
+
+| document | contents |
+|---|---|
+| doc/template.rst | row template: height, site, rails, wells, pins, taps |
+| doc/design_review.rst | failing cases found against the design, their fixes and the runs that cover them |
