@@ -61,13 +61,24 @@ HARDENED_RULES = (
     "Every storage node is written by its own inverter through its own "
     "clocked pass device, fed from the previous stage's node of the "
     "opposite state. No latch is joined node to node to another.",
-    "No single internal clock node may open the pass devices of more than "
-    "one storage node of a latch. A strike on a shared clock node writes "
-    "D into every master node at once, which no interlock can mask.",
-    "Strike rows and the write bench also run at the skewed corners sf and "
-    "fs, at both supply and temperature extremes, because recovery and "
-    "writing rest on PMOS-to-NMOS ratios that tt, ss and ff do not move.",
+    "Each storage node k has its own clock buffer pair (CLKN_k from CLK, "
+    "CLKP_k from CLKN_k) for its master and slave pass devices, so no "
+    "internal clock node opens the pass devices of more than one storage "
+    "node of a latch. A strike on a shared clock node writes D into every "
+    "master node at once.",
+    "Strike rows and the write bench also hold at sf and fs, at 1.08 V 125 C "
+    "and 1.32 V -40 C, because recovery and writing rest on PMOS-to-NMOS "
+    "ratios that tt, ss and ff move together.",
 )
+
+# The GQFF_X1 latch, both master and slave: series pull-up and pull-down of
+# each node, gates named by node. State 0 is A, B, C, D = 0, 1, 0, 1.
+GUARDED_QUATRO = {
+    "A": (("D", "B"), ("B", "D")),
+    "B": (("C", "A"), ("A", "C")),
+    "C": (("D", "B"), ("B", "D")),
+    "D": (("C", "A"), ("A", "C")),
+}
 
 # ------------------------------------------------------------------------------
 # Cells, in the order they are built
@@ -88,11 +99,11 @@ CELLS = (
          description="Master-slave DICE flip-flop, Q from one slave node."),
     Cell("GQFF_X1", FLOP, "IQ", "klayout", "about 46",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES + (
-             "Nodes A and B are guarded as C and D are: A has a PMOS gated "
-             "by B in series with P1 and an NMOS gated by D in series with "
-             "N1, B has a PMOS gated by A in series with P2 and an NMOS gated "
-             "by C in series with N2, unless a strike on every node in both "
-             "states recovers without them at every corner.",
+             "Every node of both latches is guarded as GUARDED_QUATRO lists: "
+             "A and B carry series guards as C and D do, so recovery needs "
+             "no PMOS-to-NMOS ratio. With guards on C and D alone, a strike "
+             "on D in state 0 leaves the latch stuck near 1, 1, 0, 0 for "
+             "every P1 and P2 width.",
          ),
          description="Guard-gated Quatro flip-flop, Q through a C-element "
                      "on SB and SD."),

@@ -11,7 +11,9 @@ covers it. Where the covering part is not built yet, the row names the part
 that will carry it and the matching entry of signoff/pending. The first nine
 rows come from the review of the architecture before any design work, whose
 cases were shown by short schematic-level ngspice runs with the kit's models
-or by arithmetic.
+or by arithmetic. Row 10 was found while the row template was drawn. Rows 11
+to 13 are cases of a second review of the plan, each run at schematic level
+with the decks under ``benches/review``.
 
 .. list-table::
    :header-rows: 1
@@ -119,3 +121,59 @@ or by arithmetic.
      - Rails are 1.12 um inside each cell (2.24 um across an abutted edge).
      - ``signoff run`` drc and abutment on INV_X1 and TAP, and
        ``tests/test_template.py`` (a rail 0.01 um narrow fails).
+   * - 11
+     - Guard-gated Quatro latch in state 0, P1 and P2 sized to recover a
+       strike on A. A 100 fC strike on D lets P1 lift A to about 1.09 V, which
+       turns off P6, the only pull-up of D, while N6 is off because C is low.
+       The latch stays near {1, 1, 0, 0} (still there after 1 us), and the
+       mirror strike on C in state 1 does the same. It sticks from 20 fC with
+       5 fF per node. No P1 and P2 width from 0.15 to 3.0 um recovers all
+       eight node and state strikes at tt, because state 0 wants P1 stronger
+       than N1 and the D strike wants the reverse.
+     - critical
+     - Every node of the GQFF_X1 latches is guarded: A gets a PMOS gated by B
+       in series with P1 and an NMOS gated by D in series with N1, and B a
+       PMOS gated by A in series with P2 and an NMOS gated by C in series with
+       N2. With all devices at 0.30 um, every node in both states recovered at
+       tt, ss, ff, sf and fs, at three supply and temperature points each,
+       within 1617 ps. Recovery then needs no width ratio. The rule is part of
+       the GQFF_X1 catalog entry.
+     - ``benches/review/quatro_latch`` (``tt_plan.csv``, ``tt_plan_width.csv``,
+       ``corner_guarded.csv``). Spec rows ``seu_gqff`` and
+       ``seu_gqff_recovery`` once GQFF_X1 is drawn (``brief:cell:GQFF_X1``).
+   * - 12
+     - CLK high, the flip-flop holds 0 and D is already 1. A 100 fC strike on
+       the one internal CLKN (charged) or CLKP (discharged) stays past VDD/2
+       for 280 to 690 ps and opens all four master pass gates at once, so D
+       is written into every master node and the slave follows. Q changes
+       without a clock edge at tt, ss and ff, in both polarities, and the
+       same strike with CLK low writes the slave early. No row struck a clock
+       node. One clock pair per storage node was not enough with the latch of
+       row 11, because opening one gate reproduced its sticky strike.
+     - critical
+     - Each storage node has its own clock buffer pair for its master and
+       slave pass gates, and the latch of row 11 is used. With both, all 364
+       strikes on every clock and storage node, in both clock phases and
+       states, recovered at tt, ss, ff and the four skewed corner points,
+       and both write polarities worked at ss, sf and fs with 5 fF on every
+       slave node (master moved at most 26 mV). New spec rows
+       ``seu_gqff_clock``, ``seu_dice_clock`` and ``seu_tdice_clock`` strike
+       every internal clock node. The rule is part of each hardened
+       flip-flop's catalog entry.
+     - ``benches/review/clock_strike`` (shared and split clocks with the plan
+       latch), ``benches/review/clock_guarded`` (split clock with the
+       guarded latch). Spec rows ``seu_*_clock``, not built yet.
+   * - 13
+     - Plan latch with P1 and P2 at 0.8 um, the smallest width that recovers
+       a strike on A in state 0 at tt. At fs (1.20 V 25 C and 1.32 V -40 C)
+       the same strike sticks, and at ss 1.20 V 25 C even 0.9 um sticks,
+       yet tt, ss and ff at their own points would have passed a 0.8 um
+       design whose write and recovery rest on the PMOS-to-NMOS ratio.
+     - major
+     - The latch of row 11 removes the ratio. Four skewed corners are added
+       for the strike rows and the write bench: sf and fs at 1.08 V 125 C and
+       at 1.32 V -40 C. Every ``seu_*`` row without a corner list holds at all
+       seven corners, and ``transfer`` holds at the slow and skewed corners.
+     - ``benches/review/quatro_latch`` (``corner_plan_width_a0.csv``,
+       ``corner_guarded.csv``), ``benches/review/clock_guarded``. The
+       corners in signoff/cells.limits.toml.

@@ -83,3 +83,12 @@ def test_verilog_refuses_flip_flop():
         assert "Liberty" in str(error)
     else:
         raise AssertionError("sequential cell given a combinational model")
+
+
+def test_guarded_quatro_holds_both_states():
+    for state in (0, 1):
+        level = {"A": state, "B": 1 - state, "C": state, "D": 1 - state}
+        for node, (pull_up, pull_down) in catalog.GUARDED_QUATRO.items():
+            up = all(level[gate] == 0 for gate in pull_up)
+            down = all(level[gate] == 1 for gate in pull_down)
+            assert (up, down) == (level[node] == 1, level[node] == 0), (state, node)

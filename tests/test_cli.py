@@ -36,7 +36,9 @@ def test_build_writes_only_its_out_folder(tmp_path, monkeypatch):
     assert (out / "lef" / "site.lef").is_file()
 
 
-def test_check_unknown_corner():
+def test_check_unknown_corner(monkeypatch):
+    from conftest import ROOT
+    monkeypatch.chdir(ROOT)
     result = run("cells", "check", "INV_X1", "--corners", "typ,hot")
     assert result.exit_code != 0
     assert "unknown corner 'hot'" in result.output
@@ -55,7 +57,8 @@ def test_check_without_signoff(monkeypatch):
     assert "signoff" in result.output
 
 
-@pytest.mark.parametrize("kept", [["typ_1p20V_25C"], ["slow_1p08V_125C", "fast_1p32V_m40C"]])
+@pytest.mark.parametrize("kept", [["typ_1p20V_25C", "slow_1p08V_125C"],
+                                  ["typ_1p20V_25C", "slow_1p08V_125C", "fs_1p32V_m40C"]])
 def test_check_config_keeps_named_corners(tmp_path, monkeypatch, kept):
     import tomllib
     from conftest import ROOT
@@ -66,3 +69,27 @@ def test_check_config_keeps_named_corners(tmp_path, monkeypatch, kept):
     assert [c["name"] for c in limits["corner"]] == kept
     assert config["library"]["cells"] == ["INV_X1", "TAP"]
     assert config["include"] == str(tmp_path / "cells.limits.toml")
+
+
+def test_check_config_narrows_row_corners(tmp_path, monkeypatch):
+    import tomllib
+    from conftest import ROOT
+    monkeypatch.chdir(ROOT)
+    kept = ["typ_1p20V_25C", "slow_1p08V_125C"]
+    cli.write_check_config("INV_X1", kept, tmp_path)
+    original = tomllib.loads((ROOT / "signoff/cells.limits.toml").read_text())
+    narrowed = tomllib.loads((tmp_path / "cells.limits.toml").read_text())
+    assert len(narrowed["spec"]) == len(original["spec"])
+    for before, after in zip(original["spec"], narrowed["spec"]):
+        if "corners" in before:
+            assert after["corners"] == [c for c in before["corners"] if c in kept]
+            before, after = dict(before), dict(after)
+            del before["corners"], after["corners"]
+        assert before == after
+
+
+def test_check_config_row_left_without_corner(tmp_path, monkeypatch):
+    from conftest import ROOT
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit):
+        cli.write_check_config("INV_X1", ["fast_1p32V_m40C"], tmp_path)

@@ -1,0 +1,112 @@
+Quatro flip-flop with one clock buffer per storage node, clock-node strike
+*-----------------------------------------------------------------------
+* split_clock.cir  Per-node clock buffers under a clock-node strike
+*-----------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.include cells.inc
+
+*-----------------------------------------------------------------------
+* run settings
+*-----------------------------------------------------------------------
+* pick: 0 none, 1-4 clkn_a-d, 5-8 clkp_a-d
+.param vsupply    = 1.20
+.param charge     = 100f
+.param pick       = 1
+.param new_d      = 1
+.param clock_high = 1
+.param tedge      = 0.30n
+.param tdata      = 0.50n
+.param tstrike    = 1n
+.param tau_a      = 200p
+.param tau_b      = 50p
+
+*-----------------------------------------------------------------------
+* supply and stimulus
+*-----------------------------------------------------------------------
+vsupply vdd 0 {vsupply}
+vclk    clk 0 PWL(0 {vsupply*(1-clock_high)} {tedge} {vsupply*(1-clock_high)} {tedge+30p} {vsupply*clock_high})
+vdata   d   0 PWL(0 {vsupply*(1-new_d)}      {tdata} {vsupply*(1-new_d)}      {tdata+30p} {vsupply*new_d})
+
+*-----------------------------------------------------------------------
+* clock buffers, one pair per node
+*-----------------------------------------------------------------------
+* Pair k gates master node k and slave node k only. A strike on either
+* clock node of a pair therefore reaches one storage node in each latch.
+xclkn_a clk    clkn_a vdd inverter
+xclkp_a clkn_a clkp_a vdd inverter
+xclkn_b clk    clkn_b vdd inverter
+xclkp_b clkn_b clkp_b vdd inverter
+xclkn_c clk    clkn_c vdd inverter
+xclkp_c clkn_c clkp_c vdd inverter
+xclkn_d clk    clkn_d vdd inverter
+xclkp_d clkn_d clkp_d vdd inverter
+
+cclkn_a clkn_a 0 1f
+cclkp_a clkp_a 0 1f
+cclkn_b clkn_b 0 1f
+cclkp_b clkp_b 0 1f
+cclkn_c clkn_c 0 1f
+cclkp_c clkp_c 0 1f
+cclkn_d clkn_d 0 1f
+cclkp_d clkp_d 0 1f
+
+*-----------------------------------------------------------------------
+* master, open while CLK is low
+*-----------------------------------------------------------------------
+xdn d  dn vdd inverter
+xwa dn wa vdd inverter
+xwc dn wc vdd inverter
+xwb d  wb vdd inverter
+xwd d  wd vdd inverter
+
+xga wa ma clkn_a clkp_a vdd passgate
+xgb wb mb clkn_b clkp_b vdd passgate
+xgc wc mc clkn_c clkp_c vdd passgate
+xgd wd md clkn_d clkp_d vdd passgate
+
+xmaster ma mb mc md vdd quatro
+
+*-----------------------------------------------------------------------
+* slave, open while CLK is high
+*-----------------------------------------------------------------------
+xwsa mb wsa vdd inverter
+xwsb ma wsb vdd inverter
+xwsc md wsc vdd inverter
+xwsd mc wsd vdd inverter
+
+xgsa wsa sa clkp_a clkn_a vdd passgate
+xgsb wsb sb clkp_b clkn_b vdd passgate
+xgsc wsc sc clkp_c clkn_c vdd passgate
+xgsd wsd sd clkp_d clkn_d vdd passgate
+
+xslave sa sb sc sd vdd quatro
+
+*-----------------------------------------------------------------------
+* strike and start state
+*-----------------------------------------------------------------------
+xhit1 clkn_a hit index=1 high={1-clock_high}
+xhit2 clkn_b hit index=2 high={1-clock_high}
+xhit3 clkn_c hit index=3 high={1-clock_high}
+xhit4 clkn_d hit index=4 high={1-clock_high}
+xhit5 clkp_a hit index=5 high={clock_high}
+xhit6 clkp_b hit index=6 high={clock_high}
+xhit7 clkp_c hit index=7 high={clock_high}
+xhit8 clkp_d hit index=8 high={clock_high}
+
+.ic v(ma)={vsupply*(1-new_d)} v(mb)={vsupply*new_d} v(mc)={vsupply*(1-new_d)} v(md)={vsupply*new_d}
+.ic v(sa)={vsupply*(1-new_d)} v(sb)={vsupply*new_d} v(sc)={vsupply*(1-new_d)} v(sd)={vsupply*new_d}
+
+*-----------------------------------------------------------------------
+* transient
+*-----------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 5n 0 2p
+wrdata waves.txt v(clk) v(d) v(clkn_a) v(clkn_b) v(clkn_c) v(clkn_d) v(clkp_a) v(clkp_b) v(clkp_c) v(clkp_d) v(ma) v(mb) v(mc) v(md) v(sa) v(sb) v(sc) v(sd)
+.endc
+
+.end
