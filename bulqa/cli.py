@@ -59,8 +59,7 @@ def build(out: Path) -> None:
         fail(str(error).splitlines()[0])
 
     names = [cell.name for cell in catalog.built()]
-    flexcell = [name for name in names if catalog.get(name).generator == "flexcell"]
-    unknown = sorted(set(names) - set(flexcell))
+    unknown = [name for name in names if name not in rowcells.RECIPES]
     if unknown:
         fail(f"no generator yet for {', '.join(unknown)}")
 
@@ -68,7 +67,7 @@ def build(out: Path) -> None:
     try:
         with Progress(console=console, transient=True) as progress:
             task = progress.add_task("layout", total=len(names) * 3 + 1)
-            gds_files = rowcells.write(flexcell, out / "gds")
+            gds_files = rowcells.write(names, out / "gds")
             progress.advance(task, len(names))
             lef.write_site(out / "lef")
             progress.advance(task)

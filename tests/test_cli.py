@@ -93,3 +93,13 @@ def test_check_config_row_left_without_corner(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     with pytest.raises(SystemExit):
         cli.write_check_config("INV_X1", ["fast_1p32V_m40C"], tmp_path)
+
+
+def test_build_refuses_cell_without_generator(tmp_path, monkeypatch):
+    from bulqa import catalog
+    cell = catalog.get("GQFF_X1")
+    monkeypatch.setattr(catalog, "built", lambda: (catalog.get("INV_X1"), cell))
+    result = run("cells", "build", "--out", str(tmp_path))
+    assert result.exit_code != 0
+    assert "no generator yet for GQFF_X1" in result.output
+    assert not any(tmp_path.iterdir())

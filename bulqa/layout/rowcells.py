@@ -12,10 +12,6 @@ from bulqa import catalog, kit, template
 RECIPES = {
     "INV_X1": (("inv", {"drive": 1}), {"i": "A", "nq": "Y"}),
     "TAP":    (("fill", {"well_tie": True, "width": template.TAP_MIN_SITES}), {}),
-    "BUF_X4": (("buf", {"drive": 4}), {"i": "A", "q": "Y"}),
-    "TIEHI":  (("one", {}), {"one": "Y"}),
-    "TIELO":  (("zero", {}), {"zero": "Y"}),
-    "FILL":   (("fill", {"width": 1}), {}),
 }
 SUPPLY_NAMES = {"vdd": "VDD", "vss": "VSS"}
 
