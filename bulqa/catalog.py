@@ -63,9 +63,9 @@ HARDENED_RULES = (
     "opposite state. No latch is joined node to node to another.",
     "Each storage node k has its own clock buffer pair (CLKN_k from CLK, "
     "CLKP_k from CLKN_k) for its master and slave pass devices, so no "
-    "internal clock node opens the pass devices of more than one storage "
-    "node of a latch. A strike on a shared clock node writes D into every "
-    "master node at once.",
+    "internal clock node drives clocked devices of more than one storage "
+    "node of a latch, clocked feedback devices included. A strike on a "
+    "shared clock node writes D into every master node at once.",
     "Strike rows and the write bench also hold at sf and fs, at 1.08 V 125 C "
     "and 1.32 V -40 C, because recovery and writing rest on PMOS-to-NMOS "
     "ratios that tt, ss and ff move together.",
@@ -97,13 +97,20 @@ CELLS = (
     Cell("DICEFF_X1", FLOP, "IQ", "klayout", "about 28",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
          description="Master-slave DICE flip-flop, Q from one slave node."),
-    Cell("GQFF_X1", FLOP, "IQ", "klayout", "about 46",
+    Cell("GQFF_X1", FLOP, "IQ", "klayout", "about 90",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES + (
              "Every node of both latches is guarded as GUARDED_QUATRO lists: "
              "A and B carry series guards as C and D do, so recovery needs "
              "no PMOS-to-NMOS ratio. With guards on C and D alone, a strike "
              "on D in state 0 leaves the latch stuck near 1, 1, 0, 0 for "
              "every P1 and P2 width.",
+             "The device count is set before layout to fit 65 sites "
+             "(157.9 um2); 90 devices need about 66 sites at the kit's "
+             "densest flip-flop. nMOS-only pass devices and the 8-device "
+             "C-element are the first savings.",
+             "Wiring must add less than about 6 fF to each storage node, "
+             "because recovery at the slow corner reaches 1.97 ns of the "
+             "2.0 ns allowed with 6 fF added.",
          ),
          description="Guard-gated Quatro flip-flop, Q through a C-element "
                      "on SB and SD."),

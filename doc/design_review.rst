@@ -13,7 +13,9 @@ rows come from the review of the architecture before any design work, whose
 cases were shown by short schematic-level ngspice runs with the kit's models
 or by arithmetic. Row 10 was found while the row template was drawn. Rows 11
 to 13 are cases of a second review of the plan, each run at schematic level
-with the decks under ``benches/review``.
+with the decks under ``benches/review``. Rows 14 to 19 come from a review of
+the plan as changed by rows 10 to 13, made by arithmetic and by schematic-level
+runs whose decks are not kept in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +179,117 @@ with the decks under ``benches/review``.
      - ``benches/review/quatro_latch`` (``corner_plan_width_a0.csv``,
        ``corner_guarded.csv``), ``benches/review/clock_guarded``. The
        corners in signoff/cells.limits.toml.
+   * - 14
+     - GQFF_X1 with guarded latches and a clock pair per node has about 90
+       devices (45 pairs): 34 in the writers and pass gates, 32 in the two
+       latches, 16 in the clock buffers and 8 in the C-element. At the kit's
+       densest flip-flop (sg13g2_sdfbbp_1, 1.46 sites a pair) that is 66
+       sites, or 160 um2, and at sg13g2_dfrbp_1's density 77 sites, or
+       186 um2, against the 157.9 um2 (65 sites) of ``gqff_area``, before any
+       guard stripe. The plan's own count of about 46 was already short.
+     - critical
+     - A device budget is set before GQFF_X1 is drawn, from nMOS-only pass
+       devices (the two-stack keepers are easier to write) and the 8-device
+       C-element. The per-node clock pairs stay, because a shared clock node
+       opens two nodes of one latch. The limit is not eased. If the budget
+       cannot meet it, the figures go to the users with the row left open.
+     - Spec row ``gqff_area`` (``cells:spec:gqff_area``), and
+       ``brief:case:gqff_device_budget``.
+   * - 15
+     - One transient per strike case costs 3.6 s for GQFF_X1, 2.6 s for
+       DICE and 1.4 s for sg13g2_dfrbp_1 (15 ns, schematic netlist, one
+       thread). Seven corners, the three clock rows, the faults at seven
+       corners and transfer at five come to about 1,754 runs and 5,101 CPU
+       seconds, 42.5 minutes on 2 cores for the strikes alone, against the
+       17 minutes of the sign-off line and a 60-minute CI.
+     - major
+     - The upset bench chains independent strikes inside one transient per
+       cell and corner, two hold phases in each 10 ns cycle, and the CI
+       budget line is set from measured figures before the second hardened
+       cell's strikes enter CI. No corner or row is dropped.
+     - The CI budget of the upset bench (``brief:study:seu``,
+       ``brief:case:strike_budget``).
+   * - 16
+     - With 1.12 um rails inside each cell, 2.80 um are left between the
+       rails, five Metal1 tracks (y = 1.68 to 3.36 um) and one contact band of
+       0.68 um per half. The kit's 3.78 um row keeps 3.34 um and six tracks,
+       so the 12-track template has less room for the hardened cells' guard
+       stripes than the kit's row.
+     - major
+     - Hardened cells drawn by bulqa's own generator are to be tried with
+       0.56 um rails inside the cell while the flexcell row cells keep
+       1.12 um. The template records the second width only after the
+       abutment of both kinds passes the kit's DRC in ``signoff run``.
+     - ``brief:case:rail_room``, with the first cell of bulqa's generator.
+   * - 17
+     - With the guarded latch, deleting N6 no longer restores the basic
+       Quatro path. A strike on MA or SA in state 0 leaves the latch stuck
+       near {1, 1, 0, 0}, with A and B floating at 1.22 to 1.69 V, at all
+       seven corners, and Q never moves.
+     - minor
+     - The fault is still caught, by the state-upset outcome of
+       ``seu_gqff``. Its description in signoff/pending says so.
+     - ``brief:fault:delete_n6``.
+   * - 18
+     - Both nodes of a pair struck with 100 fC each: all six pairs of the
+       guarded latch upset, and after an opposite-state pair all four nodes
+       are left undriven between -0.31 and 1.50 V until the next write. With
+       the plan's latch five of six pairs upset.
+     - minor
+     - None in the circuit, because ``seu_pairs`` is a stretch row. The
+       datasheet and the node spacing report will state that every pair
+       upsets, not only A with C and B with D.
+     - Stretch row ``seu_pairs`` (``brief:study:seu``).
+   * - 19
+     - The clock rows named neither the latch judged after a clock-node
+       strike nor when D changes, and the TDICE latches' clocked feedback
+       devices were outside the one-node rule.
+     - minor
+     - Both latches are judged, D changes at least 0.5 ns before the strike,
+       and the rule covers every clocked device of a latch, feedback devices
+       included. The rows and the catalog rule say so.
+     - Spec rows ``seu_*_clock``.
+
+2 Checked and found sound
+=========================
+
+The review of the changed plan found the results below at schematic level,
+with the sizes it chose outside the latch (writers 0.30 and 0.45 um, pass
+gates 0.30 um, clock inverters 0.30 and 0.45 um). None of them failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - check
+     - runs
+     - result
+   * - guarded GQFF_X1, every storage node, both states, seven corners,
+       100 fC
+     - 112
+     - no upset and no glitch, longest recovery 1.37 ns (slow, SD, state 0)
+   * - the same with wiring capacitance added on every node at slow
+     - 8
+     - 1.97 ns with 6 fF and 2.17 ns with 8 fF, so extraction must add less
+       than about 6 fF per node to meet 2.0 ns
+   * - GQFF_X1 clock strikes, eight clock nodes, both phases and states,
+       seven corners
+     - 224
+     - no upset and no glitch
+   * - DICE with a clock pair per node, the same strikes
+     - 224
+     - no state upset, nine Q glitches, which ``seu_dice_clock`` does not
+       bind
+   * - write bench with 5 fF on every slave node, GQFF_X1 and DICE, seven
+       corners
+     - 28
+     - Q follows, master excursion at most 4.05 % of VDD (fs)
+   * - energy per cycle with D toggling, against sg13g2_dfrbp_1, typ
+     - 16
+     - 1.79 times at 1 fF and 1.67 times at 20 fF (limit 2.0)
+   * - clock-to-Q at 20 fF against sg13g2_dfrbp_1
+     - same runs
+     - 1.67 times at typ and 1.64 times at slow (limit 2.0)
+   * - SB-to-SD skew over 30 mismatch samples, typ
+     - 60
+     - mean plus three sigma 11.5 ps (limit 20 ps)

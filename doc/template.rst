@@ -38,7 +38,10 @@ edge, that is 0.56 um inside each cell. A trial build of INV_X1 and TAP with
 gave Cnt.b, Cnt.d, Cnt.f, Cnt.g2, Cnt.j, Act.c, pSD.c, pSD.i and LU.a
 violations in the inverter and pSD.c and LU.a in the tie. The same build with
 1.12 um was clean there and in ``signoff run``, so 1.12 um inside each cell is
-the template value.
+the template value. The wide rails leave 2.80 um between them, so the
+hardened cells drawn by bulqa's own generator are to be tried with 0.56 um
+rails beside the flexcell cells. That width enters the template only once the
+two kinds abut cleanly in ``signoff run``.
 
 3 Wells and implants
 ====================
