@@ -2,13 +2,13 @@
 # cli.py : the bulqa command
 # ------------------------------------------------------------------------------
 
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import click
+import tomli_w
 from rich.console import Console
 from rich.progress import Progress
 from rich.table import Table
@@ -24,6 +24,7 @@ CORNERS = {
 }
 LIMITS = Path("signoff/cells.limits.toml")
 CONFIG = Path("signoff/cells.toml")
+PENDING = Path("signoff/pending")
 
 
 def fail(reason: str) -> None:
@@ -48,13 +49,15 @@ def cells() -> None:
 @cells.command("build")
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build/lib"),
               show_default=True)
-def build(out: Path) -> None:
-    """GDS, LEF and Verilog for every cell built so far."""
+@click.option("--schematics", type=click.Path(path_type=Path), default=Path("cells"),
+              show_default=True, help="Folder of the CELL.spice schematics.")
+def build(out: Path, schematics: Path) -> None:
+    """GDS, LEF, Verilog and CDL for every cell built so far."""
     try:
         kit.root()
         kit.layers()
         from bulqa.layout import rowcells
-        from bulqa.views import lef, verilog
+        from bulqa.views import cdl, lef, verilog
     except (kit.SetupError, ImportError) as error:
         fail(str(error).splitlines()[0])
 
@@ -63,10 +66,16 @@ def build(out: Path) -> None:
     if unknown:
         fail(f"no generator yet for {', '.join(unknown)}")
 
+    # Schematics first, so a faulty one stops the build before anything is written.
+    try:
+        netlists = {name: cdl.netlist(schematics / f"{name}.spice", catalog.get(name)) for name in names}
+    except cdl.CdlError as error:
+        fail(str(error))
+
     results = []
     try:
         with Progress(console=console, transient=True) as progress:
-            task = progress.add_task("layout", total=len(names) * 3 + 1)
+            task = progress.add_task("layout", total=len(names) * 4 + 1)
             gds_files = rowcells.write(names, out / "gds")
             progress.advance(task, len(names))
             lef.write_site(out / "lef")
@@ -77,12 +86,14 @@ def build(out: Path) -> None:
                 progress.advance(task)
                 verilog_path = verilog.write(cell, out / "verilog")
                 progress.advance(task)
-                results.append((cell.name, path, lef_path, verilog_path))
+                cdl_path = cdl.write(netlists[cell.name], cell, out / "cdl")
+                progress.advance(task)
+                results.append((cell.name, path, lef_path, verilog_path, cdl_path))
     except (kit.SetupError, lef.LefError, ValueError) as error:
         fail(str(error).splitlines()[0])
 
     table = Table(title=f"bulqa cells build: {out}")
-    for column in ("cell", "GDS", "LEF", "Verilog"):
+    for column in ("cell", "GDS", "LEF", "Verilog", "CDL"):
         table.add_column(column)
     for name, *paths in results:
         table.add_row(name, *(path.name for path in paths))
@@ -100,83 +111,72 @@ def build(out: Path) -> None:
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build/check"),
               show_default=True)
 def check(cell_name: str, corners: str, out: Path) -> None:
-    """signoff run on one cell at the given corners."""
+    """Drawn and models checks of one cell at the given corners.
+
+    Runs `signoff run --only drawn,models` on the cell and the tap cell, and
+    passes its output and exit status through. Its verdict is SIGNOFF
+    PARTIAL: the specification's rows are judged only by the full run of
+    signoff/cells.toml (`make test`).
+    """
     try:
-        catalog.get(cell_name)
-        kit.require_tool("signoff")
-    except (KeyError, kit.SetupError) as error:
+        cell = catalog.get(cell_name)
+    except KeyError as error:
         fail(str(error).strip("'\""))
+    if not cell.built:
+        fail(f"{cell_name} is not built yet ({pending_row(f'brief:cell:{cell_name}')})")
+    try:
+        kit.require_tool("signoff")
+    except kit.SetupError as error:
+        fail(str(error))
     for path in (LIMITS, CONFIG):
         if not path.is_file():
             fail(f"{path} not found; run from the project's root")
-    known = [corner["name"] for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])]
+
+    known = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text()).get("corner", [])}
     wanted = []
     for name in (part.strip() for part in corners.split(",")):
         name = CORNERS.get(name, name)
         if name not in known:
             fail(f"unknown corner {name!r} (typ, slow, fast or a corner of {LIMITS})")
-        wanted.append(name)
+        wanted.append(known[name])
 
     folder = out / cell_name
     folder.mkdir(parents=True, exist_ok=True)
     config = write_check_config(cell_name, wanted, folder)
-    command = ["signoff", "run", str(config), "--out", str(folder / "signoff")]
+    command = ["signoff", "run", str(config), "--only", "drawn,models",
+               "--out", str(folder / "signoff")]
     sys.exit(subprocess.call(command))
 
 
-def write_check_config(cell_name: str, corners: list[str], folder: Path) -> Path:
-    """A one-cell copy of the configuration, limited to the given corners."""
+def pending_row(key: str) -> str:
+    """The pending row under this key, as 'pending: KEY reason'."""
+    if PENDING.is_file():
+        for line in PENDING.read_text().splitlines():
+            if line.split(None, 1)[:1] == [key]:
+                return "pending: " + " ".join(line.split())
+    return f"no row {key} in {PENDING}"
+
+
+def write_check_config(cell_name: str, corners: list[dict], folder: Path) -> Path:
+    """A configuration of one cell and its tap at these corners, without spec rows."""
     limits = tomllib.loads(LIMITS.read_text())
-    limits["corner"] = [c for c in limits["corner"] if c["name"] in corners]
-    for row in limits.get("spec", []):
-        if "corners" in row:
-            row["corners"] = [name for name in row["corners"] if name in corners]
-            if not row["corners"]:
-                fail(f"spec row {row['name']} holds at none of {', '.join(corners)}")
-    limits_copy = folder / "cells.limits.toml"
-    limits_copy.write_text(f"# generated by bulqa cells check from {LIMITS}\n\n" + _toml(limits))
+    library = dict(tomllib.loads(CONFIG.read_text())["library"])
+    tap = library.get("tap", "")
+    library["cells"] = [cell_name] + ([tap] if tap and tap != cell_name else [])
 
-    config_text = CONFIG.read_text()
-    config_text = config_text.replace(f'include = "{LIMITS}"', f'include = "{limits_copy}"')
-    config_text = _one_cell(config_text, cell_name)
+    # Same name as the full run, so that signoff/pending keys apply.
+    config = {
+        "kind":    limits["kind"],
+        "kit":     limits["kit"],
+        "name":    "cells",
+        "corner":  corners,
+        "library": library,
+    }
     path = folder / "cells.toml"
-    path.write_text(config_text)
+    path.write_text(f"# generated by bulqa cells check from {CONFIG} and {LIMITS}\n"
+                    "# drawn and models checks only; no row of the specification\n\n"
+                    + tomli_w.dumps(config))
     return path
-
-
-def _toml_value(value) -> str:
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, list):
-        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
-    raise TypeError(f"no TOML form for {value!r}")
-
-
-def _toml(data: dict) -> str:
-    """TOML text for scalars, lists and arrays of flat tables."""
-    lines = [f"{key} = {_toml_value(value)}" for key, value in data.items()
-             if not (isinstance(value, list) and value and isinstance(value[0], dict))]
-    for key, value in data.items():
-        if isinstance(value, list) and value and isinstance(value[0], dict):
-            for table in value:
-                lines += ["", f"[[{key}]]"]
-                lines += [f"{name} = {_toml_value(item)}" for name, item in table.items()]
-    return "\n".join(lines) + "\n"
-
-
-def _one_cell(text: str, cell_name: str) -> str:
-    """Narrow [library] cells to this cell and the tap it is placed between."""
-    tap = tomllib.loads(text)["library"].get("tap", "")
-    names = [cell_name] + ([tap] if tap and tap != cell_name else [])
-    listed = ", ".join(f'"{name}"' for name in names)
-    text, count = re.subn(r"^cells(\s*)= \[.*\]$", rf"cells\1= [{listed}]", text, count=1, flags=re.M)
-    if count != 1:
-        fail(f"no cells list in {CONFIG}")
-    return text
 
 
 if __name__ == "__main__":

@@ -2,10 +2,16 @@
 # test_cli.py : the bulqa command's refusals
 # ------------------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+import tomllib
+
 import pytest
 from click.testing import CliRunner
 
 from bulqa import cli, kit
+from conftest import ROOT
 
 
 def run(*arguments, **environment):
@@ -29,11 +35,24 @@ def test_build_with_wrong_kit(tmp_path, monkeypatch):
 def test_build_writes_only_its_out_folder(tmp_path, monkeypatch):
     out = tmp_path / "lib"
     monkeypatch.chdir(tmp_path)
-    result = run("cells", "build", "--out", str(out))
+    result = run("cells", "build", "--out", str(out), "--schematics", str(ROOT / "cells"))
     assert result.exit_code == 0, result.output
     assert sorted(p.name for p in tmp_path.iterdir()) == ["lib"]
     assert (out / "gds" / "INV_X1.gds").is_file()
     assert (out / "lef" / "site.lef").is_file()
+    assert (out / "cdl" / "INV_X1.cdl").is_file()
+
+
+def test_build_stops_on_faulty_schematic(tmp_path):
+    schematics = tmp_path / "cells"
+    schematics.mkdir()
+    (schematics / "INV_X1.spice").write_text((ROOT / "cells/INV_X1.spice").read_text())
+    (schematics / "TAP.spice").write_text(".subckt TAP VDD VSS\nR1 VDD VSS 1k\n.ends TAP\n")
+    out = tmp_path / "lib"
+    result = run("cells", "build", "--out", str(out), "--schematics", str(schematics))
+    assert result.exit_code != 0
+    assert "TAP.spice:2: unparsed line" in result.output
+    assert not out.exists()
 
 
 def test_check_unknown_corner(monkeypatch):
@@ -57,49 +76,99 @@ def test_check_without_signoff(monkeypatch):
     assert "signoff" in result.output
 
 
-@pytest.mark.parametrize("kept", [["typ_1p20V_25C", "slow_1p08V_125C"],
-                                  ["typ_1p20V_25C", "slow_1p08V_125C", "fs_1p32V_m40C"]])
-def test_check_config_keeps_named_corners(tmp_path, monkeypatch, kept):
-    import tomllib
-    from conftest import ROOT
-    monkeypatch.chdir(ROOT)
-    path = cli.write_check_config("INV_X1", kept, tmp_path)
-    config = tomllib.loads(path.read_text())
-    limits = tomllib.loads((tmp_path / "cells.limits.toml").read_text())
-    assert [c["name"] for c in limits["corner"]] == kept
+# ------------------------------------------------------------------------------
+# cells check through a stand-in signoff
+# ------------------------------------------------------------------------------
+
+FAKE_SIGNOFF = """#!/bin/sh
+printf '%s\\n' "$*" >> "$SIGNOFF_CALLS"
+echo "fake signoff: verdict line"
+exit ${SIGNOFF_STATUS:-0}
+"""
+
+
+@pytest.fixture
+def fake_signoff(tmp_path, monkeypatch):
+    """A signoff on PATH that logs its arguments and exits with SIGNOFF_STATUS."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(FAKE_SIGNOFF)
+    script.chmod(0o755)
+    calls = tmp_path / "calls"
+    calls.touch()
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_CALLS", str(calls))
+    return calls
+
+
+def check(*arguments, cwd=ROOT, **environment):
+    """bulqa cells check in its own process, since signoff writes to the terminal."""
+    return subprocess.run(
+        [sys.executable, "-m", "bulqa.cli", "cells", "check", *arguments],
+        cwd=cwd, capture_output=True, text=True, env={**os.environ, **environment},
+    )
+
+
+@pytest.mark.parametrize("corners, names", [
+    ("typ,slow", ["typ_1p20V_25C", "slow_1p08V_125C"]),
+    ("typ,slow,fast", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]),
+    ("slow,fast", ["slow_1p08V_125C", "fast_1p32V_m40C"]),
+])
+def test_check_config_has_no_spec_rows(fake_signoff, tmp_path, corners, names):
+    result = check("INV_X1", "--corners", corners, "--out", str(tmp_path / "check"))
+    assert result.returncode == 0, result.stderr
+    config_path = tmp_path / "check/INV_X1/cells.toml"
+    config = tomllib.loads(config_path.read_text())
+    limits = {c["name"]: c for c in tomllib.loads((ROOT / "signoff/cells.limits.toml").read_text())["corner"]}
+    assert [c["name"] for c in config["corner"]] == names
+    assert config["corner"] == [limits[name] for name in names]
     assert config["library"]["cells"] == ["INV_X1", "TAP"]
-    assert config["include"] == str(tmp_path / "cells.limits.toml")
+    assert config["name"] == "cells"
+    assert not {"include", "spec", "goal", "bench", "fault"} & set(config)
+    assert fake_signoff.read_text().split() == [
+        "run", str(config_path), "--only", "drawn,models", "--out", str(tmp_path / "check/INV_X1/signoff")]
 
 
-def test_check_config_narrows_row_corners(tmp_path, monkeypatch):
-    import tomllib
-    from conftest import ROOT
-    monkeypatch.chdir(ROOT)
-    kept = ["typ_1p20V_25C", "slow_1p08V_125C"]
-    cli.write_check_config("INV_X1", kept, tmp_path)
-    original = tomllib.loads((ROOT / "signoff/cells.limits.toml").read_text())
-    narrowed = tomllib.loads((tmp_path / "cells.limits.toml").read_text())
-    assert len(narrowed["spec"]) == len(original["spec"])
-    for before, after in zip(original["spec"], narrowed["spec"]):
-        if "corners" in before:
-            assert after["corners"] == [c for c in before["corners"] if c in kept]
-            before, after = dict(before), dict(after)
-            del before["corners"], after["corners"]
-        assert before == after
+@pytest.mark.parametrize("status", [0, 1, 2])
+def test_check_passes_signoff_through(fake_signoff, tmp_path, status):
+    result = check("INV_X1", "--out", str(tmp_path / "check"), SIGNOFF_STATUS=str(status))
+    assert result.returncode == status
+    assert result.stdout == "fake signoff: verdict line\n"
 
 
-def test_check_config_row_left_without_corner(tmp_path, monkeypatch):
-    from conftest import ROOT
-    monkeypatch.chdir(ROOT)
-    with pytest.raises(SystemExit):
-        cli.write_check_config("INV_X1", ["fast_1p32V_m40C"], tmp_path)
+def test_check_unbuilt_cell_names_pending_row(fake_signoff, tmp_path):
+    result = check("GQFF_X1", "--out", str(tmp_path / "check"))
+    assert result.returncode != 0
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert "GQFF_X1 is not built yet" in lines[0] and "brief:cell:GQFF_X1" in lines[0]
+    assert fake_signoff.read_text() == ""
+    assert not (tmp_path / "check").exists()
 
 
-def test_build_refuses_cell_without_generator(tmp_path, monkeypatch):
-    from bulqa import catalog
-    cell = catalog.get("GQFF_X1")
-    monkeypatch.setattr(catalog, "built", lambda: (catalog.get("INV_X1"), cell))
-    result = run("cells", "build", "--out", str(tmp_path))
-    assert result.exit_code != 0
-    assert "no generator yet for GQFF_X1" in result.output
-    assert not any(tmp_path.iterdir())
+def test_check_unbuilt_cell_without_pending_row(fake_signoff, tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("brief:cell:DFF_X1   not drawn yet\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    assert cli.pending_row("brief:cell:GQFF_X1") == f"no row brief:cell:GQFF_X1 in {pending}"
+    assert cli.pending_row("brief:cell:DFF_X1") == "pending: brief:cell:DFF_X1 not drawn yet"
+
+
+# ------------------------------------------------------------------------------
+# cells check with the machine's signoff
+# ------------------------------------------------------------------------------
+
+def test_check_real_signoff_is_partial(built, tmp_path):
+    result = check("INV_X1", "--corners", "typ,slow", "--out", str(tmp_path / "check"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    verdict = result.stdout.splitlines()[-1]
+    assert verdict.startswith("SIGNOFF PARTIAL")
+    assert "spec" in verdict.split("not run:")[1]
+
+
+def test_check_real_signoff_refusal_passed_through(built, tmp_path):
+    # signoff's logic check wants a typical corner; its words reach the user
+    result = check("INV_X1", "--corners", "slow,fast", "--out", str(tmp_path / "check"))
+    assert "kinds of corner are missing: typical" in result.stdout
+    assert result.stdout.splitlines()[-1].startswith("SIGNOFF ")

@@ -29,13 +29,20 @@ The two commands below set up and run bulqa on a fresh machine.
 
 | command | result |
 |---|---|
-| `make cells` | creates `.venv`, installs bulqa and builds GDS, LEF and Verilog of every built cell into `build/lib` |
+| `make cells` | creates `.venv`, installs bulqa and builds GDS, LEF, Verilog and CDL of every built cell into `build/lib` |
 | `make test` | builds, runs the tests, then `signoff run signoff/cells.toml` on what was just built |
 
 `make test` is the test command that CI runs. `make views` copies the built
-LEF and Verilog into the committed `lef/` and `verilog/` folders. The checks of
-one cell are run with `bulqa cells check INV_X1 --corners typ,slow`, which
-passes the output and exit status of `signoff run` through unchanged.
+LEF and Verilog into the committed `lef/` and `verilog/` folders. The CDL
+netlists in `build/lib/cdl` are written from the schematics in `cells/` and
+are not committed.
+
+While a cell is being drawn, `bulqa cells check INV_X1 --corners typ,slow`
+runs the drawn and models checks of `signoff` on that cell and TAP at the
+named corners, and passes its output and exit status through unchanged. Its
+verdict is SIGNOFF PARTIAL, because the rows of the specification are judged
+only by the full run of `make test`. A cell that is not built yet is refused
+with its row of signoff/pending.
 
 ## 3 Sign-off
 
