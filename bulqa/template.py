@@ -10,7 +10,7 @@ DBU = 0.001
 
 TRACK_PITCH_Y   = 0.42
 TRACKS          = 12
-CELL_HEIGHT     = 5.04
+CELL_HEIGHT     = round(TRACKS * TRACK_PITCH_Y, 3)
 SITE_NAME       = "HardenedSite"
 SITE_WIDTH      = 0.48
 SITE_SYMMETRY   = "Y"
@@ -20,7 +20,7 @@ CELL_SYMMETRY   = "X Y"
 PIN_TRACK_X0    = 0.24
 PIN_TRACK_PX    = 0.48
 PIN_TRACK_Y0    = 0.0
-PIN_TRACK_PY    = 0.42
+PIN_TRACK_PY    = TRACK_PITCH_Y
 
 # ------------------------------------------------------------------------------
 # Supply rails
@@ -40,12 +40,12 @@ VDD_RAIL_Y      = CELL_HEIGHT
 NWELL_BOTTOM    = 2.52
 NWELL_OVERHANG  = 0.31
 
-# pSD edges as drawn by the first row cells. The p-tap row is covered up to
-# PSD_TAP_TOP, and no pSD lies above PSD_NTAP_BOTTOM (the n-tap row).
+# pSD edges as drawn by the first row cells. pSD covers the p-tap row up to
+# PSD_TAP_TOP and the PMOS band from PSD_PMOS_BOTTOM to PSD_NTAP_BOTTOM, and
+# the n-tap row above it is free of pSD.
 PSD_TAP_TOP     = 0.585
 PSD_PMOS_BOTTOM = NWELL_BOTTOM
 PSD_NTAP_BOTTOM = 4.45
-PSD_OVERHANG    = 0.075
 
 # ------------------------------------------------------------------------------
 # Tap rows
@@ -54,15 +54,7 @@ PSD_OVERHANG    = 0.075
 # Each cell ties its own wells with a p-tap row under VSS and an n-tap row
 # under VDD, each running to within TAP_INSET of both side edges.
 TAP_INSET       = 0.105
-TAP_ROW_HEIGHT  = 0.30
-TAP_CELL        = "TAP"
 TAP_MIN_SITES   = 2
-TAP_EVERY_SITES = 40
-
-
-def sites(width: float) -> float:
-    """Width in sites; a whole number for every legal cell."""
-    return width / SITE_WIDTH
 
 
 def to_dbu(value: float) -> int:

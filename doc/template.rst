@@ -88,9 +88,26 @@ become pins.
 6 Checks
 ========
 
-``tests/test_template.py`` reads every built GDS and LEF and holds each cell
-to the values above, including the tap rows and the pin rule, which the
-sign-off does not judge. Each limit is also tested with a cell altered just
-past it (a width 0.01 um off the site grid, a rail 0.01 um narrow, an NWell
-edge 0.01 um off in either direction, a pSD edge 0.01 um short and a pin that
-misses the nearest track crossing by 0.01 um), and each of these must fail.
+``tests/test_template.py`` reads every built GDS and holds each cell to the
+values above: outline, rails, NWell edge and overhang, the pSD bands of the
+p-tap row and the PMOS, the pSD-free n-tap row, the tap-row inset and the pin
+rule. The LEF is judged against the layout by the lef check of the sign-off,
+not by this test. Each value is also tested with a cell altered just past
+it, and each of the cases below must fail.
+
+======================  ==========================================================
+value                   altered cell
+======================  ==========================================================
+width                   0.01 um off the site grid, wider and narrower
+rail                    inner edge 0.01 um short, VSS and VDD
+NWell lower edge        0.01 um up and down
+NWell overhang          0.01 um more and less at the left, right and top edges
+pSD, p-tap row          upper edge 0.01 um short
+pSD, PMOS               lower edge 0.01 um up and down
+pSD-free n-tap row      PMOS pSD 0.01 um above 4.45 um
+tap-row inset           p-tap and n-tap rows 0.01 um short of either side, in
+                        INV_X1 and TAP
+pin                     a Metal1 bar that misses the nearest track crossing by
+                        0.01 um
+TAP width               one site
+======================  ==========================================================

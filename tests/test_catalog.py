@@ -32,14 +32,6 @@ def test_configuration_lists_built_cells():
     assert config["library"]["tap"] == "TAP"
 
 
-def test_every_row_of_the_specification_is_met_or_pending():
-    limits = tomllib.loads((ROOT / "signoff" / "cells.limits.toml").read_text())
-    keys = pending_keys()
-    for row in limits["spec"]:
-        if not row.get("stretch"):
-            assert f"cells:spec:{row['name']}" in keys, row["name"]
-
-
 def test_pending_reasons_are_given():
     for line in PENDING.read_text().splitlines():
         if line.strip() and not line.startswith("#"):

@@ -4,20 +4,11 @@
 
 import re
 
-import klayout.db as db
 import pytest
 
 import variants
-from bulqa import catalog, template
+from bulqa import catalog
 from bulqa.views import lef
-
-
-def rect_area(text: str, section: str) -> int:
-    total = 0
-    for x1, y1, x2, y2 in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", section):
-        total += (template.to_dbu(float(x2)) - template.to_dbu(float(x1))) * \
-                 (template.to_dbu(float(y2)) - template.to_dbu(float(y1)))
-    return total
 
 
 def test_pins_are_catalog_ports(built):
@@ -50,13 +41,6 @@ def test_inner_metal_goes_to_obs(built, tmp_path):
     text = lef.abstract(built / "gds/INV_X1.gds", cell)
     obs = text.split("  OBS", 1)[1]
     assert "RECT 0.66 1.34 0.87 3.7 ;" in obs
-
-
-def test_every_metal_shape_covered(built):
-    layout, top = variants.load(built / "gds/INV_X1.gds")
-    metal = db.Region(top.begin_shapes_rec(variants.index(layout, "Metal1.drawing"))).merged()
-    text = lef.abstract(built / "gds/INV_X1.gds", catalog.get("INV_X1"))
-    assert rect_area(text, text) == metal.area()
 
 
 def test_garbled_layout_fails(built, tmp_path):

@@ -6,7 +6,7 @@ import pytest
 
 import variants
 from bulqa import catalog
-from bulqa.layout.templatecheck import TemplateError, check_gds, check_lef
+from bulqa.layout.templatecheck import TemplateError, check_gds
 
 BUILT = [cell.name for cell in catalog.built()]
 
@@ -21,10 +21,7 @@ def faults_of(path, name="INV_X1"):
 
 @pytest.mark.parametrize("name", BUILT)
 def test_built_cell_holds_template(built, name):
-    cell = catalog.get(name)
-    gds = built / "gds" / f"{name}.gds"
-    assert check_gds(gds, cell) == []
-    assert check_lef(built / "lef" / f"{name}.lef", gds, cell) == []
+    assert check_gds(built / "gds" / f"{name}.gds", catalog.get(name)) == []
 
 
 # ------------------------------------------------------------------------------
@@ -59,6 +56,33 @@ def test_psd_tap_edge_short(built, tmp_path):
     assert any("pSD does not cover" in fault for fault in faults_of(path))
 
 
+@pytest.mark.parametrize("side", ["left", "right", "top"])
+@pytest.mark.parametrize("delta", [0.01, -0.01])
+def test_nwell_overhang_off(built, tmp_path, side, delta):
+    path = variants.move_nwell_side(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", side, delta)
+    assert any("NWell does not run exactly" in fault for fault in faults_of(path))
+
+
+@pytest.mark.parametrize("delta", [0.01, -0.01])
+def test_psd_pmos_bottom_off(built, tmp_path, delta):
+    path = variants.move_psd_pmos_edge(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "bottom", delta)
+    expected = "does not cover the PMOS band" if delta > 0 else "pSD below the PMOS band edge"
+    assert any(expected in fault for fault in faults_of(path))
+
+
+def test_psd_over_ntap_row(built, tmp_path):
+    path = variants.move_psd_pmos_edge(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "top", 0.01)
+    assert any("over the n-tap row" in fault for fault in faults_of(path))
+
+
+@pytest.mark.parametrize("name", BUILT)
+@pytest.mark.parametrize("row, label", [("p", "p-tap row"), ("n", "n-tap row")])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_tap_row_inset_past(built, tmp_path, name, row, label, side):
+    path = variants.trim_tap_row(built / "gds" / f"{name}.gds", tmp_path / f"{name}.gds", row, side, 0.01)
+    assert any(label in fault and "0.105" in fault for fault in faults_of(path, name))
+
+
 def test_pin_missing_track_crossing(built, tmp_path):
     # track at x = 0.24; a bar from 0.25 misses it by 10 nm and stops short of 0.72
     path = variants.set_pin_span(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "A", 0.25, 0.46)
@@ -88,28 +112,3 @@ def test_garbled_gds(built, tmp_path):
     path = variants.garble(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds")
     with pytest.raises(TemplateError):
         faults_of(path)
-
-
-def test_missing_lef(built, tmp_path):
-    with pytest.raises(TemplateError):
-        check_lef(tmp_path / "INV_X1.lef", built / "gds/INV_X1.gds", catalog.get("INV_X1"))
-
-
-def test_garbled_lef(built, tmp_path):
-    lef = tmp_path / "INV_X1.lef"
-    lef.write_text((built / "lef/INV_X1.lef").read_text().replace("SIZE 1.44 BY", "SIZE x BY"))
-    with pytest.raises(TemplateError):
-        check_lef(lef, built / "gds/INV_X1.gds", catalog.get("INV_X1"))
-
-
-@pytest.mark.parametrize("edit, fault", [
-    (("SITE HardenedSite", "SITE CoreSite"), "LEF site"),
-    (("SIZE 1.44 BY 5.04", "SIZE 1.92 BY 5.04"), "LEF size"),
-    (("CLASS CORE ;", "CLASS CORE WELLTAP ;"), "LEF class"),
-    (("PIN A\n", "PIN AN\n"), "LEF pins"),
-])
-def test_lef_faults(built, tmp_path, edit, fault):
-    lef = tmp_path / "INV_X1.lef"
-    lef.write_text((built / "lef/INV_X1.lef").read_text().replace(*edit))
-    faults = check_lef(lef, built / "gds/INV_X1.gds", catalog.get("INV_X1"))
-    assert any(fault in f for f in faults)

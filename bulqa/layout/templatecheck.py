@@ -2,7 +2,6 @@
 # templatecheck.py : hold a built cell to the row template
 # ------------------------------------------------------------------------------
 
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -29,6 +28,10 @@ def _box(left: float, bottom: float, right: float, top: float) -> db.Region:
 
 def _covers(region: db.Region, area: db.Region) -> bool:
     return (area - region).is_empty()
+
+
+def _um(box: db.Box) -> str:
+    return " ".join(f"{value * template.DBU:.3f}" for value in (box.left, box.bottom, box.right, box.top))
 
 
 def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
@@ -73,19 +76,29 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
 
     # wells and implants
     nwell = _region(layout, top, "NWell.drawing")
+    overhang = template.NWELL_OVERHANG
+    well = _box(-overhang, template.NWELL_BOTTOM, width_um + overhang, template.CELL_HEIGHT + overhang)
     if nwell.is_empty():
         faults.append(f"{name}: no NWell")
     else:
         if nwell.bbox().bottom != template.to_dbu(template.NWELL_BOTTOM):
             faults.append(f"{name}: NWell lower edge at {nwell.bbox().bottom * template.DBU:.3f} um, "
                           f"not {template.NWELL_BOTTOM}")
-        if not _covers(nwell, _box(0, template.NWELL_BOTTOM, width_um, template.CELL_HEIGHT)):
-            faults.append(f"{name}: NWell does not cover the upper part of the cell")
+        if not _covers(nwell, well) or nwell.bbox() != well.bbox():
+            faults.append(f"{name}: NWell does not run exactly {overhang} um beyond the top and "
+                          f"side edges (drawn {_um(nwell.bbox())})")
 
     psd = _region(layout, top, "pSD.drawing")
     if not _covers(psd, _box(0, 0, width_um, template.PSD_TAP_TOP)):
         faults.append(f"{name}: pSD does not cover the p-tap row up to {template.PSD_TAP_TOP} um")
-    stray = psd & _box(0, template.PSD_NTAP_BOTTOM, width_um, template.CELL_HEIGHT)
+    if not _covers(psd, _box(0, template.PSD_PMOS_BOTTOM, width_um, template.PSD_NTAP_BOTTOM)):
+        faults.append(f"{name}: pSD does not cover the PMOS band from {template.PSD_PMOS_BOTTOM} "
+                      f"to {template.PSD_NTAP_BOTTOM} um")
+    low = psd & _box(-1, template.PSD_TAP_TOP, width_um + 1, template.PSD_PMOS_BOTTOM)
+    if not low.is_empty():
+        faults.append(f"{name}: pSD below the PMOS band edge at {template.PSD_PMOS_BOTTOM} um "
+                      f"({_um(low.bbox())})")
+    stray = psd & _box(-1, template.PSD_NTAP_BOTTOM, width_um + 1, template.CELL_HEIGHT + 1)
     if not stray.is_empty():
         faults.append(f"{name}: pSD above {template.PSD_NTAP_BOTTOM} um, over the n-tap row")
 
@@ -98,7 +111,7 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
         reach = template.to_dbu(template.TAP_INSET)
         box = tap.bbox()
         if tap.is_empty() or box.left > reach or box.right < outline.right - reach:
-            faults.append(f"{name}: {label} does not span the cell")
+            faults.append(f"{name}: {label} does not reach within {template.TAP_INSET} um of both side edges")
 
     # pins on track crossings
     labels = lefview._labels(layout, top)
@@ -113,44 +126,4 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
                 db.Region(db.Box(point, point).enlarged(1, 1)))
             if not any(_covers(net, db.Region(db.Box(c, c).enlarged(1, 1))) for c in crossings):
                 faults.append(f"{name}: pin {port.name} covers no Metal2 track crossing")
-    return faults
-
-
-LEF_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
-LEF_SITE = re.compile(r"^\s*SITE\s+(\S+)\s*;", re.M)
-LEF_CLASS = re.compile(r"^\s*CLASS\s+([^;]+);", re.M)
-LEF_PIN = re.compile(r"^\s*PIN\s+(\S+)\s*$", re.M)
-LEF_MACRO = re.compile(r"^MACRO\s+(\S+)\s*$", re.M)
-
-
-def check_lef(path: Path, gds: Path, cell: catalog.Cell) -> list[str]:
-    if not path.is_file():
-        raise TemplateError(f"LEF not found: {path}")
-    text = path.read_text()
-    macros = LEF_MACRO.findall(text)
-    if macros != [cell.name]:
-        raise TemplateError(f"{path}: macros {macros}, expected {cell.name} alone")
-    size = LEF_SIZE.search(text)
-    site = LEF_SITE.search(text)
-    kind = LEF_CLASS.search(text)
-    if not (size and site and kind):
-        raise TemplateError(f"{path}: SIZE, SITE or CLASS missing")
-    try:
-        width, height = float(size.group(1)), float(size.group(2))
-    except ValueError:
-        raise TemplateError(f"{path}: unreadable SIZE line") from None
-
-    faults = []
-    layout, top = lefview.read_layout(gds)
-    outline = lefview.boundary(layout, top)
-    if template.to_dbu(width) != outline.width() or template.to_dbu(height) != outline.height():
-        faults.append(f"{cell.name}: LEF size {width} x {height} differs from the layout's")
-    if site.group(1) != template.SITE_NAME:
-        faults.append(f"{cell.name}: LEF site {site.group(1)}, not {template.SITE_NAME}")
-    expected_class = "CORE WELLTAP" if cell.well_tap else "CORE"
-    if kind.group(1).strip() != expected_class:
-        faults.append(f"{cell.name}: LEF class {kind.group(1).strip()}, not {expected_class}")
-    pins = LEF_PIN.findall(text)
-    if sorted(pins) != sorted(cell.port_names):
-        faults.append(f"{cell.name}: LEF pins {sorted(pins)}, catalog ports {sorted(cell.port_names)}")
     return faults

@@ -78,6 +78,58 @@ def move_psd_tap_edge(path: Path, out: Path, delta: float) -> Path:
     return out
 
 
+def move_nwell_side(path: Path, out: Path, side: str, delta: float) -> Path:
+    """Move one NWell edge outwards by delta (inwards where negative)."""
+    layout, cell = load(path)
+    box = regions(layout, cell, "NWell.drawing").bbox()
+    step = um(delta)
+    left, right, top = box.left, box.right, box.top
+    if side == "left":
+        left -= step
+    elif side == "right":
+        right += step
+    else:
+        top += step
+    replace(cell, index(layout, "NWell.drawing"), db.Region(db.Box(left, box.bottom, right, top)))
+    layout.write(str(out))
+    return out
+
+
+def move_psd_pmos_edge(path: Path, out: Path, edge: str, delta: float) -> Path:
+    """Move the lower or upper edge of the PMOS pSD band up by delta."""
+    layout, cell = load(path)
+    psd = regions(layout, cell, "pSD.drawing")
+    tap = psd & db.Region(db.Box(-10**6, -10**6, 10**6, um(template.PSD_TAP_TOP)))
+    band = (psd - tap).bbox()
+    bottom, top = band.bottom, band.top
+    if edge == "bottom":
+        bottom += um(delta)
+    else:
+        top += um(delta)
+    replace(cell, index(layout, "pSD.drawing"), tap + db.Region(db.Box(band.left, bottom, band.right, top)))
+    layout.write(str(out))
+    return out
+
+
+def trim_tap_row(path: Path, out: Path, row: str, side: str, delta: float) -> Path:
+    """Pull one end of the p-tap or n-tap diffusion in by delta."""
+    layout, cell = load(path)
+    activ = regions(layout, cell, "Activ.drawing")
+    if row == "p":
+        band = db.Box(-10**6, 0, 10**6, um(template.PSD_TAP_TOP))
+    else:
+        band = db.Box(-10**6, um(template.PSD_NTAP_BOTTOM), 10**6, um(template.CELL_HEIGHT))
+    tap = activ & db.Region(band)
+    box = tap.bbox()
+    if side == "left":
+        cut = db.Box(box.left, box.bottom, box.left + um(delta), box.top)
+    else:
+        cut = db.Box(box.right - um(delta), box.bottom, box.right, box.top)
+    replace(cell, index(layout, "Activ.drawing"), activ - db.Region(cut))
+    layout.write(str(out))
+    return out
+
+
 def set_pin_span(path: Path, out: Path, port: str, left: float, right: float) -> Path:
     """Redraw one pin's Metal1 as a bar from left to right, same height."""
     layout, cell = load(path)
