@@ -61,6 +61,9 @@ HARDENED_RULES = (
     "Every storage node is written by its own inverter through its own "
     "clocked pass device, fed from the previous stage's node of the "
     "opposite state. No latch is joined node to node to another.",
+    "No node outside a latch reaches two storage nodes through off devices. "
+    "A struck writer output swings up to 1 V past its rail and opens both "
+    "off pass devices, which writes a same-state pair at once.",
     "Each storage node k has its own clock buffer pair (CLKN_k from CLK, "
     "CLKP_k from CLKN_k) for its master and slave pass devices, so no "
     "internal clock node drives clocked devices of more than one storage "

@@ -15,7 +15,10 @@ or by arithmetic. Row 10 was found while the row template was drawn. Rows 11
 to 13 are cases of a second review of the plan, each run at schematic level
 with the decks under ``benches/review``. Rows 14 to 19 come from a review of
 the plan as changed by rows 10 to 13, made by arithmetic and by schematic-level
-runs whose decks are not kept in the repository.
+runs whose decks are not kept in the repository. Rows 20 to 22 are findings
+16 to 18 of the design review of the architecture, section "Second round,
+after the first cells", shown there by arithmetic and by schematic-level runs
+that are not kept here.
 
 .. list-table::
    :header-rows: 1
@@ -154,9 +157,10 @@ runs whose decks are not kept in the repository.
        row 11, because opening one gate reproduced its sticky strike.
      - critical
      - Each storage node has its own clock buffer pair for its master and
-       slave pass gates, and the latch of row 11 is used. With both, all 364
+       slave pass gates, and the latch of row 11 is used. With both, all 336
        strikes on every clock and storage node, in both clock phases and
-       states, recovered at tt, ss, ff and the four skewed corner points,
+       states, and the 28 runs with no strike recovered at tt, ss, ff and
+       the four skewed corner points,
        and both write polarities worked at ss, sf and fs with 5 fF on every
        slave node (master moved at most 26 mV). New spec rows
        ``seu_gqff_clock``, ``seu_dice_clock`` and ``seu_tdice_clock`` strike
@@ -249,6 +253,44 @@ runs whose decks are not kept in the repository.
        and the rule covers every clocked device of a latch, feedback devices
        included. The rows and the catalog rule say so.
      - Spec rows ``seu_*_clock``.
+
+   * - 20
+     - CLK high and D equal to the stored value. The writer output shared by
+       MA and MC sits at VDD, and a 100 fC strike takes it to between
+       -0.7 and -0.97 V. Both off pass devices then see 0.7 to 0.97 V from
+       gate to source and open, the same-state pair is written together, and
+       Q changes with no clock edge (fs, 1.08 V, 125 C, nMOS-only passes, and
+       110 fC with transmission gates). A writer of MA alone recovered at
+       500 fC. No row struck a writer output.
+     - critical
+     - Every master node has its own writer, and no node outside a latch
+       reaches two storage nodes through off devices. Writer outputs are
+       struck with D equal and opposite to the stored value. The rule is part
+       of each hardened flip-flop's catalog entry.
+     - Spec rows ``seu_gqff_writer``, ``seu_dice_writer`` and
+       ``seu_tdice_writer``, not built yet (``cells:spec:seu_*_writer``), and
+       ``brief:case:shared_writer``.
+   * - 21
+     - State 0 with CLK high. A strike on the C-element output, held high
+       through two series PMOS, takes it to -0.15 V at 20 fC at ss, 1.08 V,
+       125 C, and Q to 0.92 V. The C-element masks strikes on the latch nodes
+       only, not on its own output or on Q.
+     - major
+     - The output stage of every flip-flop is struck, its least glitch charge
+       is printed by its own row, the GQFF_X1 output stage is sized from it,
+       and the datasheet states which nodes the masking covers.
+     - Stretch row ``seu_output`` (``brief:stretch:seu_output``) and
+       ``brief:case:output_glitch``.
+   * - 22
+     - The CI budget lines added to exactly 50 minutes with no line for the
+       whole-die DRC and LVS, and a measured strike run of 1.06 to 1.55 s with
+       a 10 to 20 ps step put the strike line at 11 to 16 minutes against 8.
+     - major
+     - The budget is rebalanced to 50 minutes with a die line, and the die
+       enters CI only after its runs are measured. No corner or row is
+       dropped.
+     - The CI budget table, not written yet (``brief:view:liberty``,
+       ``brief:die:bench_probe``).
 
 2 Checked and found sound
 =========================
