@@ -26,10 +26,13 @@ setup: $(VENV)/.installed
 
 cells: setup
 	$(BIN)/bulqa cells build --out $(OUT)
+	signoff extract signoff/cells.toml
+	$(BIN)/bulqa cells char --out $(OUT)
 
 views: cells
-	mkdir -p lef verilog
+	mkdir -p lef lib verilog
 	cp $(OUT)/lef/*.lef lef/
+	cp $(OUT)/lib/*.lib lib/
 	cp $(OUT)/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------

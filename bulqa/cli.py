@@ -52,12 +52,12 @@ def cells() -> None:
 @click.option("--schematics", type=click.Path(path_type=Path), default=Path("cells"),
               show_default=True, help="Folder of the CELL.spice schematics.")
 def build(out: Path, schematics: Path) -> None:
-    """GDS, LEF, Verilog and CDL for every cell built so far."""
+    """GDS, LEF and CDL for every cell built so far."""
     try:
         kit.root()
         kit.layers()
         from bulqa.layout import rowcells
-        from bulqa.views import cdl, lef, verilog
+        from bulqa.views import cdl, lef
     except (kit.SetupError, ImportError) as error:
         fail(str(error).splitlines()[0])
 
@@ -75,7 +75,7 @@ def build(out: Path, schematics: Path) -> None:
     results = []
     try:
         with Progress(console=console, transient=True) as progress:
-            task = progress.add_task("layout", total=len(names) * 4 + 1)
+            task = progress.add_task("layout", total=len(names) * 3 + 1)
             gds_files = rowcells.write(names, out / "gds")
             progress.advance(task, len(names))
             lef.write_site(out / "lef")
@@ -84,19 +84,86 @@ def build(out: Path, schematics: Path) -> None:
                 cell = catalog.get(path.stem)
                 lef_path = lef.write(path, cell, out / "lef")
                 progress.advance(task)
-                verilog_path = verilog.write(cell, out / "verilog")
-                progress.advance(task)
                 cdl_path = cdl.write(netlists[cell.name], cell, out / "cdl")
                 progress.advance(task)
-                results.append((cell.name, path, lef_path, verilog_path, cdl_path))
+                results.append((cell.name, path, lef_path, cdl_path))
     except (kit.SetupError, lef.LefError, ValueError) as error:
         fail(str(error).splitlines()[0])
 
     table = Table(title=f"bulqa cells build: {out}")
-    for column in ("cell", "GDS", "LEF", "Verilog", "CDL"):
+    for column in ("cell", "GDS", "LEF", "CDL"):
         table.add_column(column)
     for name, *paths in results:
         table.add_row(name, *(path.name for path in paths))
+    Console().print(table)
+
+
+# ------------------------------------------------------------------------------
+# cells char
+# ------------------------------------------------------------------------------
+
+@cells.command("char")
+@click.option("--out", type=click.Path(path_type=Path), default=Path("build/lib"),
+              show_default=True, help="Library folder; its gds/ gives the cell areas.")
+@click.option("--netlists", type=click.Path(path_type=Path), default=Path("build/extracted"),
+              show_default=True, help="Netlists written by signoff extract.")
+@click.option("--work", type=click.Path(path_type=Path), default=Path("build/char"),
+              show_default=True, help="Run folders, one a ngspice process.")
+@click.option("--corners", default="typ,slow,fast", show_default=True)
+@click.option("--jobs", type=int, default=0, help="Workers; 0 takes the number of cores.")
+def char(out: Path, netlists: Path, work: Path, corners: str, jobs: int) -> None:
+    """Liberty at each corner and Verilog from the typical one.
+
+    Every built cell is simulated with ngspice on the netlist that
+    signoff extract wrote. Nothing is written unless every run passes. The
+    Verilog models are written only when the typical corner is among those
+    run, because their specify delays come from its Liberty.
+    """
+    try:
+        kit.root()
+        from bulqa.char import characterise, corners as corner_table, spice
+        from bulqa.views import lef, liberty, verilog
+        chosen = [corner_table.get(name.strip()) for name in corners.split(",")]
+    except (kit.SetupError, ImportError, ValueError) as error:
+        fail(str(error).splitlines()[0])
+
+    cells_built = list(catalog.built())
+    try:
+        areas = {}
+        for cell in cells_built:
+            layout, top = lef.read_layout(out / "gds" / f"{cell.name}.gds")
+            box = lef.boundary(layout, top)
+            areas[cell.name] = round(box.width() * box.height() * layout.dbu * layout.dbu, 6)
+        planned = characterise.jobs(cells_built, chosen, netlists, work)
+    except (kit.SetupError, lef.LefError, spice.SimulationError, characterise.CharError) as error:
+        fail(str(error).splitlines()[0])
+
+    try:
+        with Progress(console=console, transient=True) as progress:
+            task = progress.add_task("ngspice", total=len(planned))
+            data = characterise.characterise(
+                cells_built, chosen, netlists, work, jobs or None,
+                advance=lambda: progress.advance(task))
+        texts = {corner.name: liberty.library(corner, cells_built, data[corner.name], areas)
+                 for corner in chosen}
+        models = {}
+        if corner_table.TYPICAL in chosen:
+            typical = liberty.parse_liberty(texts[corner_table.TYPICAL.name])
+            models = {cell.name: verilog.module(cell, typical) for cell in cells_built}
+    except (kit.SetupError, spice.SimulationError, characterise.CharError,
+            liberty.LibertyError, ValueError) as error:
+        fail(str(error).splitlines()[0])
+
+    table = Table(title=f"bulqa cells char: {out}")
+    for column in ("corner", "Liberty", "cells", "ngspice processes"):
+        table.add_column(column)
+    for corner in chosen:
+        path = liberty.write(texts[corner.name], corner, out / "lib")
+        count = sum(1 for job in planned if job.corner == corner)
+        table.add_row(corner.name, path.name, str(len(cells_built)), str(count))
+    for name, text in models.items():
+        (out / "verilog").mkdir(parents=True, exist_ok=True)
+        (out / "verilog" / f"{name}.v").write_text(text)
     Console().print(table)
 
 

@@ -172,3 +172,74 @@ def test_check_real_signoff_refusal_passed_through(built, tmp_path):
     result = check("INV_X1", "--corners", "slow,fast", "--out", str(tmp_path / "check"))
     assert "kinds of corner are missing: typical" in result.stdout
     assert result.stdout.splitlines()[-1].startswith("SIGNOFF ")
+
+
+# ------------------------------------------------------------------------------
+# cells char
+# ------------------------------------------------------------------------------
+
+def char_arguments(built, tmp_path, *more):
+    out = tmp_path / "lib"
+    (out / "gds").mkdir(parents=True)
+    for path in (built / "gds").glob("*.gds"):
+        (out / "gds" / path.name).write_bytes(path.read_bytes())
+    return out, ["cells", "char", "--out", str(out), "--netlists", str(ROOT / "build/extracted"),
+                 "--work", str(tmp_path / "work"), *more]
+
+
+def written(out):
+    return sorted(p.name for p in out.iterdir())
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 3", "exit status 3"),
+    ("true", "no record"),
+    ("echo '@leak 0 vdd=-1e-11'", "garbled record"),
+])
+def test_char_stops_on_failed_run(built, tmp_path, monkeypatch, script, message):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    out, arguments = char_arguments(built, tmp_path)
+    result = run(*arguments)
+    assert result.exit_code != 0
+    line = result.output.strip()
+    assert "\n" not in line and message in line
+    assert "INV_X1 at typ_1p20V_25C" in line and "deck.sp" in line
+    assert written(out) == ["gds"]
+
+
+def test_char_unknown_corner(built, tmp_path):
+    out, arguments = char_arguments(built, tmp_path, "--corners", "typ,hot")
+    result = run(*arguments)
+    assert result.exit_code != 0
+    assert "unknown corner 'hot'" in result.output
+    assert written(out) == ["gds"]
+
+
+def test_char_with_wrong_kit(built, tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "KIT", "nokit")
+    out, arguments = char_arguments(built, tmp_path)
+    result = run(*arguments)
+    assert result.exit_code != 0
+    assert "nokit not found" in result.output
+    assert written(out) == ["gds"]
+
+
+def test_char_missing_netlist(built, tmp_path):
+    out, arguments = char_arguments(built, tmp_path)
+    arguments[arguments.index("--netlists") + 1] = str(tmp_path / "none")
+    result = run(*arguments)
+    assert result.exit_code != 0
+    assert "INV_X1: no extracted netlist" in result.output
+    assert written(out) == ["gds"]
+
+
+def test_char_without_typical_writes_no_verilog(built, tmp_path):
+    out, arguments = char_arguments(built, tmp_path, "--corners", "fast")
+    result = run(*arguments)
+    assert result.exit_code == 0, result.output
+    assert written(out) == ["gds", "lib"]
+    assert written(out / "lib") == ["bulqa_fast_1p32V_m40C.lib"]

@@ -7,9 +7,10 @@ central cell. DICE, feedback-transistor DICE, unguarded Quatro and an
 unhardened reference flip-flop stand beside it, and every one is compared
 after extraction with the kit's sg13g2_dfrbp_1.
 
-The library so far holds INV_X1 and the well-tie cell TAP. The cells still to
-come, and every figure of the specification not met yet, are listed in
-signoff/pending.
+The library so far holds INV_X1 and the well-tie cell TAP, characterised at
+the typical, slow and fast corners by the project's own ngspice benches on
+the extracted netlists. The cells still to come, and every figure of the
+specification not met yet, are listed in signoff/pending.
 
 ## 1 Requirements
 
@@ -20,7 +21,8 @@ into a virtual environment by the Makefile.
 |---|---|
 | Python 3.11 | bulqa and its pinned packages (pyproject.toml) |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, layer table, DRC and LVS decks |
-| KLayout, Magic, Netgen, ngspice | used by the sign-off |
+| ngspice | characterisation by bulqa, and the sign-off |
+| KLayout, Magic, Netgen | used by the sign-off |
 | `signoff` | the project's sign-off command |
 
 ## 2 Use
@@ -29,11 +31,12 @@ The two commands below set up and run bulqa on a fresh machine.
 
 | command | result |
 |---|---|
-| `make cells` | creates `.venv`, installs bulqa and builds GDS, LEF, Verilog and CDL of every built cell into `build/lib` |
+| `make cells` | creates `.venv`, installs bulqa, builds GDS, LEF and CDL of every built cell into `build/lib`, extracts them with `signoff extract`, and writes Liberty at three corners and Verilog from the extracted netlists |
 | `make test` | builds, runs the tests, then `signoff run signoff/cells.toml` on what was just built |
 
 `make test` is the test command that CI runs. `make views` copies the built
-LEF and Verilog into the committed `lef/` and `verilog/` folders. The CDL
+LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/`
+folders, which the sign-off compares with the ones just built. The CDL
 netlists in `build/lib/cdl` are written from the schematics in `cells/` and
 are not committed.
 
@@ -56,4 +59,5 @@ signoff/pending with its reason, and it is not a sign-off.
 | document | contents |
 |---|---|
 | doc/template.rst | row template: height, site, rails, wells, pins, taps |
+| doc/characterisation.rst | characterisation benches, their definitions and the CI budget |
 | doc/design_review.rst | failing cases found against the design, their fixes and the runs that cover them |
