@@ -22,6 +22,7 @@ class Cell:
     built: bool = False
     storage_nodes: tuple[str, ...] = ()
     well_tap: bool = False
+    filler: bool = False
     description: str = ""
     rules: tuple[str, ...] = field(default=())
 
@@ -121,7 +122,8 @@ CELLS = (
          description="Buffer, four times the drive of INV_X1."),
     Cell("TIEHI", (Y,) + SUPPLY, "1", "flexcell", "2"),
     Cell("TIELO", (Y,) + SUPPLY, "0", "flexcell", "2"),
-    Cell("FILL", SUPPLY, "", "flexcell", "0"),
+    Cell("FILL", SUPPLY, "", "flexcell", "0", built=True, filler=True,
+         description="Filler, one site, wells and rails only."),
     Cell("QUATROFF_X1", FLOP, "IQ", "klayout", "about 36",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
          description="Unguarded Quatro flip-flop."),

@@ -70,10 +70,12 @@ The Verilog models take their function from the catalog and their specify
 delays from the typical Liberty, at input transition 0.3294 ns and load
 0.0648 pF.
 
-TAP has no device and no logic. Its Liberty entry holds its area and its
-measured leakage of 0, and it is marked ``dont_use`` and ``dont_touch``. The sign-off
-judges it by the bench ``benches/tap_supply.sp``, whose row ``tap_supply``
-bounds the static current between its rails at 1 pA at every corner.
+TAP and FILL have no device and no logic. Their Liberty entries hold their
+area and their measured leakage of 0, and they are marked ``dont_use`` and
+``dont_touch`` (FILL also ``is_filler_cell``). The sign-off judges them by the
+bench ``benches/supply_current.sp``, whose rows ``tap_supply`` and
+``fill_supply`` bound the static current between their rails at 1 pA at every
+corner.
 
 3 CI budget
 ===========
@@ -88,13 +90,13 @@ cell       process                 a corner     three
 INV_X1     table A to Y            1 (49 runs)  3 (147)
 INV_X1     leakage and pins        1 (3 runs)   3 (9)
 TAP        leakage                 1 (1 run)    3 (3)
-total                              3 (53 runs)  9 (159)
+FILL       leakage                 1 (1 run)    3 (3)
+total                              4 (54 runs)  12 (162)
 =========  ======================  ===========  ==========
 
 The minutes below were measured on two cores of this machine, with each
 stage of ``make test`` started under ``taskset -c 0,1`` and the virtual
-environment already installed. The tree measured is the one committed with
-this table.
+environment already installed, on commit c512c5d (INV_X1 and TAP).
 
 .. list-table::
    :header-rows: 1

@@ -72,6 +72,11 @@ TAP is a CLASS CORE WELLTAP cell of two sites that holds only the tap rows.
 The block flow places it at each row end and every 40 sites. A one-site tie
 fails Act.d on its own, so TAP is never narrower than two sites.
 
+FILL is a CLASS CORE SPACER cell of one site with rails and NWell only. It
+holds no device, so it needs neither implants nor tap rows, and the template
+test holds it to the outline, rails and NWell alone. It passes the kit's DRC
+deck between taps and beside every other cell in the sign-off.
+
 Inside the hardened cells, p-tap and n-tap stripes are placed between the
 diffusions of same-state node pairs (A and C, B and D of each latch).
 

@@ -115,19 +115,30 @@ def check(*arguments, cwd=ROOT, **environment):
     ("typ,slow,fast", ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]),
     ("slow,fast", ["slow_1p08V_125C", "fast_1p32V_m40C"]),
 ])
-def test_check_config_has_no_spec_rows(fake_signoff, tmp_path, corners, names):
+def test_check_config_has_no_spec_rows(fake_signoff, built, tmp_path, corners, names):
     result = check("INV_X1", "--corners", corners, "--out", str(tmp_path / "check"))
     assert result.returncode == 0, result.stderr
     config_path = tmp_path / "check/INV_X1/cells.toml"
     config = tomllib.loads(config_path.read_text())
     limits = {c["name"]: c for c in tomllib.loads((ROOT / "signoff/cells.limits.toml").read_text())["corner"]}
     assert [c["name"] for c in config["corner"]] == names
-    assert config["corner"] == [limits[name] for name in names]
+    for corner in config["corner"]:
+        lib = corner.pop("lib")
+        assert lib == [str(tmp_path / f"check/INV_X1/lib/bulqa_{corner['name']}.lib")]
+        assert corner == {key: value for key, value in limits[corner["name"]].items() if key != "lib"}
     assert config["library"]["cells"] == ["INV_X1", "TAP"]
     assert config["name"] == "cells"
     assert not {"include", "spec", "goal", "bench", "fault"} & set(config)
     assert fake_signoff.read_text().split() == [
         "run", str(config_path), "--only", "drawn,models", "--out", str(tmp_path / "check/INV_X1/signoff")]
+
+
+def test_check_liberty_narrowed_to_the_cell(fake_signoff, built, tmp_path):
+    result = check("INV_X1", "--corners", "typ", "--out", str(tmp_path / "check"))
+    assert result.returncode == 0, result.stderr
+    from liberty.parser import parse_liberty
+    library = parse_liberty((tmp_path / "check/INV_X1/lib/bulqa_typ_1p20V_25C.lib").read_text())
+    assert [group.args[0] for group in library.get_groups("cell")] == ["INV_X1", "TAP"]
 
 
 @pytest.mark.parametrize("status", [0, 1, 2])

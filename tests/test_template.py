@@ -9,6 +9,7 @@ from bulqa import catalog
 from bulqa.layout.templatecheck import TemplateError, check_gds
 
 BUILT = [cell.name for cell in catalog.built()]
+TIED = [cell.name for cell in catalog.built() if not cell.filler]
 
 
 def faults_of(path, name="INV_X1"):
@@ -39,10 +40,11 @@ def test_width_on_site_grid_passes(built, tmp_path):
     assert faults_of(path, "TAP") == []
 
 
+@pytest.mark.parametrize("name", BUILT)
 @pytest.mark.parametrize("supply", ["VSS", "VDD"])
-def test_rail_narrow(built, tmp_path, supply):
-    path = variants.trim_rail(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", supply, 0.01)
-    assert any(f"{supply} rail" in fault for fault in faults_of(path))
+def test_rail_narrow(built, tmp_path, name, supply):
+    path = variants.trim_rail(built / "gds" / f"{name}.gds", tmp_path / f"{name}.gds", supply, 0.01)
+    assert any(f"{supply} rail" in fault for fault in faults_of(path, name))
 
 
 @pytest.mark.parametrize("delta", [0.01, -0.01])
@@ -75,7 +77,7 @@ def test_psd_over_ntap_row(built, tmp_path):
     assert any("over the n-tap row" in fault for fault in faults_of(path))
 
 
-@pytest.mark.parametrize("name", BUILT)
+@pytest.mark.parametrize("name", TIED)
 @pytest.mark.parametrize("row, label", [("p", "p-tap row"), ("n", "n-tap row")])
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_tap_row_inset_past(built, tmp_path, name, row, label, side):
@@ -92,6 +94,13 @@ def test_pin_missing_track_crossing(built, tmp_path):
 def test_pin_on_track_crossing_passes(built, tmp_path):
     path = variants.set_pin_span(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "A", 0.14, 0.35)
     assert faults_of(path) == []
+
+
+def test_filler_needs_no_implant_or_tie(built):
+    assert faults_of(built / "gds/FILL.gds", "FILL") == []
+    unmarked = catalog.Cell("FILL", catalog.SUPPLY, "", "flexcell", "0")
+    faults = check_gds(built / "gds/FILL.gds", unmarked)
+    assert any("p-tap row" in fault for fault in faults)
 
 
 def test_tap_too_narrow(built, tmp_path):

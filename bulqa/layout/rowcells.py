@@ -12,6 +12,7 @@ from bulqa import catalog, kit, template
 RECIPES = {
     "INV_X1": (("inv", {"drive": 1}), {"i": "A", "nq": "Y"}),
     "TAP":    (("fill", {"well_tie": True, "width": template.TAP_MIN_SITES}), {}),
+    "FILL":   (("fill", {"width": 1}), {}),
 }
 SUPPLY_NAMES = {"vdd": "VDD", "vss": "VSS"}
 

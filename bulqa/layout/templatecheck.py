@@ -88,6 +88,29 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
             faults.append(f"{name}: NWell does not run exactly {overhang} um beyond the top and "
                           f"side edges (drawn {_um(nwell.bbox())})")
 
+    # A filler holds no device, so it needs neither implants nor well ties.
+    if not cell.filler:
+        faults += _implants_and_taps(layout, top, name, width_um, nwell, outline)
+
+    # pins on track crossings
+    labels = lefview._labels(layout, top)
+    crossings = [db.Point(template.to_dbu(x), template.to_dbu(y))
+                 for x in template.pin_tracks_x(width_um) for y in template.pin_tracks_y()]
+    for port in cell.signal_ports:
+        if port.name not in labels:
+            faults.append(f"{name}: port {port.name} has no label")
+            continue
+        for metal, point in labels[port.name]:
+            net = _region(layout, top, f"{metal}.drawing").interacting(
+                db.Region(db.Box(point, point).enlarged(1, 1)))
+            if not any(_covers(net, db.Region(db.Box(c, c).enlarged(1, 1))) for c in crossings):
+                faults.append(f"{name}: pin {port.name} covers no Metal2 track crossing")
+    return faults
+
+
+def _implants_and_taps(layout: db.Layout, top: db.Cell, name: str, width_um: float,
+                       nwell: db.Region, outline: db.Box) -> list[str]:
+    faults = []
     psd = _region(layout, top, "pSD.drawing")
     if not _covers(psd, _box(0, 0, width_um, template.PSD_TAP_TOP)):
         faults.append(f"{name}: pSD does not cover the p-tap row up to {template.PSD_TAP_TOP} um")
@@ -112,18 +135,4 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
         box = tap.bbox()
         if tap.is_empty() or box.left > reach or box.right < outline.right - reach:
             faults.append(f"{name}: {label} does not reach within {template.TAP_INSET} um of both side edges")
-
-    # pins on track crossings
-    labels = lefview._labels(layout, top)
-    crossings = [db.Point(template.to_dbu(x), template.to_dbu(y))
-                 for x in template.pin_tracks_x(width_um) for y in template.pin_tracks_y()]
-    for port in cell.signal_ports:
-        if port.name not in labels:
-            faults.append(f"{name}: port {port.name} has no label")
-            continue
-        for metal, point in labels[port.name]:
-            net = _region(layout, top, f"{metal}.drawing").interacting(
-                db.Region(db.Box(point, point).enlarged(1, 1)))
-            if not any(_covers(net, db.Region(db.Box(c, c).enlarged(1, 1))) for c in crossings):
-                faults.append(f"{name}: pin {port.name} covers no Metal2 track crossing")
     return faults

@@ -149,7 +149,7 @@ def abstract(path: Path, cell: catalog.Cell) -> str:
 
     return MACRO.render(
         name=cell.name,
-        class_="CORE WELLTAP" if cell.well_tap else "CORE",
+        class_="CORE WELLTAP" if cell.well_tap else "CORE SPACER" if cell.filler else "CORE",
         width=outline.width(), height=outline.height(),
         symmetry=template.CELL_SYMMETRY, site=template.SITE_NAME,
         pins=pins, obstructions=obstructions, um=_um,

@@ -102,6 +102,8 @@ def _cell(cell: catalog.Cell, data: CellData, area: float, grid: benches.Grid) -
                 value=number(value), when=EscapedString(logic.when(state)))))
     if not logic.outputs(cell):
         attributes += _attributes(dont_touch="true", dont_use="true")
+    if cell.filler:
+        attributes += _attributes(is_filler_cell="true")
 
     for pin in logic.inputs(cell):
         rise, fall = data.capacitance[pin]

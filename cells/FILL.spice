@@ -1,0 +1,5 @@
+* ------------------------------------------------------------------------------
+* FILL.spice : filler cell, no devices
+* ------------------------------------------------------------------------------
+.subckt FILL VDD VSS
+.ends FILL

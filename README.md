@@ -7,7 +7,8 @@ central cell. DICE, feedback-transistor DICE, unguarded Quatro and an
 unhardened reference flip-flop stand beside it, and every one is compared
 after extraction with the kit's sg13g2_dfrbp_1.
 
-The library so far holds INV_X1 and the well-tie cell TAP, characterised at
+The library so far holds INV_X1, the well-tie cell TAP and the filler FILL,
+characterised at
 the typical, slow and fast corners by the project's own ngspice benches on
 the extracted netlists. The cells still to come, and every figure of the
 specification not met yet, are listed in signoff/pending.
