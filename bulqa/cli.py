@@ -56,13 +56,15 @@ def build(out: Path, schematics: Path) -> None:
     try:
         kit.root()
         kit.layers()
-        from bulqa.layout import rowcells
+        from bulqa.layout import generator, recipes, rowcells, rules
         from bulqa.views import cdl, lef
     except (kit.SetupError, ImportError) as error:
         fail(str(error).splitlines()[0])
 
     names = [cell.name for cell in catalog.built()]
-    unknown = [name for name in names if name not in rowcells.RECIPES]
+    rows = [name for name in names if name in rowcells.RECIPES]
+    drawn = [name for name in names if name in recipes.RECIPES]
+    unknown = [name for name in names if name not in rows + drawn]
     if unknown:
         fail(f"no generator yet for {', '.join(unknown)}")
 
@@ -76,7 +78,14 @@ def build(out: Path, schematics: Path) -> None:
     try:
         with Progress(console=console, transient=True) as progress:
             task = progress.add_task("layout", total=len(names) * 3 + 1)
-            gds_files = rowcells.write(names, out / "gds")
+            layouts = rowcells.generate(rows) if rows else {}
+            for name in drawn:
+                layouts[name] = generator.generate(name, recipes.RECIPES[name])
+            gds_files = []
+            (out / "gds").mkdir(parents=True, exist_ok=True)
+            for name in names:
+                gds_files.append(out / "gds" / f"{name}.gds")
+                layouts[name].write(str(gds_files[-1]))
             progress.advance(task, len(names))
             lef.write_site(out / "lef")
             progress.advance(task)
@@ -87,7 +96,7 @@ def build(out: Path, schematics: Path) -> None:
                 cdl_path = cdl.write(netlists[cell.name], cell, out / "cdl")
                 progress.advance(task)
                 results.append((cell.name, path, lef_path, cdl_path))
-    except (kit.SetupError, lef.LefError, ValueError) as error:
+    except (kit.SetupError, lef.LefError, rules.RuleError, ValueError) as error:
         fail(str(error).splitlines()[0])
 
     table = Table(title=f"bulqa cells build: {out}")

@@ -1,0 +1,590 @@
+# ------------------------------------------------------------------------------
+# generator.py : transistor cells drawn with klayout.db
+# ------------------------------------------------------------------------------
+
+import heapq
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from bulqa import catalog, kit, template
+from bulqa.layout.rules import rule, snap_up
+
+SUPPLIES = ("VDD", "VSS")
+ROUTE_PASSES = 60       # negotiation passes before a cell is given up
+
+
+class GeneratorError(ValueError):
+    """A cell that cannot be drawn; the message is one line naming the cell."""
+
+
+@dataclass(frozen=True)
+class Gate:
+    net:  str
+    nmos: float | None        # width in um, None where the column has no NMOS
+    pmos: float | None
+    pnet: str | None = None   # the PMOS gate's own net, which splits the poly
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return (self.net,) if self.pnet in (None, self.net) else (self.net, self.pnet)
+
+
+@dataclass(frozen=True)
+class Recipe:
+    """Devices in one row of columns: diffusion stations between gates.
+
+    Each station names its NMOS and PMOS diffusion nets (None leaves that row
+    without diffusion). Gate k lies between stations k and k + 1; a gate of
+    None breaks the diffusion there.
+    """
+    stations: tuple[tuple[str | None, str | None], ...]
+    gates:    tuple[Gate | None, ...]
+    labels:   tuple[str, ...] = ()     # inner nets labelled on Metal1
+    spread:   bool = False             # two grid steps between a gate and a signal station
+
+
+# ------------------------------------------------------------------------------
+# Derived dimensions
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Dimensions:
+    pitch:     float      # gate to gate
+    step:      float      # routing grid
+    left:      float      # first station from the cell edge
+    n_bottom:  float      # NMOS diffusion band
+    n_top:     float
+    p_bottom:  float      # PMOS diffusion band
+    p_top:     float
+    channel:   float      # poly contact row
+    contact:   float
+    contact_pitch: float
+    via_half:  float      # Via1 pad on Metal2, and across it on Metal1
+    via_long:  float      # Via1 pad along Metal1, long enough for its area rule
+    m1_half:   float
+    m2_half:   float
+    tap_height: float
+
+
+def dimensions() -> Dimensions:
+    grid = rule("grid") * 4
+    pitch = snap_up(rule("Gat_a") + 2 * rule("Cnt_f") + rule("Cnt_a"), grid)
+    left = snap_up(rule("Act_b") / 2 + rule("Cnt_c") + rule("Cnt_a") / 2, grid)
+    return Dimensions(
+        pitch=pitch,
+        step=pitch / 2,
+        left=left,
+        n_bottom=snap_up(template.PSD_TAP_TOP + rule("pSD_j"), rule("grid") * 2),
+        n_top=round(template.NWELL_BOTTOM - rule("NW_d"), 3),
+        p_bottom=round(template.NWELL_BOTTOM + rule("NW_c"), 3),
+        p_top=round(template.PSD_NTAP_BOTTOM - rule("pSD_i"), 3),
+        channel=template.NWELL_BOTTOM,
+        contact=rule("Cnt_a"),
+        contact_pitch=rule("Cnt_a") + rule("Cnt_b"),
+        via_half=round(rule("V1_a") / 2 + rule("V1_c1"), 3),
+        via_long=snap_up(rule("M1_d") / (rule("V1_a") + 2 * rule("V1_c1")) / 2, rule("grid")),
+        m1_half=rule("M1_a") / 2,
+        m2_half=rule("Mn_a") / 2,
+        tap_height=snap_up(rule("Cnt_a") + 2 * rule("Cnt_c"), rule("grid") * 2),
+    )
+
+
+# ------------------------------------------------------------------------------
+# Shapes
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Drawing:
+    shapes: dict[str, list[tuple[db.Box, str | None]]] = field(default_factory=dict)
+    texts:  list[tuple[str, float, float]] = field(default_factory=list)
+
+    def box(self, layer: str, left: float, bottom: float, right: float, top: float,
+            net: str | None = None) -> db.Box:
+        shape = db.Box(template.to_dbu(left), template.to_dbu(bottom),
+                       template.to_dbu(right), template.to_dbu(top))
+        self.shapes.setdefault(layer, []).append((shape, net))
+        return shape
+
+    def around(self, layer: str, x: float, y: float, half_x: float, half_y: float,
+               net: str | None = None) -> db.Box:
+        return self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y, net)
+
+
+def _contacts(drawing: Drawing, dims: Dimensions, x: float, bottom: float, top: float) -> tuple[float, float]:
+    """A column of contacts on diffusion from bottom to top; their span."""
+    enclosure = rule("Cnt_c")
+    first = top - enclosure - dims.contact
+    count = int((top - bottom - 2 * enclosure - dims.contact) / dims.contact_pitch + 1e-6) + 1
+    if count < 1:
+        raise GeneratorError(f"diffusion of {top - bottom:.3f} um holds no contact")
+    lows = [round(first - n * dims.contact_pitch, 3) for n in range(count)]
+    for low in lows:
+        drawing.box("Cont.drawing", x - dims.contact / 2, low, x + dims.contact / 2, low + dims.contact)
+    return min(lows), max(lows) + dims.contact
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Placed:
+    width:    float
+    drawing:  Drawing
+    groups:   dict[str, list[set[tuple[int, int, int]]]]   # net to terminals (i, j, layer)
+    columns:  int
+
+
+def place(name: str, recipe: Recipe) -> Placed:
+    dims = dimensions()
+    if len(recipe.gates) != len(recipe.stations) - 1:
+        raise GeneratorError(f"{name}: {len(recipe.gates)} gates for {len(recipe.stations)} stations")
+    height = template.CELL_HEIGHT
+    drawing = Drawing()
+    extension = rule("Cnt_c") + dims.contact / 2
+
+    # every net met at a gate, a port or more than one station needs a contact
+    uses: dict[str, int] = {}
+    for nmos, pmos in recipe.stations:
+        for net in (nmos, pmos):
+            if net:
+                uses[net] = uses.get(net, 0) + 1
+    for gate in recipe.gates:
+        for net in gate.nets if gate else ():
+            uses[net] = uses.get(net, 0) + 2
+    ports = set(catalog.get(name).port_names) if name in catalog.BY_NAME else set()
+
+    def contacted(net: str) -> bool:
+        return uses.get(net, 0) > 1 or net in ports or net in SUPPLIES or net in recipe.labels
+
+    # A spread recipe leaves a free grid column beside each signal station, so
+    # the gate next to it can reach Metal2 past the station's own link.
+    def gap(k: int) -> float:
+        signal = any(net and net not in SUPPLIES and contacted(net) for net in recipe.stations[k])
+        return dims.pitch if recipe.spread and signal else dims.step
+
+    station_x = [dims.left]
+    gate_x = []
+    for k, gate in enumerate(recipe.gates):
+        if gate is None:
+            gate_x.append(None)
+            station_x.append(round(station_x[k] + dims.pitch, 3))
+            continue
+        gate_x.append(round(station_x[k] + gap(k), 3))
+        station_x.append(round(gate_x[k] + gap(k + 1), 3))
+    width = snap_up(station_x[-1] + extension + rule("Act_b") / 2, template.SITE_WIDTH)
+
+    groups: dict[str, list[set]] = {}
+
+    def node(x: float, y: float) -> tuple[int, int]:
+        return (round((x - dims.left) / dims.step), round((y - dims.channel) / dims.step))
+
+    # Diffusion keeps as near its rail as a contact off the rail allows, so
+    # narrow devices leave the channel between the bands free for Metal1.
+    reach = template.RAIL_WIDTH + rule("M1_b") + rule("M1_c1") + dims.contact + rule("Cnt_c")
+
+    def extent(row: int, w: float) -> tuple[float, float]:
+        if row == 0:
+            low = max(dims.n_bottom, round(reach - w, 3))
+            return low, round(low + w, 3)
+        high = min(dims.p_top, round(height - reach + w, 3))
+        return round(high - w, 3), high
+
+    for row in (0, 1):
+        widths = [None if gate is None else gate.nmos if row == 0 else gate.pmos
+                  for gate in recipe.gates]
+        for k, w in enumerate(widths):
+            if w is None:
+                continue
+            low, high = extent(row, w)
+            if w < rule("Act_a") or low < (dims.n_bottom, dims.p_bottom)[row] - 1e-6 \
+                    or high > (dims.n_top, dims.p_top)[row] + 1e-6:
+                raise GeneratorError(f"{name}: device width {w} um at gate {k} does not fit its band")
+            for side in (k, k + 1):
+                if recipe.stations[side][row] is None:
+                    raise GeneratorError(f"{name}: gate {k} has no diffusion at station {side}")
+
+            # a wider device keeps its narrower neighbours' gates clear by Gat.d
+            left, right = station_x[k] - extension, station_x[k + 1] + extension
+            clearance = rule("Gat_a") / 2 + rule("Gat_d")
+            if k > 0 and widths[k - 1] and widths[k - 1] < w:
+                left = max(left, gate_x[k - 1] + clearance)
+            if k + 1 < len(widths) and widths[k + 1] and widths[k + 1] < w:
+                right = min(right, gate_x[k + 1] - clearance)
+            drawing.box("Activ.drawing", left, low, right, high)
+
+        for k, nets in enumerate(recipe.stations):
+            net = nets[row]
+            if net is None or not contacted(net):
+                continue
+            near = [widths[g] for g in (k - 1, k) if 0 <= g < len(widths) and widths[g]]
+            if not near:
+                raise GeneratorError(f"{name}: station {k} has diffusion but no device")
+            # Where the two devices differ in width, contacts keep to the
+            # narrower one, whose neighbour gate the wider diffusion must clear.
+            spans = [extent(row, width) for width in near]
+            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            if net not in SUPPLIES:
+                clear = template.RAIL_WIDTH + rule("M1_b") + rule("M1_c1")
+                low, high = max(low, clear - rule("Cnt_c")), min(high, height - clear + rule("Cnt_c"))
+                if high - low < dims.contact + 2 * rule("Cnt_c") - 1e-6:
+                    raise GeneratorError(f"{name}: no room for a contact of {net} off the rail")
+            first, last = _contacts(drawing, dims, station_x[k], low, high)
+            bottom, top = first - rule("M1_c1"), last + rule("M1_c1")
+            if net == "VSS":
+                bottom = 0.0
+            if net == "VDD":
+                top = height
+            drawing.box("Metal1.drawing", station_x[k] - dims.m1_half, bottom,
+                        station_x[k] + dims.m1_half, top, net)
+            if net not in SUPPLIES:
+                i, _ = node(station_x[k], 0)
+                rows = range(node(0, bottom)[1], node(0, top)[1] + 1)
+                terminal = {(i, j, 1) for j in rows
+                            if bottom <= dims.channel + j * dims.step <= top}
+                groups.setdefault(net, []).append(terminal)
+
+    # poly columns, each contacted in the channel
+    poly_half = rule("Gat_a") / 2
+    pad_half = dims.contact / 2 + rule("Cnt_d")
+    for k, gate in enumerate(recipe.gates):
+        if gate is None:
+            continue
+        x = gate_x[k]
+        if gate.nmos is None and gate.pmos is None:
+            raise GeneratorError(f"{name}: gate {k} ({gate.net}) has no device")
+        bottom = dims.n_bottom - rule("Gat_c") if gate.nmos else dims.channel - pad_half
+        top = dims.p_top + rule("Gat_c") if gate.pmos else dims.channel + pad_half
+
+        # A split column contacts its NMOS gate below the channel and its PMOS
+        # gate above it, one grid step each way.
+        if len(gate.nets) == 1:
+            polys = [(gate.net, bottom, top, dims.channel)]
+        else:
+            if not (gate.nmos and gate.pmos):
+                raise GeneratorError(f"{name}: split gate {k} needs both devices")
+            low, high = dims.channel - dims.step, dims.channel + dims.step
+            polys = [(gate.net, bottom, low + pad_half, low), (gate.pnet, high - pad_half, top, high)]
+            near = [g for g in recipe.gates[max(k - 1, 0):k + 2] if g]
+            n_top = max(extent(0, g.nmos)[1] for g in near if g.nmos)
+            p_bottom = min(extent(1, g.pmos)[0] for g in near if g.pmos)
+            if n_top > low - pad_half - rule("Gat_d") or p_bottom < high + pad_half + rule("Gat_d"):
+                raise GeneratorError(f"{name}: devices at split gate {k} too wide for its two contacts")
+        for net, poly_bottom, poly_top, y in polys:
+            drawing.box("GatPoly.drawing", x - poly_half, poly_bottom, x + poly_half, poly_top)
+            drawing.around("GatPoly.drawing", x, y, pad_half, pad_half)
+            drawing.around("Cont.drawing", x, y, dims.contact / 2, dims.contact / 2)
+
+            # an input met at this gate alone has no wire to add to its pad's area
+            pad_x = dims.contact / 2 + rule("M1_c1")
+            pad_y = dims.contact / 2
+            if uses.get(net) == 2:
+                pad_y = snap_up(rule("M1_d") / (4 * pad_x), rule("grid"))
+            drawing.around("Metal1.drawing", x, y, pad_x, pad_y, net)
+            groups.setdefault(net, []).append({(*node(x, y), 1)})
+
+    _frame(drawing, dims, width)
+    columns = int(round((width - dims.left) / dims.step))
+    return Placed(width, drawing, groups, columns)
+
+
+def _frame(drawing: Drawing, dims: Dimensions, width: float) -> None:
+    """Rails, tap rows, wells and implants of the row template."""
+    height = template.CELL_HEIGHT
+    rail = template.RAIL_WIDTH
+    drawing.box("Metal1.drawing", 0, 0, width, rail, "VSS")
+    drawing.box("Metal1.drawing", 0, height - rail, width, height, "VDD")
+
+    inset = template.TAP_INSET
+    for bottom in (inset, height - inset - dims.tap_height):
+        drawing.box("Activ.drawing", inset, bottom, width - inset, bottom + dims.tap_height)
+        x = inset + rule("Cnt_c")
+        while x + dims.contact <= width - inset - rule("Cnt_c") + 1e-9:
+            drawing.box("Cont.drawing", x, bottom + rule("Cnt_c"), x + dims.contact,
+                        bottom + rule("Cnt_c") + dims.contact)
+            x = round(x + dims.contact_pitch, 3)
+
+    overhang = template.NWELL_OVERHANG
+    drawing.box("NWell.drawing", -overhang, template.NWELL_BOTTOM, width + overhang, height + overhang)
+    drawing.box("pSD.drawing", 0, 0, width, template.PSD_TAP_TOP)
+    drawing.box("pSD.drawing", 0, template.PSD_PMOS_BOTTOM, width, template.PSD_NTAP_BOTTOM)
+    drawing.box("prBoundary.boundary", 0, 0, width, height)
+
+
+# ------------------------------------------------------------------------------
+# Routing on a grid of half the gate pitch, Metal1 (layer 1) and Metal2 (2)
+# ------------------------------------------------------------------------------
+
+class Router:
+    """Negotiated routing: nets may share grid nodes at first, at a price that
+    grows until no two nets come within one node of each other on a layer."""
+
+    def __init__(self, placed: Placed, rows: int = 9):
+        self.dims = dimensions()
+        self.placed = placed
+        self.columns = range(0, placed.columns)
+        self.rows = range(-rows, rows + 1)
+        self.spacing = {1: rule("M1_b"), 2: rule("Mn_b")}
+        self.fixed = [(shape, net) for shape, net in placed.drawing.shapes.get("Metal1.drawing", [])]
+        self.free_cache: dict = {}
+        self.paths: dict[str, list[list]] = {}
+        self.users: dict[tuple, set] = {}          # (i, j, layer) or (i, j, 0) for a via
+        self.history: dict[tuple, float] = {}
+        self.tight: dict[str, set] = {}            # via sites a net may no longer use
+        self.present = 1.0
+
+    def xy(self, i: int, j: int) -> tuple[float, float]:
+        return (self.dims.left + i * self.dims.step, self.dims.channel + j * self.dims.step)
+
+    def pad(self, i: int, j: int, half: float, half_y: float | None = None) -> db.Box:
+        x, y = self.xy(i, j)
+        half_y = half if half_y is None else half_y
+        return db.Box(template.to_dbu(x - half), template.to_dbu(y - half_y),
+                      template.to_dbu(x + half), template.to_dbu(y + half_y))
+
+    def via_pad(self, i: int, j: int, layer: int) -> db.Box:
+        if layer == 1:
+            return self.pad(i, j, self.dims.via_long, self.dims.via_half)
+        return self.pad(i, j, self.dims.via_half)
+
+    def free(self, i: int, j: int, layer: int, net: str, via: bool = False) -> bool:
+        """Room among the drawn shapes for net's wire, or with via its Via1 pad."""
+        key = (i, j, layer, net, via)
+        if key in self.free_cache:
+            return self.free_cache[key]
+        result = False
+        if i in self.columns and j in self.rows:
+            half = self.dims.m1_half if layer == 1 else self.dims.m2_half
+            box = self.via_pad(i, j, layer) if via else self.pad(i, j, half)
+            inside = (box.left >= 0 and box.right <= template.to_dbu(self.placed.width)
+                      and box.bottom >= 0 and box.top <= template.to_dbu(template.CELL_HEIGHT))
+            area = box.enlarged(template.to_dbu(self.spacing[layer]) - 1)
+            result = inside and (layer == 2 or not any(
+                other != net and area.overlaps(shape) for shape, other in self.fixed))
+        self.free_cache[key] = result
+        return result
+
+    # sharing --------------------------------------------------------------------
+
+    def others(self, node: tuple, net: str) -> int:
+        """Other nets within one node of this one on its layer (0 for vias)."""
+        i, j, layer = node
+        found = set()
+        for di in (-1, 0, 1):
+            for dj in (-1, 0, 1):
+                found |= self.users.get((i + di, j + dj, layer), set())
+        found.discard(net)
+        return len(found)
+
+    def occupy(self, net: str, path: list, sign: int) -> None:
+        for a, b in zip(path, path[1:]):
+            if a[2] != b[2]:
+                self._mark((a[0], a[1], 0), net, sign)
+        for node in path:
+            self._mark(node, net, sign)
+
+    def _mark(self, key: tuple, net: str, sign: int) -> None:
+        users = self.users.setdefault(key, set())
+        if sign > 0:
+            users.add(net)
+        else:
+            users.discard(net)
+
+    def price(self, node: tuple, net: str) -> float:
+        return 1.0 + self.present * self.others(node, net) + self.history.get(node, 0.0)
+
+    def search(self, net: str, sources: set, targets: set, banned: set) -> list | None:
+        """Cheapest path from any source node to any target node (A*)."""
+        if sources & targets:
+            return []
+
+        def estimate(state):
+            return min(abs(state[0] - t[0]) + abs(state[1] - t[1]) + (state[2] != t[2]) * 2
+                       for t in targets)
+
+        counter = itertools.count()
+        frontier = [(estimate(s), next(counter), 0.0, s, None) for s in sources]
+        heapq.heapify(frontier)
+        came: dict = {}
+        while frontier:
+            _, _, cost, state, parent = heapq.heappop(frontier)
+            if state in came:
+                continue
+            came[state] = parent
+            if state in targets:
+                path = [state]
+                while came[path[-1]] is not None:
+                    path.append(came[path[-1]])
+                return path[::-1]
+            i, j, layer = state
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                nxt = (i + di, j + dj, layer)
+                if nxt not in came and self.free(*nxt, net):
+                    price = self.price(nxt, net)
+                    heapq.heappush(frontier, (cost + price + estimate(nxt), next(counter),
+                                              cost + price, nxt, state))
+            nxt = (i, j, 3 - layer)
+            if nxt not in came and (i, j) not in banned and self.free(i, j, 1, net, via=True) \
+                    and self.free(i, j, 2, net, via=True):
+                price = 3.0 + self.price((i, j, 0), net) + self.price(nxt, net) - 2.0
+                heapq.heappush(frontier, (cost + price + estimate(nxt), next(counter),
+                                          cost + price, nxt, state))
+        return None
+
+    def conflicts(self) -> set:
+        """Nodes where two nets, or two vias of one net, come too close."""
+        bad = set()
+        for key, users in self.users.items():
+            if users and self.others(key, next(iter(users))) or len(users) > 1:
+                bad.add(key)
+        for net, paths in self.paths.items():
+            vias = [(a[0], a[1]) for path in paths for a, b in zip(path, path[1:]) if a[2] != b[2]]
+            for (i, j), (a, b) in itertools.combinations(vias, 2):
+                if max(abs(i - a), abs(j - b)) <= 1:
+                    self.tight.setdefault(net, set()).add((i, j))
+                    bad.add((i, j, 0))
+        return bad
+
+
+def _pin_nodes(router: Router) -> set:
+    """Metal1 nodes whose wire covers a crossing of the Metal2 tracks."""
+    half = router.dims.m1_half - template.DBU - 1e-6
+    crossings = [(x, y) for x in template.pin_tracks_x(router.placed.width) for y in template.pin_tracks_y()]
+    found = set()
+    for i in router.columns:
+        for j in router.rows:
+            x, y = router.xy(i, j)
+            if any(abs(x - cx) <= half and abs(y - cy) <= half for cx, cy in crossings):
+                found.add((i, j, 1))
+    return found
+
+
+def _fixed_covers_crossing(router: Router, net: str) -> bool:
+    crossings = [db.Point(template.to_dbu(x), template.to_dbu(y))
+                 for x in template.pin_tracks_x(router.placed.width) for y in template.pin_tracks_y()]
+    boxes = [shape.enlarged(-1) for shape, other in router.fixed if other == net]
+    return any(box.contains(point) for box in boxes for point in crossings)
+
+
+def _route_net(router: Router, net: str, ports: set, pins: set, banned: set) -> list | None:
+    groups = [set(group) for group in router.placed.groups[net]]
+    tree = set(groups.pop(0))
+    paths = []
+    while groups:
+        path = router.search(net, tree, set().union(*groups), banned)
+        if path is None:
+            return None
+        paths.append(path)
+        tree |= set(path)
+        groups = [group for group in groups if not group & tree]
+    if net in ports and not _fixed_covers_crossing(router, net) and not tree & pins:
+        path = router.search(net, tree, pins, banned)
+        if path is None:
+            return None
+        paths.append(path)
+    return paths
+
+
+def route(name: str, placed: Placed, ports: set[str]) -> Router:
+    router = Router(placed)
+    pins = _pin_nodes(router)
+    nets = sorted(placed.groups, key=lambda net: (-len(placed.groups[net]), net))
+    for _ in range(ROUTE_PASSES):
+        for net in nets:
+            for path in router.paths.pop(net, []):
+                router.occupy(net, path, -1)
+            paths = _route_net(router, net, ports, pins, router.tight.get(net, set()))
+            if paths is None:
+                raise GeneratorError(f"{name}: net {net} has no path among the drawn shapes")
+            router.paths[net] = paths
+            for path in paths:
+                router.occupy(net, path, +1)
+        bad = router.conflicts()
+        if not bad:
+            return router
+        for key in bad:
+            router.history[key] = router.history.get(key, 0.0) + 1.0
+        router.present *= 1.4
+    raise GeneratorError(f"{name}: {len(bad)} crowded nodes left after {ROUTE_PASSES} routing passes")
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def generate(name: str, recipe: Recipe) -> db.Layout:
+    cell = catalog.get(name)
+    placed = place(name, recipe)
+    signal_ports = {port.name for port in cell.signal_ports}
+    router = route(name, placed, signal_ports)
+    drawing = placed.drawing
+    dims = router.dims
+
+    layout = db.Layout()
+    layout.dbu = template.DBU
+    top = layout.create_cell(name)
+
+    def index(layer: str) -> int:
+        return layout.layer(*kit.layer(layer))
+
+    # fixed shapes, then each net's metal with its notches filled
+    metal = {1: {}, 2: {}}
+    for layer, shapes in drawing.shapes.items():
+        for shape, net in shapes:
+            if layer == "Metal1.drawing":
+                metal[1].setdefault(net, db.Region()).insert(shape)
+            else:
+                top.shapes(index(layer)).insert(shape)
+    for net, paths in router.paths.items():
+        for path in paths:
+            for a, b in zip(path, path[1:]):
+                if a[2] != b[2]:
+                    top.shapes(index("Via1.drawing")).insert(router.pad(a[0], a[1], rule("V1_a") / 2))
+                    for layer in (1, 2):
+                        metal[layer].setdefault(net, db.Region()).insert(router.via_pad(a[0], a[1], layer))
+                else:
+                    half = dims.m1_half if a[2] == 1 else dims.m2_half
+                    wire = router.pad(a[0], a[1], half) + router.pad(b[0], b[1], half)
+                    metal[a[2]].setdefault(net, db.Region()).insert(wire)
+            for i, j, layer in path:
+                half = dims.m1_half if layer == 1 else dims.m2_half
+                metal[layer].setdefault(net, db.Region()).insert(router.pad(i, j, half))
+
+    for layer, name_of in ((1, "Metal1.drawing"), (2, "Metal2.drawing")):
+        gap = template.to_dbu(rule("M1_b" if layer == 1 else "Mn_b") / 2)
+        for net, region in metal[layer].items():
+            closed = region.merged().sized(gap, gap, 2).sized(-gap, -gap, 2)
+            top.shapes(index(name_of)).insert(closed | region)
+
+    # labels on each port's and each inner net's Metal1
+    text = index("Metal1.text")
+    for net in sorted(signal_ports | set(recipe.labels) | set(SUPPLIES)):
+        point = _label_point(router, metal[1].get(net))
+        if point is None:
+            raise GeneratorError(f"{name}: label {net} has no Metal1 to sit on")
+        top.shapes(text).insert(db.Text(net, db.Trans(point)))
+    return layout
+
+
+def _label_point(router: Router, region: db.Region | None) -> db.Point | None:
+    """A crossing of the Metal2 tracks inside the net's Metal1, else any point on it."""
+    if region is None or region.is_empty():
+        return None
+    merged = region.merged()
+    for x in template.pin_tracks_x(router.placed.width):
+        for y in template.pin_tracks_y():
+            point = db.Point(template.to_dbu(x), template.to_dbu(y))
+            if (db.Region(db.Box(point, point).enlarged(1)) - merged).is_empty():
+                return point
+    piece = next(iter(merged.decompose_trapezoids_to_region().each())).bbox()
+    return piece.center()
+
+
+def write(name: str, recipe: Recipe, out: Path) -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{name}.gds"
+    generate(name, recipe).write(str(path))
+    return path

@@ -1,0 +1,125 @@
+# ------------------------------------------------------------------------------
+# test_generator.py : cells drawn by bulqa's own generator
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import json
+
+import klayout.db as db
+import pytest
+from click.testing import CliRunner
+
+from bulqa import catalog, cli, kit
+from bulqa.layout import generator, recipes, rules
+from bulqa.layout.generator import Gate, GeneratorError, Recipe
+from bulqa.layout.templatecheck import check_gds
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drawn")
+    return {name: generator.write(name, recipe, folder) for name, recipe in recipes.RECIPES.items()}
+
+
+def labels(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    metal = db.Region(top.shapes(layout.find_layer(*kit.layer("Metal1.drawing"))))
+    found = {}
+    for shape in top.shapes(layout.find_layer(*kit.layer("Metal1.text"))).each():
+        point = shape.text.trans.disp.to_p()
+        found[shape.text.string] = not metal.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty()
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(recipes.RECIPES))
+def test_recipe_holds_template(drawn, name):
+    assert check_gds(drawn[name], catalog.get(name)) == []
+
+
+def test_storage_and_clock_nodes_labelled(drawn):
+    found = labels(drawn["DFF_X1"])
+    for net in ("M", "MN", "S", "SN", "CLKN", "CLKP", "D", "CLK", "Q", "VDD", "VSS"):
+        assert found.get(net), net
+
+
+# ------------------------------------------------------------------------------
+# Cells that cannot be drawn
+# ------------------------------------------------------------------------------
+
+def test_device_too_wide(tmp_path):
+    recipe = dataclasses.replace(recipes.MULLERC2_X1, gates=(Gate("B", 1.6, 0.96),) + recipes.MULLERC2_X1.gates[1:])
+    with pytest.raises(GeneratorError, match="MULLERC2_X1: device width 1.6 um at gate 0"):
+        generator.write("MULLERC2_X1", recipe, tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+def test_split_gate_beside_a_wide_device(tmp_path):
+    gates = list(recipes.MULLERC2_X1.gates)
+    gates[4] = Gate("B", 0.64, 0.96, "A")
+    recipe = dataclasses.replace(recipes.MULLERC2_X1, gates=tuple(gates))
+    with pytest.raises(GeneratorError, match="split gate 4"):
+        generator.generate("MULLERC2_X1", recipe)
+
+
+def test_label_without_metal():
+    recipe = dataclasses.replace(recipes.MULLERC2_X1, labels=("MA",))
+    with pytest.raises(GeneratorError, match="label MA has no Metal1"):
+        generator.generate("MULLERC2_X1", recipe)
+
+
+def test_crowded_cell_given_up(monkeypatch):
+    monkeypatch.setattr(generator, "ROUTE_PASSES", 2)
+    recipe = dataclasses.replace(recipes.DFF_X1, spread=False)
+    with pytest.raises(GeneratorError, match="DFF_X1: .* crowded nodes left after 2 routing passes"):
+        generator.generate("DFF_X1", recipe)
+
+
+def test_gate_without_diffusion():
+    recipe = Recipe(stations=(("A", "A"), (None, "VDD")), gates=(Gate("B", 0.5, 0.5),))
+    with pytest.raises(GeneratorError, match="gate 0 has no diffusion at station 1"):
+        generator.place("INV_X1", recipe)
+
+
+# ------------------------------------------------------------------------------
+# Rule values from the kit's deck settings
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def settings(tmp_path, monkeypatch):
+    path = tmp_path / "settings.json"
+    monkeypatch.setattr(kit, "kit_file", lambda relative: path)
+    rules.values.cache_clear()
+    yield path
+    rules.values.cache_clear()
+
+
+def test_rule_missing_from_deck(settings):
+    table = {name: 0.2 for name in rules.USED if name != "Cnt_f"}
+    settings.write_text(json.dumps({"drc_rules": table}))
+    with pytest.raises(rules.RuleError, match="no value for Cnt_f"):
+        rules.rule("Gat_a")
+
+
+def test_garbled_deck_settings(settings):
+    settings.write_text("{ drc_rules: ")
+    with pytest.raises(rules.RuleError, match="no drc_rules table"):
+        rules.rule("Gat_a")
+
+
+def test_rule_not_read_by_generator():
+    with pytest.raises(rules.RuleError, match="not one the generator reads"):
+        rules.rule("TM2_a")
+
+
+def test_build_writes_nothing_when_a_cell_fails(tmp_path, monkeypatch):
+    from conftest import ROOT
+    monkeypatch.setattr(catalog, "built", lambda: (catalog.get("INV_X1"), catalog.get("MULLERC2_X1")))
+    bad = dataclasses.replace(recipes.MULLERC2_X1, gates=(Gate("B", 1.6, 0.96),) + recipes.MULLERC2_X1.gates[1:])
+    monkeypatch.setitem(recipes.RECIPES, "MULLERC2_X1", bad)
+    result = CliRunner().invoke(cli.main, ["cells", "build", "--out", str(tmp_path / "lib"),
+                                           "--schematics", str(ROOT / "cells")])
+    assert result.exit_code != 0
+    assert "MULLERC2_X1: device width 1.6 um" in result.output
+    assert not (tmp_path / "lib" / "gds").exists() or not any((tmp_path / "lib" / "gds").iterdir())
