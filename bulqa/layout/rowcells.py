@@ -2,7 +2,6 @@
 # rowcells.py : row logic from c4m-flexcell on the library template
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
 
 import klayout.db as db
 
@@ -98,13 +97,3 @@ def _site_width(cell: db.Cell) -> int:
     rails = db.Region(cell.begin_shapes_rec(metal1))
     rail = rails.interacting(db.Region(db.Box(0, 0, 1, 1)))
     return rail.bbox().right
-
-
-def write(names: list[str], out: Path) -> list[Path]:
-    out.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name, layout in generate(names).items():
-        path = out / f"{name}.gds"
-        layout.write(str(path))
-        written.append(path)
-    return written
