@@ -8,13 +8,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 MAX_JOBS = 4
 
 # -----------------------------------------------------------------------
@@ -105,13 +105,43 @@ def write_runs():
 
 
 # -----------------------------------------------------------------------
+# run failures
+# -----------------------------------------------------------------------
+class RunError(RuntimeError):
+    pass
+
+
+LOG_ERROR = re.compile(r"\berror\b|\baborted\b|\bfailed\b|interrupted|too small|"
+                       r"no simulations run", re.I)
+
+
+def describe(run):
+    return "{} {} {} node {} cslave {}, run {}".format(
+        run["deck"], run["condition"], run["point"], run["node"], run["cslave"],
+        run["folder"])
+
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT", "")
+    path = Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not root or not path.is_file():
+        raise RunError(f"PDK_ROOT gives no .spiceinit at {path}")
+    return path
+
+
+# -----------------------------------------------------------------------
 # deck edit and run
 # -----------------------------------------------------------------------
-def set_param(text, name, value):
-    pattern = rf"^(\.param\s+{name}\s*=\s*)\S+"
-    text, count = re.subn(pattern, rf"\g<1>{value}", text, flags=re.M)
-    assert count == 1, name
+def edit(text, pattern, replacement, label, run):
+    text, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise RunError(f"{describe(run)}: deck has {count} '{label}' lines, expected one")
     return text
+
+
+def set_param(text, name, value, run):
+    return edit(text, rf"^(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}",
+                f".param {name}", run)
 
 
 def prepare(run, scratch):
@@ -120,34 +150,46 @@ def prepare(run, scratch):
                                        run["condition"], run["point"],
                                        run["node"], run["cslave"])
     folder = scratch / name
-    if folder.exists():
+    run.update(folder=folder, vsupply=vsupply, model=model, temp=temp)
+    if os.path.lexists(folder):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    shutil.copy(spiceinit(), folder / ".spiceinit")
     shutil.copy(HERE / "cells.inc", folder / "cells.inc")
 
     text = (HERE / run["deck"]).read_text()
-    text, count = re.subn(r"^\.lib cornerMOSlv\.lib \S+",
-                          f".lib cornerMOSlv.lib {model}", text, flags=re.M)
-    assert count == 1
-    text, count = re.subn(r"^\.temp \S+", f".temp {temp}", text, flags=re.M)
-    assert count == 1
-    text = set_param(text, "vsupply", f"{vsupply:.2f}")
-    text = set_param(text, "pick", run["pick"])
-    text = set_param(text, "new_d", run["new_d"])
-    text = set_param(text, "clock_high", run["clock_high"])
-    text = set_param(text, "cslave", run["cslave"])
-    text = set_param(text, "tedge", f"{run['tedge'] * 1e9:.2f}n")
+    text = edit(text, r"^\.lib cornerMOSlv\.lib \S+", f".lib cornerMOSlv.lib {model}",
+                ".lib cornerMOSlv.lib", run)
+    text = edit(text, r"^\.temp \S+", f".temp {temp}", ".temp", run)
+    text = set_param(text, "vsupply", f"{vsupply:.2f}", run)
+    text = set_param(text, "pick", run["pick"], run)
+    text = set_param(text, "new_d", run["new_d"], run)
+    text = set_param(text, "clock_high", run["clock_high"], run)
+    text = set_param(text, "cslave", run["cslave"], run)
+    text = set_param(text, "tedge", f"{run['tedge'] * 1e9:.2f}n", run)
     (folder / run["deck"]).write_text(text)
-    run.update(folder=folder, vsupply=vsupply, model=model, temp=temp)
     return run
 
 
 def simulate(run):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(run["folder"] / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", run["deck"]], cwd=run["folder"],
-                       env=env, stdout=log, stderr=subprocess.STDOUT, check=True)
+    try:
+        with open(run["folder"] / "ngspice.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", run["deck"]], cwd=run["folder"],
+                                    env=env, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise RunError(f"{describe(run)}: ngspice did not start ({error})")
+    if status != 0:
+        raise RunError(f"{describe(run)}: ngspice exit status {status}")
+
+    text = (run["folder"] / "ngspice.log").read_text(errors="replace")
+    for line in text.splitlines():
+        match = LOG_ERROR.search(line)
+        if match:
+            # Progress lines have no line ends, so only the error is quoted.
+            quote = line[max(0, match.start() - 40):match.end() + 80].strip()
+            raise RunError(f"{describe(run)}: ngspice log says '{quote}'")
     return run
 
 
@@ -156,11 +198,34 @@ def simulate(run):
 # -----------------------------------------------------------------------
 def load(run):
     path = run["folder"] / "waves.txt"
-    with open(path) as handle:
+    if not path.is_file() or path.stat().st_size == 0:
+        raise RunError(f"{describe(run)}: waves.txt missing or empty")
+    with open(path, errors="replace") as handle:
         header = handle.readline().split()
-    waves = np.loadtxt(path, skiprows=1)
+    nodes = MASTER_NODES + SLAVE_NODES
+    if run["node"] != "none":
+        nodes = nodes + [run["node"]]
+    missing = [n for n in nodes if f"v({n})" not in header]
+    if header[:1] != ["time"] or missing:
+        lacking = " ".join(missing) or "time"
+        raise RunError(f"{describe(run)}: waves.txt header lacks {lacking}")
+
+    try:
+        waves = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        reason = " ".join(str(error).split())
+        raise RunError(f"{describe(run)}: waves.txt unreadable ({reason})")
+    if waves.shape[0] < 2 or waves.shape[1] != len(header):
+        raise RunError(f"{describe(run)}: waves.txt has {waves.shape[0]} rows of "
+                       f"{waves.shape[1]} columns, header has {len(header)}")
+    if not np.all(np.isfinite(waves)):
+        raise RunError(f"{describe(run)}: waves.txt holds NaN or infinite values")
+    time = waves[:, 0]
+    if time[0] != 0.0 or np.any(np.diff(time) < 0) or time[-1] < TEND * (1 - 1e-6):
+        raise RunError(f"{describe(run)}: waves.txt runs from {time[0] * 1e9:.4g} "
+                       f"to {time[-1] * 1e9:.4g} ns, not 0 to {TEND * 1e9:g} ns")
     columns = {name[2:-1]: waves[:, i] for i, name in enumerate(header) if i}
-    return waves[:, 0], columns
+    return time, columns
 
 
 def latch_bits(value):
@@ -252,8 +317,8 @@ def evaluate_strike(run):
 
     # A strike of the wrong sign would push the node beyond its own rail
     # instead, which the deck's polarity expressions must not allow.
-    assert abs(run["extreme"] - start) > band and start_high == (run["extreme"] < start), \
-        run["folder"]
+    if abs(run["extreme"] - start) <= band or start_high != (run["extreme"] < start):
+        raise RunError(f"{describe(run)}: strike does not drive the node off its rail")
     flipped = (trace < vsupply / 2) if start_high else (trace > vsupply / 2)
     step = np.diff(time, prepend=time[0])
     run["beyond"] = float(np.sum(step[flipped & after])) * 1e12
@@ -276,6 +341,9 @@ def evaluate_write(run):
                                         TDATA + 15e-12, vsupply)
     run["slave_delay"] = last_crossing(time, columns, SLAVE_NODES,
                                        run["tedge"] + 15e-12, vsupply)
+    for side in ("master", "slave"):
+        if np.isnan(run[f"{side}_delay"]):
+            raise RunError(f"{describe(run)}: no {side} node crosses VDD/2")
 
     # Master movement is taken from its level at the CLK edge, after the
     # master write has settled, to the end of the run.
@@ -366,10 +434,18 @@ def write_table(runs):
 # -----------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------
+# The first failure cancels the runs not yet started, so the error is
+# not held back until the whole list has run.
 def execute(runs, scratch, jobs):
     runs = [prepare(run, scratch) for run in runs]
-    with ThreadPoolExecutor(max_workers=min(jobs, MAX_JOBS)) as pool:
-        return list(pool.map(simulate, runs))
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
+        futures = [pool.submit(simulate, run) for run in runs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def main():
@@ -380,6 +456,8 @@ def main():
     args = parser.parse_args()
 
     scratch = Path(args.scratch)
+    scratch.mkdir(parents=True, exist_ok=True)
+    (scratch / "results.md").unlink(missing_ok=True)
     points = args.points.split(",")
 
     strikes = execute(strike_runs("split_guarded.cir", points), scratch, args.jobs)
@@ -407,4 +485,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        sys.exit(f"run_guarded.py: {error}")

@@ -8,13 +8,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-SPICEINIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+MAX_JOBS = 3
 
 CORNERS = {
     "tt": ("mos_tt", 1.20, 25),
@@ -76,13 +77,42 @@ def run_list():
 
 
 # -----------------------------------------------------------------------
+# run failures
+# -----------------------------------------------------------------------
+class RunError(RuntimeError):
+    pass
+
+
+LOG_ERROR = re.compile(r"\berror\b|\baborted\b|\bfailed\b|interrupted|too small|"
+                       r"no simulations run", re.I)
+
+
+def describe(run):
+    return "{} {} {} node {}, run {}".format(run["deck"], run["condition"], run["corner"],
+                                            run["node"], run["folder"])
+
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT", "")
+    path = Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not root or not path.is_file():
+        raise RunError(f"PDK_ROOT gives no .spiceinit at {path}")
+    return path
+
+
+# -----------------------------------------------------------------------
 # deck edit and run
 # -----------------------------------------------------------------------
-def set_param(text, name, value):
-    pattern = rf"^(\.param\s+{name}\s*=\s*)\S+"
-    text, count = re.subn(pattern, rf"\g<1>{value}", text, flags=re.M)
-    assert count == 1, name
+def edit(text, pattern, replacement, label, run):
+    text, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise RunError(f"{describe(run)}: deck has {count} '{label}' lines, expected one")
     return text
+
+
+def set_param(text, name, value, run):
+    return edit(text, rf"^(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}",
+                f".param {name}", run)
 
 
 def prepare(run, scratch):
@@ -90,32 +120,46 @@ def prepare(run, scratch):
     name = "{}_{}_{}_{}".format(Path(run["deck"]).stem, run["condition"],
                                 run["corner"], run["node"])
     folder = scratch / name
-    if folder.exists():
+    run.update(folder=folder, vsupply=vsupply)
+    if os.path.lexists(folder):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    shutil.copy(spiceinit(), folder / ".spiceinit")
     shutil.copy(HERE / "cells.inc", folder / "cells.inc")
 
     text = (HERE / run["deck"]).read_text()
-    text = re.sub(r"^\.lib cornerMOSlv\.lib \S+", f".lib cornerMOSlv.lib {model}",
-                  text, flags=re.M)
-    text = re.sub(r"^\.temp \S+", f".temp {temp}", text, flags=re.M)
-    text = set_param(text, "vsupply", f"{vsupply:.2f}")
-    text = set_param(text, "charge", f"{run['charge'] * 1e15:g}f")
-    text = set_param(text, "pick", run["pick"])
-    text = set_param(text, "new_d", run["new_d"])
-    text = set_param(text, "clock_high", run["clock_high"])
-    text = set_param(text, "tedge", f"{run['tedge'] * 1e9:.2f}n")
+    text = edit(text, r"^\.lib cornerMOSlv\.lib \S+", f".lib cornerMOSlv.lib {model}",
+                ".lib cornerMOSlv.lib", run)
+    text = edit(text, r"^\.temp \S+", f".temp {temp}", ".temp", run)
+    text = set_param(text, "vsupply", f"{vsupply:.2f}", run)
+    text = set_param(text, "charge", f"{run['charge'] * 1e15:g}f", run)
+    text = set_param(text, "pick", run["pick"], run)
+    text = set_param(text, "new_d", run["new_d"], run)
+    text = set_param(text, "clock_high", run["clock_high"], run)
+    text = set_param(text, "tedge", f"{run['tedge'] * 1e9:.2f}n", run)
     (folder / run["deck"]).write_text(text)
-    run.update(folder=folder, vsupply=vsupply)
     return run
 
 
 def simulate(run):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(run["folder"] / "ngspice.log", "w") as log:
-        subprocess.run(["ngspice", "-b", run["deck"]], cwd=run["folder"],
-                       env=env, stdout=log, stderr=subprocess.STDOUT, check=True)
+    try:
+        with open(run["folder"] / "ngspice.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", run["deck"]], cwd=run["folder"],
+                                    env=env, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise RunError(f"{describe(run)}: ngspice did not start ({error})")
+    if status != 0:
+        raise RunError(f"{describe(run)}: ngspice exit status {status}")
+
+    text = (run["folder"] / "ngspice.log").read_text(errors="replace")
+    for line in text.splitlines():
+        match = LOG_ERROR.search(line)
+        if match:
+            # Progress lines have no line ends, so only the error is quoted.
+            quote = line[max(0, match.start() - 40):match.end() + 80].strip()
+            raise RunError(f"{describe(run)}: ngspice log says '{quote}'")
     return run
 
 
@@ -131,12 +175,39 @@ def latch_state(values, vsupply):
     return "mixed " + "".join(map(str, bits))
 
 
-def evaluate(run):
+def load(run):
     path = run["folder"] / "waves.txt"
-    with open(path) as handle:
+    if not path.is_file() or path.stat().st_size == 0:
+        raise RunError(f"{describe(run)}: waves.txt missing or empty")
+    with open(path, errors="replace") as handle:
         header = handle.readline().split()
-    columns = {name: i for i, name in enumerate(header)}
-    waves = np.loadtxt(path, skiprows=1)
+    nodes = ["ma", "mb", "mc", "md", "sa", "sb", "sc", "sd"]
+    if run["node"] != "none":
+        nodes.append(run["node"])
+    missing = [n for n in nodes if f"v({n})" not in header]
+    if header[:1] != ["time"] or missing:
+        lacking = " ".join(missing) or "time"
+        raise RunError(f"{describe(run)}: waves.txt header lacks {lacking}")
+
+    try:
+        waves = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        reason = " ".join(str(error).split())
+        raise RunError(f"{describe(run)}: waves.txt unreadable ({reason})")
+    if waves.shape[0] < 2 or waves.shape[1] != len(header):
+        raise RunError(f"{describe(run)}: waves.txt has {waves.shape[0]} rows of "
+                       f"{waves.shape[1]} columns, header has {len(header)}")
+    if not np.all(np.isfinite(waves)):
+        raise RunError(f"{describe(run)}: waves.txt holds NaN or infinite values")
+    time = waves[:, 0]
+    if time[0] != 0.0 or np.any(np.diff(time) < 0) or time[-1] < TEND * (1 - 1e-6):
+        raise RunError(f"{describe(run)}: waves.txt runs from {time[0] * 1e9:.4g} "
+                       f"to {time[-1] * 1e9:.4g} ns, not 0 to {TEND * 1e9:g} ns")
+    return {name: i for i, name in enumerate(header)}, waves
+
+
+def evaluate(run):
+    columns, waves = load(run)
     time = waves[:, 0]
     vsupply = run["vsupply"]
     last = np.argmin(abs(time - TEND))
@@ -169,6 +240,10 @@ def evaluate(run):
 
     run["master_delay"] = settle(["ma", "mb", "mc", "md"], TDATA + 15e-12)
     run["slave_delay"] = settle(["sa", "sb", "sc", "sd"], run["tedge"] + 15e-12)
+    if run["condition"].startswith("write"):
+        for side in ("master", "slave"):
+            if np.isnan(run[f"{side}_delay"]):
+                raise RunError(f"{describe(run)}: no {side} node crosses VDD/2")
 
     after = time > TSTRIKE
     run["master_crossed"] = sum(
@@ -177,7 +252,7 @@ def evaluate(run):
         for n in ("ma", "mb", "mc", "md"))
 
     if run["node"] == "none":
-        run.update(polarity="-", extreme=float("nan"), beyond=0.0)
+        run.update(polarity="-", extreme=None, beyond=0.0)
         return run
     trace = waves[:, columns[f"v({run['node']})"]]
     start_high = trace[np.argmin(abs(time - 0.99e-9))] > vsupply / 2
@@ -203,16 +278,30 @@ def outcome(run):
 # -----------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------
+# The first failure cancels the runs not yet started, so the error is
+# not held back until the whole list has run.
+def simulate_all(runs, jobs):
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
+        futures = [pool.submit(simulate, run) for run in runs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--scratch", default="/tmp/review_clock")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     args = parser.parse_args()
 
     scratch = Path(args.scratch)
+    scratch.mkdir(parents=True, exist_ok=True)
+    (scratch / "results.md").unlink(missing_ok=True)
     runs = [prepare(run, scratch) for run in run_list()]
-    with ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
-        runs = list(pool.map(simulate, runs))
+    runs = simulate_all(runs, args.jobs)
     runs = [evaluate(run) for run in runs]
 
     strikes = [r for r in runs if not r["condition"].startswith("write")]
@@ -223,10 +312,11 @@ def main():
              "| master at 5 ns | slave at 5 ns | outcome |",
              "|" + "---|" * 12]
     for run in strikes:
-        lines.append("| {} | {} | {} | {} | {} | {:g} fC | {:.2f} | {:.0f} | {} "
+        extreme = "-" if run["extreme"] is None else f"{run['extreme']:.2f}"
+        lines.append("| {} | {} | {} | {} | {} | {:g} fC | {} | {:.0f} | {} "
                      "| {} | {} | {} |".format(
                          run["deck"], run["condition"], run["corner"], run["node"],
-                         run["polarity"], run["charge"] * 1e15, run["extreme"],
+                         run["polarity"], run["charge"] * 1e15, extreme,
                          run["beyond"], run["master_crossed"], run["master"],
                          run["slave"], outcome(run)))
 
@@ -245,4 +335,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        sys.exit(f"run_strikes.py: {error}")

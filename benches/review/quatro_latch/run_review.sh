@@ -7,6 +7,7 @@ set -euo pipefail
 cd "$(dirname "$0")"
 
 out=${REVIEW_SCRATCH:-/tmp/review_quatro}/results
+rm -rf "$out"
 mkdir -p "$out"
 run=./run_strikes.py
 
@@ -72,3 +73,10 @@ $run sweep --deck quatro_plan.cir --corner ss --point slow --wp12 "$(widths 0.3 
     --out "$out/long_plan_a0_ss.csv" > "$out/long_plan_a0_ss.txt"
 $run sweep --deck quatro_plan.cir --wp12 1.00u --node d --state 0 --tstop 1006n \
     --out "$out/long_plan_d0.csv" > "$out/long_plan_d0.txt"
+
+# ----------------------------------------------------------------------
+# tables into the bench
+# ----------------------------------------------------------------------
+# Reached only when every campaign above finished, so results/ never
+# mixes tables of two runs.
+cp "$out"/*.csv results/

@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import csv
 import itertools
+import math
 import os
 import re
 import shutil
@@ -15,8 +16,6 @@ import sys
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
 SCRATCH = os.environ.get("REVIEW_SCRATCH", "/tmp/review_quatro")
-PDK_ROOT = os.environ["PDK_ROOT"]
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 MAX_JOBS = 3
 
 TSTRIKE = 1e-9
@@ -34,48 +33,134 @@ POINTS = {
 
 
 # ----------------------------------------------------------------------
+# run failures
+# ----------------------------------------------------------------------
+class RunError(RuntimeError):
+    pass
+
+
+LOG_ERROR = re.compile(r"\berror\b|\baborted\b|\bfailed\b|interrupted|too small|"
+                       r"no simulations run", re.I)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    if text[-1:].lower() in SCALE:
+        return float(text[:-1]) * SCALE[text[-1].lower()]
+    return float(text)
+
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT", "")
+    path = os.path.join(root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not root or not os.path.isfile(path):
+        raise RunError("PDK_ROOT gives no .spiceinit at %s" % path)
+    return path
+
+
+# ----------------------------------------------------------------------
 # deck rendering and ngspice call
 # ----------------------------------------------------------------------
-def render(text, corner, temp, params, tstop=""):
+# corner and temp of None leave the deck's own lines alone, for decks
+# without models such as strike_check.cir.
+def render(text, corner, temp, params, tstop="", where=""):
+    found = {"param " + name: 0 for name in params}
+    if corner is not None:
+        found[".lib cornerMOSlv.lib"] = 0
+    if temp is not None:
+        found[".temp"] = 0
+    if tstop:
+        found["tran"] = 0
+
     lines = []
     for line in text.splitlines():
         match = re.match(r"^\.param\s+(\w+)\s*=", line)
         if match and match.group(1) in params:
             line = ".param %-7s = %s" % (match.group(1), params[match.group(1)])
-        elif re.match(r"^\.lib\s+cornerMOSlv\.lib\s+mos_\w+", line):
+            found["param " + match.group(1)] += 1
+        elif corner is not None and re.match(r"^\.lib\s+cornerMOSlv\.lib\s+mos_\w+", line):
             line = ".lib cornerMOSlv.lib mos_%s" % corner
-        elif re.match(r"^\.temp\s", line):
+            found[".lib cornerMOSlv.lib"] += 1
+        elif temp is not None and re.match(r"^\.temp\s", line):
             line = ".temp %s" % temp
+            found[".temp"] += 1
         elif tstop and re.match(r"^tran\s", line):
             fields = line.split()
             fields[2] = tstop
             line = " ".join(fields)
+            found["tran"] += 1
         lines.append(line)
+
+    for key, count in found.items():
+        if count != 1:
+            raise RunError("%s: deck has %d '%s' lines, expected one" % (where, count, key))
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, deck_name, text):
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(folder, ".spiceinit"))
+def run_ngspice(folder, deck_name, text, where=""):
+    if os.path.lexists(folder):
+        shutil.rmtree(folder)
+    os.makedirs(folder)
+    shutil.copy(spiceinit(), os.path.join(folder, ".spiceinit"))
     with open(os.path.join(folder, deck_name), "w") as handle:
         handle.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT, OMP_NUM_THREADS="1")
-    with open(os.path.join(folder, "log.txt"), "w") as log:
-        subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
-                       stdout=log, stderr=subprocess.STDOUT, check=False)
+
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        with open(os.path.join(folder, "log.txt"), "w") as log:
+            status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+    except OSError as error:
+        raise RunError("%s: ngspice did not start (%s)" % (where, error))
+    with open(os.path.join(folder, "log.txt"), errors="replace") as handle:
+        log = handle.read()
+
+    if status != 0:
+        raise RunError("%s: ngspice exit status %d" % (where, status))
+    for line in log.splitlines():
+        match = LOG_ERROR.search(line)
+        if match:
+            raise RunError("%s: ngspice log says '%s'" % (where, excerpt(line, match)))
+    return log
+
+
+# Progress lines have no line ends and can run to megabytes, so only the
+# part around the error is quoted.
+def excerpt(line, match):
+    start = max(0, match.start() - 40)
+    return line[start:match.end() + 80].strip()
 
 
 # ----------------------------------------------------------------------
 # outcome of one strike
 # ----------------------------------------------------------------------
-def read_nodes(path):
+def read_nodes(path, tstop, where):
+    name = os.path.basename(path)
+    if not os.path.isfile(path) or os.path.getsize(path) == 0:
+        raise RunError("%s: %s missing or empty" % (where, name))
+    with open(path, errors="replace") as handle:
+        header = handle.readline().split()
+        rows = handle.read().splitlines()
+    if header != ["time", "v(a)", "v(b)", "v(c)", "v(d)"]:
+        raise RunError("%s: %s header is %s" % (where, name, " ".join(header) or "empty"))
+
     times, volts = [], []
-    with open(path) as handle:
-        next(handle)
-        for row in handle:
+    for number, row in enumerate(rows, start=2):
+        try:
             fields = [float(x) for x in row.split()]
-            times.append(fields[0])
-            volts.append(fields[1:5])
+        except ValueError:
+            fields = []
+        if len(fields) != 5 or not all(math.isfinite(x) for x in fields):
+            raise RunError("%s: %s line %d unreadable" % (where, name, number))
+        if times and fields[0] < times[-1]:
+            raise RunError("%s: %s time runs back at line %d" % (where, name, number))
+        times.append(fields[0])
+        volts.append(fields[1:5])
+
+    if len(times) < 2 or times[0] != 0.0 or times[-1] < tstop * (1 - 1e-6):
+        end = times[-1] if times else 0.0
+        raise RunError("%s: %s ends at %.4g ns, not %.4g ns"
+                       % (where, name, end * 1e9, tstop * 1e9))
     return times, volts
 
 
@@ -107,20 +192,21 @@ def strike(job):
     name = "%s_%s_%s_w%s_c%s_q%s_%s%d_t%s" % (stem, corner, point, wp12, cnode, charge,
                                             node, state, tstop or "6n")
     folder = os.path.join(SCRATCH, "runs", name)
+    where = "%s %s %s wp12=%s cnode=%s q=%s node %s state %d, run %s" % (
+        deck, corner, point, wp12, cnode, charge, node.upper(), state, folder)
     params = {"vdd": "%.2f" % vdd, "wp12": wp12, "cnode": cnode, "q": charge,
               "node": str(NODE_INDEX[node]), "state": str(state)}
     with open(os.path.join(BENCH, deck)) as handle:
-        text = render(handle.read(), corner, temp, params, tstop)
-    run_ngspice(folder, deck, text)
+        text = render(handle.read(), corner, temp, params, tstop, where)
+    stops = re.findall(r"^tran\s+\S+\s+(\S+)", text, re.M)
+    if len(stops) != 1:
+        raise RunError("%s: deck has %d tran lines, expected one" % (where, len(stops)))
+    run_ngspice(folder, deck, text, where)
 
     result = dict(deck=deck, corner=corner, vdd="%.2f" % vdd, temp=temp, wp12=wp12,
                   cnode=cnode, charge=charge, node=node.upper(), state=state)
-    data = os.path.join(folder, "nodes.txt")
-    if not os.path.exists(data):
-        result.update(swing="", outcome="error", trec="", va="", vb="", vc="", vd="")
-        return result
-
-    times, volts = read_nodes(data)
+    times, volts = read_nodes(os.path.join(folder, "nodes.txt"),
+                              spice_number(stops[0]), where)
     outcome, trec, final = classify(times, volts, vdd, state)
     column = NODE_INDEX[node] - 1
     swing = max(abs(sample[column] - volts[0][column]) for sample in volts)
@@ -134,33 +220,44 @@ def strike(job):
 # ----------------------------------------------------------------------
 # strike source and device checks
 # ----------------------------------------------------------------------
+# ngspice prints "name = value" for print and "name = value at= time" for
+# a max measure.
+def measured(log, name, where, count=1):
+    match = re.search(r"^%s\s*=\s*(\S+)(?:\s+at=\s*(\S+))?" % name, log, re.M)
+    try:
+        values = [float(x) for x in match.groups()[:count]]
+    except (AttributeError, TypeError, ValueError):
+        values = []
+    if not values or not all(math.isfinite(x) for x in values):
+        raise RunError("%s: no %s in the ngspice log" % (where, name))
+    return values
+
+
 def pulse(charge):
     folder = os.path.join(SCRATCH, "pulse", "q%s" % charge)
+    where = "strike_check.cir q=%s, run %s" % (charge, folder)
     with open(os.path.join(BENCH, "strike_check.cir")) as handle:
-        text = render(handle.read(), "tt", 25, {"q": charge})
-    run_ngspice(folder, "strike_check.cir", text)
-    with open(os.path.join(folder, "log.txt")) as handle:
-        log = handle.read()
-    total = float(re.search(r"^charge\s*=\s*(\S+)", log, re.M).group(1))
-    peak = re.search(r"^ipeak\s*=\s*(\S+)\s+at=\s*(\S+)", log, re.M)
-    target = float(charge.replace("f", "e-15"))
+        text = render(handle.read(), None, None, {"q": charge}, where=where)
+    log = run_ngspice(folder, "strike_check.cir", text, where)
+    total, = measured(log, "charge", where)
+    peak, tpeak = measured(log, "ipeak", where, count=2)
+    target = spice_number(charge)
     return dict(charge=charge, integral_fc="%.3f" % (total * 1e15),
                 error_pct="%.4f" % (100 * (total - target) / target),
-                peak_ua="%.1f" % (float(peak.group(1)) * 1e6),
-                tpeak_ps="%.1f" % ((float(peak.group(2)) - TSTRIKE) * 1e12))
+                peak_ua="%.1f" % (peak * 1e6),
+                tpeak_ps="%.1f" % ((tpeak - TSTRIKE) * 1e12))
 
 
 def drive(job):
     corner, point = job
     vdd, temp = POINTS[point]
     folder = os.path.join(SCRATCH, "drive", "%s_%s" % (corner, point))
+    where = "drive_check.cir %s %s, run %s" % (corner, point, folder)
     with open(os.path.join(BENCH, "drive_check.cir")) as handle:
-        text = render(handle.read(), corner, temp, {"vdd": "%.2f" % vdd})
-    run_ngspice(folder, "drive_check.cir", text)
-    with open(os.path.join(folder, "log.txt")) as handle:
-        log = handle.read()
-    idn = float(re.search(r"^idn\s*=\s*(\S+)", log, re.M).group(1))
-    idp = float(re.search(r"^idp\s*=\s*(\S+)", log, re.M).group(1))
+        text = render(handle.read(), corner, temp, {"vdd": "%.2f" % vdd}, where=where)
+    log = run_ngspice(folder, "drive_check.cir", text, where)
+    idn, = measured(log, "idn", where)
+    idp, = measured(log, "idp", where)
     return dict(corner=corner, vdd="%.2f" % vdd, temp=temp,
                 idn_ua="%.1f" % (abs(idn) * 1e6), idp_ua="%.1f" % (abs(idp) * 1e6))
 
@@ -170,7 +267,7 @@ def drive(job):
 # ----------------------------------------------------------------------
 def emit(rows, out):
     if not rows:
-        return
+        raise RunError("no runs for %s" % (out or "the table"))
     fields = list(rows[0].keys())
     if out:
         os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
@@ -185,9 +282,17 @@ def emit(rows, out):
     sys.stdout.flush()
 
 
+# The first failure cancels the runs not yet started, so the error is
+# not held back until the whole sweep has finished.
 def pool_map(function, jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
-        return list(pool.map(function, jobs))
+        futures = [pool.submit(function, job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def main():
@@ -227,4 +332,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except RunError as error:
+        sys.exit("run_strikes.py: %s" % error)

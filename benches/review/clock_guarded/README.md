@@ -15,7 +15,9 @@ These benches check whether one clock pair per storage node, as in `../clock_str
 | `run_guarded.py`     | run list, deck edits, four ngspice jobs at a time, tables     |
 | `results.md`         | tables written by the last run                                |
 
-The script copies each deck into its own folder under `/tmp/review_guarded/` and sets the model corner, temperature, supply, struck node, data value, clock phase and slave load there. Run it with `python3 run_guarded.py`, with `PDK_ROOT` set. It runs `series_guarded.cir` only on the split strikes that fail. None failed, so no strike of that deck has been judged. It was run once at its default parameters, which only shows that it parses and simulates.
+The script copies each deck into its own folder under `/tmp/review_guarded/` and sets the model corner, temperature, supply, struck node, data value, clock phase and slave load there. Each folder is deleted and created empty before the run, so no file of an earlier run is read. Run it with `python3 run_guarded.py`, with `PDK_ROOT` set. It runs `series_guarded.cir` only on the split strikes that fail. None failed, so no strike of that deck has been judged. It was run once at its default parameters, which only shows that it parses and simulates.
+
+A failed or missing ngspice run is an error, unlike a strike that upsets the flip-flop, which is a table row. The script then stops with a one-line message naming the deck, condition, corner point, struck node, slave load and run folder. No table is written. A run has failed when ngspice exits with a non-zero status, when its log reports an error or an aborted analysis, when `waves.txt` is missing, unreadable, holds a value that is not a finite number or ends before 5 ns, when a struck node does not leave its rail in the direction of the strike, or when a write leaves a master or slave node without a VDD/2 crossing. A deck line that the script edits (`.lib cornerMOSlv.lib`, `.temp` or a `.param`) must be found exactly once, or the run is not started.
 
 ## Corner points
 
@@ -45,7 +47,7 @@ The write delay runs from the middle of the D edge to the last VDD/2 crossing of
 
 ## Findings
 
-All 364 strike runs recover, at every corner point. A struck clock node stays past VDD/2 for 260 to 630 ps. In all but eight runs, all at fs 1.32 V, the opened gate then pulls one master or one slave node past VDD/2, and the guarded latch pulls it back. The slowest recovery is a master-node strike at ss, at 1.5 ns after the strike. The cases that stuck with the plan latch (`clkn_d` in `hold0_d1`, `clkn_c` in `hold1_d0`, `clkn_d` and `clkp_d` in `slave_clk_low`) recover at every point here.
+The split run list holds 364 runs, 52 at each of the seven corner points: 32 clock-node strikes, 16 storage-node strikes and 4 runs with no strike. All 336 strikes recover at every corner point, and the 28 runs with no strike hold their state. A struck clock node stays past VDD/2 for 260 to 630 ps. In all but eight of the 224 clock-node strikes, the opened gate then pulls one master or one slave node past VDD/2, and the guarded latch pulls it back. The eight exceptions are all at fs 1.32 V. The slowest recovery is a master-node strike at ss, settled 1495 ps after the strike. The cases that stuck with the plan latch (`clkn_d` in `hold0_d1`, `clkn_c` in `hold1_d0`, `clkn_d` and `clkp_d` in `slave_clk_low`) recover at every point here.
 
 The guarded split flip-flop writes faster than the plan latch with the shared clock: at tt, D to master falls from 170–178 ps to 142–146 ps, and CLK to slave from 216 ps to 146 ps. With 5 fF on each slave node, both write polarities complete at ss and at sf and fs (1.08 V, 125 C). The master nodes then move by at most 26 mV against a 108 mV limit. At ss the movement is 22 mV with either slave load, so it comes from the closing master gates rather than from the slave write.
 

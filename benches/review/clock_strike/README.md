@@ -16,7 +16,9 @@ These benches test a 100 fC strike on an internal clock node of the Quatro maste
 | `run_strikes.py`   | run list, deck edits, three ngspice jobs at a time, tables       |
 | `results.md`       | tables written by the last run                                   |
 
-The script sets the corner, charge, struck node (`pick`), data value and clock phase in a copy of each deck. Each run gets its own folder under `/tmp/review_clock/`. Run it with `python3 run_strikes.py`, with `PDK_ROOT` set.
+The script sets the corner, charge, struck node (`pick`), data value and clock phase in a copy of each deck. Each run gets its own folder under `/tmp/review_clock/`, which is deleted and created empty before the run, so no file of an earlier run is read. Run it with `python3 run_strikes.py`, with `PDK_ROOT` set.
+
+A failed or missing ngspice run is an error, unlike a strike that upsets the flip-flop, which is a table row. The script then stops with a one-line message naming the deck, condition, corner, struck node and run folder. No table is written. A run has failed when ngspice exits with a non-zero status, when its log reports an error or an aborted analysis, when `waves.txt` is missing, unreadable, holds a value that is not a finite number or ends before 5 ns, or when a write leaves a master or slave node without a VDD/2 crossing. A deck line that the script edits (`.lib cornerMOSlv.lib`, `.temp` or a `.param`) must be found exactly once, or the run is not started.
 
 ## Conditions
 

@@ -22,8 +22,27 @@ PMOS.
 
 `run_review.sh` runs every campaign through `run_strikes.py`, at most three
 ngspice processes at a time, each single-threaded in its own folder under
-`$REVIEW_SCRATCH` (default `/tmp/review_quatro`). The CSV files in `results/`
-were written by that script.
+`$REVIEW_SCRATCH` (default `/tmp/review_quatro`). Each run folder is deleted
+and created empty before its run, so a run never reads a file left by an
+earlier one.
+
+A failed or missing ngspice run is an error, unlike a strike that leaves the
+latch stuck or flipped, which is a table row. `run_strikes.py` then stops with
+a one-line message naming the deck, corner, supply point, struck node and
+state and the run folder, writes no table, and `run_review.sh` stops with it.
+A run has failed when any of the following holds.
+
+- ngspice exits with a non-zero status, or its log reports an error, an
+  aborted analysis or a failed measurement.
+- `nodes.txt` is missing, empty or unreadable, holds a value that is not a
+  finite number or ends before the stop time of the `tran` line.
+- A measurement of `strike_check.cir` or `drive_check.cir` is missing from
+  the log.
+- A line the script edits (`.lib cornerMOSlv.lib`, `.temp`, `tran` or a
+  `.param`) is not found exactly once in the deck.
+
+The CSV files in `results/` are copied from the scratch folder by
+`run_review.sh` once every campaign has finished.
 
 ## 3 Results
 
