@@ -123,3 +123,29 @@ def test_build_writes_nothing_when_a_cell_fails(tmp_path, monkeypatch):
     assert result.exit_code != 0
     assert "MULLERC2_X1: device width 1.6 um" in result.output
     assert not (tmp_path / "lib" / "gds").exists() or not any((tmp_path / "lib" / "gds").iterdir())
+
+
+# ------------------------------------------------------------------------------
+# Tap stripes
+# ------------------------------------------------------------------------------
+
+def test_stripe_ties_both_wells(tmp_path):
+    base = recipes.MULLERC2_X1
+    recipe = dataclasses.replace(base, stations=base.stations[:3] + (base.stations[2],) + base.stations[3:],
+                                 gates=base.gates[:2] + (generator.STRIPE,) + base.gates[2:])
+    path = generator.write("MULLERC2_X1", recipe, tmp_path)
+    assert check_gds(path, catalog.get("MULLERC2_X1")) == []
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+
+    def region(name):
+        return db.Region(top.shapes(layout.find_layer(*kit.layer(name)))).merged()
+
+    activ, psd, nwell = region("Activ.drawing"), region("pSD.drawing"), region("NWell.drawing")
+    band = db.Region(db.Box(0, 800, 100000, 4300))
+    ptap = (activ & psd & band) - nwell
+    ntap = (activ & nwell & band) - psd
+    assert ptap.count() == 1 and ntap.count() == 1
+    assert abs(ptap.bbox().center().x - ntap.bbox().center().x) == 0

@@ -13,6 +13,7 @@ from bulqa import catalog, kit, template
 from bulqa.layout.rules import rule, snap_up
 
 SUPPLIES = ("VDD", "VSS")
+STRIPE = "stripe"        # a gate entry that places a p-tap and n-tap stripe
 ROUTE_PASSES = 60       # negotiation passes before a cell is given up
 
 
@@ -38,10 +39,11 @@ class Recipe:
 
     Each station names its NMOS and PMOS diffusion nets (None leaves that row
     without diffusion). Gate k lies between stations k and k + 1; a gate of
-    None breaks the diffusion there.
+    None breaks the diffusion there, and STRIPE breaks it with a p-tap
+    stripe in the NMOS row and an n-tap stripe in the PMOS row between.
     """
     stations: tuple[tuple[str | None, str | None], ...]
-    gates:    tuple[Gate | None, ...]
+    gates:    tuple[Gate | str | None, ...]
     labels:   tuple[str, ...] = ()     # inner nets labelled on Metal1
     spread:   bool = False             # two grid steps between a gate and a signal station
 
@@ -99,7 +101,11 @@ def dimensions() -> Dimensions:
 @dataclass
 class Drawing:
     shapes: dict[str, list[tuple[db.Box, str | None]]] = field(default_factory=dict)
-    texts:  list[tuple[str, float, float]] = field(default_factory=list)
+    cuts:   dict[str, list[db.Box]] = field(default_factory=dict)
+
+    def cut(self, layer: str, left: float, bottom: float, right: float, top: float) -> None:
+        self.cuts.setdefault(layer, []).append(db.Box(template.to_dbu(left), template.to_dbu(bottom),
+                                                      template.to_dbu(right), template.to_dbu(top)))
 
     def box(self, layer: str, left: float, bottom: float, right: float, top: float,
             net: str | None = None) -> db.Box:
@@ -152,7 +158,8 @@ def place(name: str, recipe: Recipe) -> Placed:
         for net in (nmos, pmos):
             if net:
                 uses[net] = uses.get(net, 0) + 1
-    for gate in recipe.gates:
+    devices = [gate if isinstance(gate, Gate) else None for gate in recipe.gates]
+    for gate in devices:
         for net in gate.nets if gate else ():
             uses[net] = uses.get(net, 0) + 2
     ports = set(catalog.get(name).port_names) if name in catalog.BY_NAME else set()
@@ -166,12 +173,15 @@ def place(name: str, recipe: Recipe) -> Placed:
         signal = any(net and net not in SUPPLIES and contacted(net) for net in recipe.stations[k])
         return dims.pitch if recipe.spread and signal else dims.step
 
+    stripe_span = snap_up(2 * (extension + rule("pSD_c") + rule("pSD_d")) + dims.contact
+                          + 2 * rule("Cnt_c"), dims.pitch)
     station_x = [dims.left]
     gate_x = []
     for k, gate in enumerate(recipe.gates):
-        if gate is None:
+        if not isinstance(gate, Gate):
             gate_x.append(None)
-            station_x.append(round(station_x[k] + dims.pitch, 3))
+            span = stripe_span if gate == STRIPE else dims.pitch
+            station_x.append(round(station_x[k] + span, 3))
             continue
         gate_x.append(round(station_x[k] + gap(k), 3))
         station_x.append(round(gate_x[k] + gap(k + 1), 3))
@@ -195,7 +205,7 @@ def place(name: str, recipe: Recipe) -> Placed:
 
     for row in (0, 1):
         widths = [None if gate is None else gate.nmos if row == 0 else gate.pmos
-                  for gate in recipe.gates]
+                  for gate in devices]
         for k, w in enumerate(widths):
             if w is None:
                 continue
@@ -250,7 +260,7 @@ def place(name: str, recipe: Recipe) -> Placed:
     # poly columns, each contacted in the channel
     poly_half = rule("Gat_a") / 2
     pad_half = dims.contact / 2 + rule("Cnt_d")
-    for k, gate in enumerate(recipe.gates):
+    for k, gate in enumerate(devices):
         if gate is None:
             continue
         x = gate_x[k]
@@ -268,7 +278,7 @@ def place(name: str, recipe: Recipe) -> Placed:
                 raise GeneratorError(f"{name}: split gate {k} needs both devices")
             low, high = dims.channel - dims.step, dims.channel + dims.step
             polys = [(gate.net, bottom, low + pad_half, low), (gate.pnet, high - pad_half, top, high)]
-            near = [g for g in recipe.gates[max(k - 1, 0):k + 2] if g]
+            near = [g for g in devices[max(k - 1, 0):k + 2] if g]
             n_top = max(extent(0, g.nmos)[1] for g in near if g.nmos)
             p_bottom = min(extent(1, g.pmos)[0] for g in near if g.pmos)
             if n_top > low - pad_half - rule("Gat_d") or p_bottom < high + pad_half + rule("Gat_d"):
@@ -286,9 +296,38 @@ def place(name: str, recipe: Recipe) -> Placed:
             drawing.around("Metal1.drawing", x, y, pad_x, pad_y, net)
             groups.setdefault(net, []).append({(*node(x, y), 1)})
 
+    for k, gate in enumerate(recipe.gates):
+        if gate == STRIPE:
+            _stripe(drawing, dims, round((station_x[k] + station_x[k + 1]) / 2, 3))
+
     _frame(drawing, dims, width)
     columns = int(round((width - dims.left) / dims.step))
     return Placed(width, drawing, groups, columns)
+
+
+def _stripe(drawing: Drawing, dims: Dimensions, x: float) -> None:
+    """A p-tap stripe across the NMOS band and an n-tap stripe across the PMOS band.
+
+    The p-tap gets its own pSD, from the tap row up to pSD.b below the PMOS
+    band, and the band's pSD is cut around the n-tap over its whole height,
+    because a sliver of pSD above or below the n-tap would be narrower than
+    pSD.a.
+    """
+    half = dims.contact / 2 + rule("Cnt_c")
+    height = template.CELL_HEIGHT
+    cut = half + rule("pSD_d")
+    patch = half + rule("pSD_c1")
+    patch_top = template.PSD_PMOS_BOTTOM - rule("pSD_b")
+
+    for bottom, top, net in ((dims.n_bottom, patch_top - rule("pSD_c1"), "VSS"),
+                             (dims.p_bottom, dims.p_top, "VDD")):
+        drawing.box("Activ.drawing", x - half, bottom, x + half, top)
+        first, last = _contacts(drawing, dims, x, bottom, top)
+        low, high = (0.0, last + rule("M1_c1")) if net == "VSS" else (first - rule("M1_c1"), height)
+        drawing.box("Metal1.drawing", x - dims.m1_half, low, x + dims.m1_half, high, net)
+
+    drawing.box("pSD.drawing", x - patch, 0, x + patch, patch_top)
+    drawing.cut("pSD.drawing", x - cut, template.PSD_PMOS_BOTTOM, x + cut, template.PSD_NTAP_BOTTOM)
 
 
 def _frame(drawing: Drawing, dims: Dimensions, width: float) -> None:
@@ -307,10 +346,12 @@ def _frame(drawing: Drawing, dims: Dimensions, width: float) -> None:
                         bottom + rule("Cnt_c") + dims.contact)
             x = round(x + dims.contact_pitch, 3)
 
+    # pSD runs past the side edges, so diffusion at the edge keeps pSD.c alone
     overhang = template.NWELL_OVERHANG
     drawing.box("NWell.drawing", -overhang, template.NWELL_BOTTOM, width + overhang, height + overhang)
-    drawing.box("pSD.drawing", 0, 0, width, template.PSD_TAP_TOP)
-    drawing.box("pSD.drawing", 0, template.PSD_PMOS_BOTTOM, width, template.PSD_NTAP_BOTTOM)
+    implant = round(rule("pSD_c") - template.TAP_INSET, 3)
+    drawing.box("pSD.drawing", -implant, 0, width + implant, template.PSD_TAP_TOP)
+    drawing.box("pSD.drawing", -implant, template.PSD_PMOS_BOTTOM, width + implant, template.PSD_NTAP_BOTTOM)
     drawing.box("prBoundary.boundary", 0, 0, width, height)
 
 
@@ -533,11 +574,14 @@ def generate(name: str, recipe: Recipe) -> db.Layout:
     # fixed shapes, then each net's metal with its notches filled
     metal = {1: {}, 2: {}}
     for layer, shapes in drawing.shapes.items():
-        for shape, net in shapes:
-            if layer == "Metal1.drawing":
+        if layer == "Metal1.drawing":
+            for shape, net in shapes:
                 metal[1].setdefault(net, db.Region()).insert(shape)
-            else:
-                top.shapes(index(layer)).insert(shape)
+            continue
+        region = db.Region([shape for shape, _ in shapes])
+        for cut in drawing.cuts.get(layer, []):
+            region -= db.Region(cut)
+        top.shapes(index(layer)).insert(region.merged() if layer in drawing.cuts else region)
     for net, paths in router.paths.items():
         for path in paths:
             for a, b in zip(path, path[1:]):

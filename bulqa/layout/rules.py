@@ -13,7 +13,7 @@ DECK_SETTINGS = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 # Rules the generator reads; each must be in the deck's settings.
 USED = (
     "grid",
-    "NW_c", "NW_d", "pSD_i", "pSD_j",
+    "NW_c", "NW_d", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_i", "pSD_j",
     "Act_a", "Act_b", "Act_c",
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",

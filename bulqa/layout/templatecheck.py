@@ -112,12 +112,21 @@ def _implants_and_taps(layout: db.Layout, top: db.Cell, name: str, width_um: flo
                        nwell: db.Region, outline: db.Box) -> list[str]:
     faults = []
     psd = _region(layout, top, "pSD.drawing")
+    activ = _region(layout, top, "Activ.drawing")
     if not _covers(psd, _box(0, 0, width_um, template.PSD_TAP_TOP)):
         faults.append(f"{name}: pSD does not cover the p-tap row up to {template.PSD_TAP_TOP} um")
-    if not _covers(psd, _box(0, template.PSD_PMOS_BOTTOM, width_um, template.PSD_NTAP_BOTTOM)):
-        faults.append(f"{name}: pSD does not cover the PMOS band from {template.PSD_PMOS_BOTTOM} "
-                      f"to {template.PSD_NTAP_BOTTOM} um")
-    low = psd & _box(-1, template.PSD_TAP_TOP, width_um + 1, template.PSD_PMOS_BOTTOM)
+
+    # The PMOS band's pSD is held at both side edges, where cells meet; inside,
+    # a hardened cell cuts it around its n-tap stripes and puts pSD over its
+    # p-tap stripes.
+    edge = template.SITE_WIDTH
+    for left in (0, width_um - edge):
+        if not _covers(psd, _box(left, template.PSD_PMOS_BOTTOM, left + edge, template.PSD_NTAP_BOTTOM)):
+            faults.append(f"{name}: pSD does not cover the PMOS band from {template.PSD_PMOS_BOTTOM} "
+                          f"to {template.PSD_NTAP_BOTTOM} um at the side edges")
+            break
+    low = (psd & _box(-1, template.PSD_TAP_TOP, width_um + 1, template.PSD_PMOS_BOTTOM)).merged()
+    low = low.not_interacting(activ)
     if not low.is_empty():
         faults.append(f"{name}: pSD below the PMOS band edge at {template.PSD_PMOS_BOTTOM} um "
                       f"({_um(low.bbox())})")
@@ -126,7 +135,6 @@ def _implants_and_taps(layout: db.Layout, top: db.Cell, name: str, width_um: flo
         faults.append(f"{name}: pSD above {template.PSD_NTAP_BOTTOM} um, over the n-tap row")
 
     # tap rows
-    activ = _region(layout, top, "Activ.drawing")
     edge_band = template.RAIL_WIDTH
     ptap = (activ & psd) & _box(0, 0, width_um, edge_band)
     ntap = (activ - psd) & nwell & _box(0, template.CELL_HEIGHT - edge_band, width_um, template.CELL_HEIGHT)
