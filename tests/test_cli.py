@@ -130,7 +130,7 @@ def test_check_config_has_no_spec_rows(fake_signoff, built, tmp_path, corners, n
     assert config["name"] == "cells"
     assert not {"include", "spec", "goal", "bench", "fault"} & set(config)
     assert fake_signoff.read_text().split() == [
-        "run", str(config_path), "--only", "drawn,models", "--out", str(tmp_path / "check/INV_X1/signoff")]
+        "run", str(config_path), "--only", cli.CHECKS, "--out", str(tmp_path / "check/INV_X1/signoff")]
 
 
 def test_check_liberty_narrowed_to_the_cell(fake_signoff, built, tmp_path):
@@ -175,7 +175,7 @@ def test_check_real_signoff_is_partial(built, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     verdict = result.stdout.splitlines()[-1]
     assert verdict.startswith("SIGNOFF PARTIAL")
-    assert "spec" in verdict.split("not run:")[1]
+    assert {"spec", "routed"} <= set(verdict.split("not run:")[1].replace(",", " ").split())
 
 
 def test_check_real_signoff_refusal_passed_through(built, tmp_path):

@@ -91,6 +91,25 @@ def test_pin_missing_track_crossing(built, tmp_path):
     assert any("pin A covers no Metal2 track crossing" in fault for fault in faults_of(path))
 
 
+def test_pin_too_narrow_for_a_via(built, tmp_path):
+    # 0.20 um still covers the crossing at x = 0.24, but a Via1 landing needs 0.21
+    path = variants.set_pin_span(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "A", 0.15, 0.35)
+    faults = faults_of(path)
+    assert any("pin A has no Via1 landing" in fault for fault in faults)
+    assert not any("covers no Metal2 track crossing" in fault for fault in faults)
+
+
+def test_pin_wide_enough_for_a_via(built, tmp_path):
+    path = variants.set_pin_span(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "A", 0.15, 0.36)
+    assert faults_of(path) == []
+
+
+def test_pin_crowded_by_metal2(built, tmp_path):
+    # Metal2 0.21 um from every landing on the pin's tracks
+    path = variants.add_metal2(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", 0.255, 2.52, 2.0)
+    assert any("pin A has no Via1 landing" in fault for fault in faults_of(path))
+
+
 def test_pin_on_track_crossing_passes(built, tmp_path):
     path = variants.set_pin_span(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", "A", 0.14, 0.35)
     assert faults_of(path) == []

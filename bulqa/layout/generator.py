@@ -301,7 +301,7 @@ def place(name: str, recipe: Recipe) -> Placed:
             _stripe(drawing, dims, round((station_x[k] + station_x[k + 1]) / 2, 3))
 
     _frame(drawing, dims, width)
-    columns = int(round((width - dims.left) / dims.step))
+    columns = int((width - dims.left) / dims.step + 1e-6) + 1
     return Placed(width, drawing, groups, columns)
 
 
@@ -375,6 +375,7 @@ class Router:
         self.users: dict[tuple, set] = {}          # (i, j, layer) or (i, j, 0) for a via
         self.history: dict[tuple, float] = {}
         self.tight: dict[str, set] = {}            # via sites a net may no longer use
+        self.keepout: list[db.Box] = []            # Metal2 kept clear around the pins
         self.present = 1.0
 
     def xy(self, i: int, j: int) -> tuple[float, float]:
@@ -403,8 +404,11 @@ class Router:
             inside = (box.left >= 0 and box.right <= template.to_dbu(self.placed.width)
                       and box.bottom >= 0 and box.top <= template.to_dbu(template.CELL_HEIGHT))
             area = box.enlarged(template.to_dbu(self.spacing[layer]) - 1)
-            result = inside and (layer == 2 or not any(
-                other != net and area.overlaps(shape) for shape, other in self.fixed))
+            if layer == 1:
+                clear = not any(other != net and area.overlaps(shape) for shape, other in self.fixed)
+            else:
+                clear = not any(box.overlaps(zone) for zone in self.keepout)
+            result = inside and clear
         self.free_cache[key] = result
         return result
 
@@ -490,27 +494,47 @@ class Router:
         return bad
 
 
-def _pin_nodes(router: Router) -> set:
-    """Metal1 nodes whose wire covers a crossing of the Metal2 tracks."""
-    half = router.dims.m1_half - template.DBU - 1e-6
+def _pins(router: Router, ports: list[str]) -> None:
+    """A Via1 landing on a Metal2 track crossing for each port, before routing.
+
+    The landing is a Metal1 square of a Via1 pad around the crossing, taken
+    into the port's terminals, and no Metal2 of the cell comes within Mn.b of
+    a via there, so that the block's router finds an access point.
+    """
+    dims = router.dims
+    reach = dims.m1_half - template.DBU * 20
     crossings = [(x, y) for x in template.pin_tracks_x(router.placed.width) for y in template.pin_tracks_y()]
-    found = set()
-    for i in router.columns:
-        for j in router.rows:
-            x, y = router.xy(i, j)
-            if any(abs(x - cx) <= half and abs(y - cy) <= half for cx, cy in crossings):
-                found.add((i, j, 1))
-    return found
+    drawing = router.placed.drawing
+    for net in ports:
+        terminals = [node for group in router.placed.groups.get(net, []) for node in group]
+        if not terminals:
+            raise GeneratorError(f"port {net} has no terminal to give a pin")
+        choices = []
+        for i in router.columns:
+            for j in router.rows:
+                x, y = router.xy(i, j)
+                for cx, cy in crossings:
+                    if abs(x - cx) <= reach and abs(y - cy) <= reach:
+                        pad = db.Box(template.to_dbu(cx - dims.via_half), template.to_dbu(cy - dims.via_half),
+                                     template.to_dbu(cx + dims.via_half), template.to_dbu(cy + dims.via_half))
+                        distance = min(abs(i - a) + abs(j - b) for a, b, _ in terminals)
+                        choices.append((distance, i, j, pad, cx, cy))
+        for distance, i, j, pad, cx, cy in sorted(choices, key=lambda choice: choice[:3]):
+            area = pad.enlarged(template.to_dbu(router.spacing[1]) - 1)
+            if any(other != net and area.overlaps(shape) for shape, other in router.fixed):
+                continue
+            keepout = pad.enlarged(template.to_dbu(router.spacing[2]) - 1)
+            router.fixed.append((pad, net))
+            router.keepout.append(keepout)
+            drawing.shapes.setdefault("Metal1.drawing", []).append((pad, net))
+            router.placed.groups[net].append({(i, j, 1)})
+            router.free_cache.clear()
+            break
+        else:
+            raise GeneratorError(f"port {net} finds no free Metal2 track crossing for its pin")
 
 
-def _fixed_covers_crossing(router: Router, net: str) -> bool:
-    crossings = [db.Point(template.to_dbu(x), template.to_dbu(y))
-                 for x in template.pin_tracks_x(router.placed.width) for y in template.pin_tracks_y()]
-    boxes = [shape.enlarged(-1) for shape, other in router.fixed if other == net]
-    return any(box.contains(point) for box in boxes for point in crossings)
-
-
-def _route_net(router: Router, net: str, ports: set, pins: set, banned: set) -> list | None:
+def _route_net(router: Router, net: str, banned: set) -> list | None:
     groups = [set(group) for group in router.placed.groups[net]]
     tree = set(groups.pop(0))
     paths = []
@@ -521,23 +545,31 @@ def _route_net(router: Router, net: str, ports: set, pins: set, banned: set) -> 
         paths.append(path)
         tree |= set(path)
         groups = [group for group in groups if not group & tree]
-    if net in ports and not _fixed_covers_crossing(router, net) and not tree & pins:
-        path = router.search(net, tree, pins, banned)
-        if path is None:
-            return None
-        paths.append(path)
     return paths
 
 
 def route(name: str, placed: Placed, ports: set[str]) -> Router:
-    router = Router(placed)
-    pins = _pin_nodes(router)
+    # Pins are placed one port after another; a port whose only crossing was
+    # taken by an earlier one is helped by another order.
+    for order in itertools.permutations(sorted(ports)):
+        terminals = {net: list(groups) for net, groups in placed.groups.items()}
+        shapes = list(placed.drawing.shapes.get("Metal1.drawing", []))
+        router = Router(placed)
+        try:
+            _pins(router, list(order))
+            break
+        except GeneratorError as error:
+            failed = error
+            placed.groups.update(terminals)
+            placed.drawing.shapes["Metal1.drawing"] = shapes
+    else:
+        raise GeneratorError(f"{name}: {failed}")
     nets = sorted(placed.groups, key=lambda net: (-len(placed.groups[net]), net))
     for _ in range(ROUTE_PASSES):
         for net in nets:
             for path in router.paths.pop(net, []):
                 router.occupy(net, path, -1)
-            paths = _route_net(router, net, ports, pins, router.tight.get(net, set()))
+            paths = _route_net(router, net, router.tight.get(net, set()))
             if paths is None:
                 raise GeneratorError(f"{name}: net {net} has no path among the drawn shapes")
             router.paths[net] = paths

@@ -18,7 +18,7 @@ USED = (
     "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
     "M1_a", "M1_b", "M1_c1", "M1_d",
-    "V1_a", "V1_b", "V1_c1",
+    "V1_a", "V1_b", "V1_c", "V1_c1",
     "Mn_a", "Mn_b", "Mn_d",
 )
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bulqa import catalog, kit, template
+from bulqa.layout import rules
 from bulqa.views import lef as lefview
 
 
@@ -105,7 +106,30 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
                 db.Region(db.Box(point, point).enlarged(1, 1)))
             if not any(_covers(net, db.Region(db.Box(c, c).enlarged(1, 1))) for c in crossings):
                 faults.append(f"{name}: pin {port.name} covers no Metal2 track crossing")
+            elif metal == "Metal1" and not _via_access(layout, top, net, width_um):
+                faults.append(f"{name}: pin {port.name} has no Via1 landing on a Metal2 track "
+                              f"clear of the cell's Metal2")
     return faults
+
+
+def _via_access(layout: db.Layout, top: db.Cell, pin: db.Region, width_um: float) -> bool:
+    """A Via1 can sit on the pin on a Metal2 track line, with the cell's Metal2 clear of it."""
+    cut = rules.rule("V1_a") / 2
+    side, end = cut + rules.rule("V1_c"), cut + rules.rule("V1_c1")
+    pad = cut + rules.rule("V1_c1")
+    metal2 = _region(layout, top, "Metal2.drawing")
+    blocked = metal2.sized(template.to_dbu(pad + rules.rule("Mn_b")) - 1)
+
+    centres = db.Region()
+    for half_x, half_y in ((side, end), (end, side)):
+        centres += pin.sized(1 - template.to_dbu(half_x), 1 - template.to_dbu(half_y), 2)
+    tracks = db.Region()
+    height = template.to_dbu(template.CELL_HEIGHT)
+    for x in template.pin_tracks_x(width_um):
+        tracks.insert(db.Box(template.to_dbu(x), 0, template.to_dbu(x) + 1, height))
+    for y in template.pin_tracks_y():
+        tracks.insert(db.Box(0, template.to_dbu(y), template.to_dbu(width_um), template.to_dbu(y) + 1))
+    return not ((centres & tracks) - blocked).is_empty()
 
 
 def _implants_and_taps(layout: db.Layout, top: db.Cell, name: str, width_um: float,

@@ -176,3 +176,12 @@ def garble(path: Path, out: Path) -> Path:
     data[4:64] = bytes(range(60))
     out.write_bytes(bytes(data[: len(data) // 2]))
     return out
+
+
+def add_metal2(path: Path, out: Path, x: float, y: float, half: float) -> Path:
+    """A Metal2 square centred at x, y."""
+    layout, cell = load(path)
+    cell.shapes(index(layout, "Metal2.drawing")).insert(
+        db.Box(um(x - half), um(y - half), um(x + half), um(y + half)))
+    layout.write(str(out))
+    return out

@@ -24,16 +24,18 @@ into a virtual environment by the Makefile.
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, layer table, DRC and LVS decks |
 | ngspice | characterisation by bulqa, and the sign-off |
 | KLayout, Magic, Netgen | used by the sign-off |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | the routed block |
 | `signoff` | the project's sign-off command |
 
 ## 2 Use
 
-The two commands below set up and run bulqa on a fresh machine.
+The commands below set up and run bulqa on a fresh machine.
 
 | command | result |
 |---|---|
 | `make cells` | creates `.venv`, installs bulqa, builds GDS, LEF and CDL of every built cell into `build/lib`, extracts them with `signoff extract`, and writes Liberty at three corners and Verilog from the extracted netlists |
-| `make test` | builds, runs the tests, then `signoff run signoff/cells.toml` on what was just built |
+| `make block` | places and routes the block in `block/` with OpenROAD-flow-scripts on a copy of the kit's platform that holds the library's views, into `build/block` |
+| `make test` | builds, runs the tests and `make block`, then `signoff run signoff/cells.toml` on what was just built |
 
 `make test` is the test command that CI runs. `make views` copies the built
 LEF, Liberty and Verilog into the committed `lef/`, `lib/` and `verilog/`
@@ -42,10 +44,11 @@ netlists in `build/lib/cdl` are written from the schematics in `cells/` and
 are not committed.
 
 While a cell is being drawn, `bulqa cells check INV_X1 --corners typ,slow`
-runs the drawn and models checks of `signoff` on that cell and TAP at the
-named corners, and passes its output and exit status through unchanged. Its
-verdict is SIGNOFF PARTIAL, because the rows of the specification are judged
-only by the full run of `make test`. A cell that is not built yet is refused
+runs the drawn checks (but routed) and the models checks of `signoff` on
+that cell and TAP at the named corners, and passes its output and exit status
+through unchanged. Its verdict is SIGNOFF PARTIAL, because the rows of the
+specification and the routed block are judged only by the full run of
+`make test`. A cell that is not built yet is refused
 with its row of signoff/pending.
 
 ## 3 Sign-off
