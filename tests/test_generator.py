@@ -149,3 +149,10 @@ def test_stripe_ties_both_wells(tmp_path):
     ntap = (activ & nwell & band) - psd
     assert ptap.count() == 1 and ntap.count() == 1
     assert abs(ptap.bbox().center().x - ntap.bbox().center().x) == 0
+
+
+def test_pin_without_a_free_crossing():
+    # packed tight, the C-element leaves one of its three ports no landing
+    recipe = dataclasses.replace(recipes.MULLERC2_X1, spread=False)
+    with pytest.raises(GeneratorError, match="MULLERC2_X1: port \\w+ finds no free Metal2 track crossing"):
+        generator.generate("MULLERC2_X1", recipe)

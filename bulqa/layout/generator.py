@@ -376,6 +376,7 @@ class Router:
         self.history: dict[tuple, float] = {}
         self.tight: dict[str, set] = {}            # via sites a net may no longer use
         self.keepout: list[db.Box] = []            # Metal2 kept clear around the pins
+        self.pins: dict[str, tuple[float, float]] = {}
         self.present = 1.0
 
     def xy(self, i: int, j: int) -> tuple[float, float]:
@@ -528,6 +529,7 @@ def _pins(router: Router, ports: list[str]) -> None:
             router.keepout.append(keepout)
             drawing.shapes.setdefault("Metal1.drawing", []).append((pad, net))
             router.placed.groups[net].append({(i, j, 1)})
+            router.pins[net] = (cx, cy)
             router.free_cache.clear()
             break
         else:
@@ -638,7 +640,11 @@ def generate(name: str, recipe: Recipe) -> db.Layout:
     # labels on each port's and each inner net's Metal1
     text = index("Metal1.text")
     for net in sorted(signal_ports | set(recipe.labels) | set(SUPPLIES)):
-        point = _label_point(router, metal[1].get(net))
+        if net in router.pins:
+            x, y = router.pins[net]
+            point = db.Point(template.to_dbu(x), template.to_dbu(y))
+        else:
+            point = _label_point(router, metal[1].get(net))
         if point is None:
             raise GeneratorError(f"{name}: label {net} has no Metal1 to sit on")
         top.shapes(text).insert(db.Text(net, db.Trans(point)))

@@ -117,8 +117,11 @@ def _via_access(layout: db.Layout, top: db.Cell, pin: db.Region, width_um: float
     cut = rules.rule("V1_a") / 2
     side, end = cut + rules.rule("V1_c"), cut + rules.rule("V1_c1")
     pad = cut + rules.rule("V1_c1")
-    metal2 = _region(layout, top, "Metal2.drawing")
-    blocked = metal2.sized(template.to_dbu(pad + rules.rule("Mn_b")) - 1)
+    # square dilation, box by box, as the spacing rule measures
+    reach = template.to_dbu(pad + rules.rule("Mn_b")) - 1
+    blocked = db.Region()
+    for piece in _region(layout, top, "Metal2.drawing").decompose_trapezoids_to_region().each():
+        blocked.insert(piece.bbox().enlarged(reach, reach))
 
     centres = db.Region()
     for half_x, half_y in ((side, end), (end, side)):
