@@ -55,7 +55,8 @@ layer                   placement
 NWell                   lower edge at 2.52 um, over the upper part of the cell
                         and 0.31 um beyond its top and side edges
 pSD, p-tap row          covers the cell from its lower edge up to 0.585 um
-pSD, PMOS               from 2.52 um up to 4.45 um
+pSD, PMOS               from 2.52 um up to 4.45 um, at least at the side
+                        edges, and 0.075 um beyond them
 n-tap row               free of pSD above 4.45 um
 ======================  ==========================================================
 
@@ -85,12 +86,39 @@ diffusions of same-state node pairs (A and C, B and D of each latch).
 
 Signal pins are Metal1 shapes. Every signal pin must contain at least one
 crossing of the Metal2 tracks, which lie at x = 0.24 + k x 0.48 um and
-y = k x 0.42 um from the cell origin. Metal2 is used only where a cell needs
-it. LEF pins are taken from the ports that ``bulqa/catalog.py`` lists, never
-from every label, so the storage-node labels inside the hardened cells never
-become pins.
+y = k x 0.42 um from the cell origin. It must also hold a Via1 landing on one
+of those track lines: the Via1 cut with its Metal1 enclosure (V1.c on two
+sides, V1.c1 on the other two) inside the pin, and no Metal2 of the cell
+within Mn.b of the via's Metal2 pad. A pin that only touches a crossing with
+its edge leaves the block's router no access point. Metal2 is used only
+where a cell needs it. LEF pins are taken from the ports that
+``bulqa/catalog.py`` lists, never from every label, so the storage-node
+labels inside the hardened cells never become pins.
 
-6 Checks
+6 Cells drawn by bulqa
+======================
+
+Cells with latches are drawn by bulqa's own generator
+(``bulqa/layout/generator.py``) from a recipe in ``bulqa/layout/recipes.py``
+that lists diffusion stations and gates in one row, NMOS below and PMOS
+above. Every rule value is read from the kit's DRC deck settings. Devices sit
+as near their rail as a drain contact off the rail allows, so narrow devices
+leave the channel between the bands free for Metal1. Each gate is contacted
+in the channel, and a column whose NMOS and PMOS gates differ (a transmission
+gate) is contacted once below and once above the channel. Wiring is routed on
+a grid of half the gate pitch in Metal1 and Metal2, with negotiated sharing
+until no two nets come within one grid step. A spread recipe leaves a free
+grid column on each side of a signal station, which the routing of the
+flip-flops needs. Each port gets a reserved pin square on a track crossing
+before routing.
+
+A recipe can break the diffusion with a p-tap stripe across the NMOS band and
+an n-tap stripe across the PMOS band, tied to VSS and VDD. The p-tap has its
+own pSD, and the PMOS band's pSD is cut around the n-tap over its full
+height. The PMOS band's pSD is therefore held at the side edges of a cell
+only, where cells meet.
+
+7 Checks
 ========
 
 ``tests/test_template.py`` reads every built GDS and holds each cell to the
@@ -113,6 +141,7 @@ pSD-free n-tap row      PMOS pSD 0.01 um above 4.45 um
 tap-row inset           p-tap and n-tap rows 0.01 um short of either side, in
                         INV_X1 and TAP
 pin                     a Metal1 bar that misses the nearest track crossing by
-                        0.01 um
+                        0.01 um, a bar 0.20 um wide (0.21 um needed for a Via1
+                        landing), and a pin under the cell's own Metal2
 TAP width               one site
 ======================  ==========================================================
