@@ -101,17 +101,16 @@ CELLS = (
     Cell("DICEFF_X1", FLOP, "IQ", "klayout", "about 28",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
          description="Master-slave DICE flip-flop, Q from one slave node."),
-    Cell("GQFF_X1", FLOP, "IQ", "klayout", "about 90",
+    Cell("GQFF_X1", FLOP, "IQ", "klayout", "80",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES + (
              "Every node of both latches is guarded as GUARDED_QUATRO lists: "
              "A and B carry series guards as C and D do, so recovery needs "
              "no PMOS-to-NMOS ratio. With guards on C and D alone, a strike "
              "on D in state 0 leaves the latch stuck near 1, 1, 0, 0 for "
              "every P1 and P2 width.",
-             "The device count is set before layout to fit 65 sites "
-             "(157.9 um2); 90 devices need about 66 sites at the kit's "
-             "densest flip-flop. nMOS-only pass devices and the 8-device "
-             "C-element are the first savings.",
+             "The device count is set before layout at 80, with NMOS pass "
+             "devices and a four-device C-element, to aim at 65 sites "
+             "(157.9 um2).",
              "Wiring must add less than about 6 fF to each storage node, "
              "because recovery at the slow corner reaches 1.97 ns of the "
              "2.0 ns allowed with 6 fF added.",

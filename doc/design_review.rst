@@ -18,7 +18,8 @@ the plan as changed by rows 10 to 13, made by arithmetic and by schematic-level
 runs whose decks are not kept in the repository. Rows 20 to 22 are findings
 16 to 18 of the design review of the architecture, section "Second round,
 after the first cells", shown there by arithmetic and by schematic-level runs
-that are not kept here.
+that are not kept here. Rows 23 to 25 were found while the cells of bulqa's
+own generator and the routed block were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +292,42 @@ that are not kept here.
        dropped.
      - The CI budget table, not written yet (``brief:view:liberty``,
        ``brief:die:bench_probe``).
+
+   * - 23
+     - The block's router stopped with "No access point" on pin A of the
+       first MULLERC2_X1. The pin held the Metal2 track crossing at
+       (2.16, 2.52) um, but only 0.08 um of Metal1 lay beyond it, and a
+       Via1 landing needs 0.105 um, while the cell's own Metal2 came within
+       Mn.b of any other landing.
+     - major
+     - The template asks of every signal pin a Via1 landing on a Metal2
+       track line with the cell's Metal2 clear of it, and the generator
+       reserves a pin square on a crossing for each port before routing.
+     - ``tests/test_template.py`` (a pin 0.20 um wide, a pin under
+       Metal2), ``tests/test_generator.py``, and the routed check once the
+       drawn cells enter the block.
+   * - 24
+     - DFF_X1 drawn with gates every 0.52 um does not route in Metal1 and
+       Metal2: 38 to 46 crowded grid nodes remain after 150 negotiation
+       passes, because every station's link between its NMOS and PMOS
+       contacts sits beside two gate contacts.
+     - major
+     - A spread recipe leaves a free grid column beside each signal
+       station. DFF_X1 then routes and passes the kit's DRC and LVS at
+       31 sites (75.0 um2) against 29 sites for sg13g2_dfrbp_1 with reset.
+     - ``tests/test_generator.py`` (the tight DFF_X1 is given up), the
+       drc and lvs checks of the sign-off.
+   * - 25
+     - GQFF_X1 with its 80 devices in one row does not route in Metal1 and
+       Metal2: 148 crowded grid nodes remain after 60 passes at 45.12 um
+       width (spread), 296 at 32.16 um (tight). Between 9 and 12 nets cross
+       one column, depending on the order of the node groups, against about
+       eight free horizontal tracks.
+     - critical
+     - None yet. A second routing layer above Metal2, poly jumpers or two
+       device rows a band would each change the template or the
+       architecture, and go through a review of the plan first.
+     - ``brief:cell:GQFF_X1`` in signoff/pending.
 
 2 Checked and found sound
 =========================
