@@ -156,3 +156,11 @@ def test_pin_without_a_free_crossing():
     recipe = dataclasses.replace(recipes.MULLERC2_X1, spread=False)
     with pytest.raises(GeneratorError, match="MULLERC2_X1: port \\w+ finds no free Metal2 track crossing"):
         generator.generate("MULLERC2_X1", recipe)
+
+
+@pytest.mark.parametrize("node", ["M", "MN", "S", "SN"])
+def test_missing_storage_label_fails(drawn, tmp_path, node):
+    import variants
+    path = variants.drop_label(drawn["DFF_X1"], tmp_path / "DFF_X1.gds", node)
+    faults = check_gds(path, catalog.get("DFF_X1"))
+    assert faults == [f"DFF_X1: storage node {node} has no label on Metal1"]

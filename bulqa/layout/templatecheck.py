@@ -93,8 +93,16 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
     if not cell.filler:
         faults += _implants_and_taps(layout, top, name, width_um, nwell, outline)
 
-    # pins on track crossings
+    # storage nodes labelled on their Metal1
     labels = lefview._labels(layout, top)
+    metal1 = _region(layout, top, "Metal1.drawing")
+    for node in cell.storage_nodes:
+        spots = [point for metal, point in labels.get(node, []) if metal == "Metal1"]
+        if not any(metal1.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()
+                   for point in spots):
+            faults.append(f"{name}: storage node {node} has no label on Metal1")
+
+    # pins on track crossings
     crossings = [db.Point(template.to_dbu(x), template.to_dbu(y))
                  for x in template.pin_tracks_x(width_um) for y in template.pin_tracks_y()]
     for port in cell.signal_ports:
