@@ -19,7 +19,9 @@ runs whose decks are not kept in the repository. Rows 20 to 22 are findings
 16 to 18 of the design review of the architecture, section "Second round,
 after the first cells", shown there by arithmetic and by schematic-level runs
 that are not kept here. Rows 23 to 25 were found while the cells of bulqa's
-own generator and the routed block were drawn.
+own generator and the routed block were drawn. Rows 26 to 30 come from the
+review of a change of plan that let hardened cells wire on Metal3, made on a
+trial GQFF_X1 by block, DRC and extraction runs. The change was not taken.
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +314,11 @@ own generator and the routed block were drawn.
        passes, because every station's link between its NMOS and PMOS
        contacts sits beside two gate contacts.
      - major
-     - A spread recipe leaves a free grid column beside each signal
-       station. DFF_X1 then routes and passes the kit's DRC and LVS at
-       31 sites (75.0 um2) against 29 sites for sg13g2_dfrbp_1 with reset.
+     - A spread recipe leaves free grid columns beside each signal
+       station. With Metal2 also kept off the rails (row 26), DFF_X1 needs
+       three grid steps there, and routes and passes the kit's DRC and LVS
+       at 42 sites (101.6 um2), against 29 sites for sg13g2_dfrbp_1 with
+       reset in its own 3.78 um row.
      - ``tests/test_generator.py`` (the tight DFF_X1 is given up), the
        drc and lvs checks of the sign-off.
    * - 25
@@ -328,6 +332,53 @@ own generator and the routed block were drawn.
        device rows a band would each change the template or the
        architecture, and go through a review of the plan first.
      - ``brief:cell:GQFF_X1`` in signoff/pending.
+   * - 26
+     - A trial GQFF_X1 wired on Metal1 to Metal3 passed the kit's DRC and
+       LVS alone at 62 sites (150.0 um2). Placed eight times in a block, the
+       power grid's via stacks every 23.04 um landed on its Metal2 and
+       Metal3 inside the rail bands and shorted VDD to VSS, while the router
+       reported no violation. Flipped rows sharing the VDD edge broke M2.b,
+       M3.b and V2.b, and DFF_X1 had Metal2 up to 4.70 um, over its VDD
+       rail.
+     - critical
+     - Metal2 keeps Mn.b off both rail bands in every cell, and the
+       template test holds it. No cell wires on Metal3.
+     - ``tests/test_template.py`` (Metal2 0.01 um inside the keep-out at
+       both rails), ``tests/test_generator.py``.
+   * - 27
+     - In the same block the router found no access point for D, CLK and Q
+       of the trial GQFF_X1, although every pin held a Via1 landing on a
+       track crossing. The cell's Metal2 and Metal3 closed the landing's
+       tracks. The router reached them only with Metal2 and Metal3 cleared
+       for 1.2 um around each landing.
+     - critical
+     - None yet for a cell of that density. The generator keeps Metal2 out
+       of Mn.b around each pin's via pad, which serves MULLERC2_X1 and
+       DFF_X1 as far as the routed check shows.
+     - The routed check of the sign-off, and ``brief:cell:GQFF_X1``.
+   * - 28
+     - TAP placed every 40 sites leaves gaps of 38 sites at most, so the
+       block cannot place a cell of 62 sites (GQFF_X1) or 42 (DFF_X1).
+     - critical
+     - TAP ends the rows and repeats every 100 um, because every cell ties
+       its own wells.
+     - The routed check of the sign-off once DFF_X1 is in the block.
+   * - 29
+     - In the extracted trial GQFF_X1 the master storage nodes carry 8.0 to
+       11.7 fF and the slave nodes 3.9 to 4.7 fF, against the budget of
+       about 6 fF, with recovery at the slow corner at 1.97 ns of 2.0 ns
+       with 6 fF.
+     - major
+     - None yet. The generator needs a bound on the wire of storage nodes,
+       and the extracted capacitance of each node is to be checked before
+       the strike rows run.
+     - ``brief:cell:GQFF_X1``.
+   * - 30
+     - The LEF abstracts carry no antenna gate or diffusion areas, so the
+       block's antenna check counts nothing on the library's pins.
+     - minor
+     - None yet.
+     - ``brief:view:lef_antenna`` in signoff/pending.
 
 2 Checked and found sound
 =========================

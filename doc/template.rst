@@ -70,8 +70,10 @@ Extra ties also lower the well resistance, which limits well debiasing after
 a strike.
 
 TAP is a CLASS CORE WELLTAP cell of two sites that holds only the tap rows.
-The block flow places it at each row end and every 40 sites. A one-site tie
-fails Act.d on its own, so TAP is never narrower than two sites.
+The block flow places it at each row end and every 100 um. Since every cell
+ties its own wells, the taps only end the rows, and a denser pitch would
+leave no gap wide enough for the flip-flops. A one-site tie fails Act.d on
+its own, so TAP is never narrower than two sites.
 
 FILL is a CLASS CORE SPACER cell of one site with rails and NWell only. It
 holds no device, so it needs neither implants nor tap rows, and the template
@@ -112,6 +114,9 @@ grid column on each side of a signal station, which the routing of the
 flip-flops needs. Each port gets a reserved pin square on a track crossing
 before routing.
 
+Metal2 keeps its spacing (Mn.b) off both rail bands, because a block's
+power grid drops via stacks onto the rails wherever its straps cross them.
+
 A recipe can break the diffusion with a p-tap stripe across the NMOS band and
 an n-tap stripe across the PMOS band, tied to VSS and VDD. The p-tap has its
 own pSD, and the PMOS band's pSD is cut around the n-tap over its full
@@ -140,6 +145,8 @@ pSD, PMOS               lower edge 0.01 um up and down
 pSD-free n-tap row      PMOS pSD 0.01 um above 4.45 um
 tap-row inset           p-tap and n-tap rows 0.01 um short of either side, in
                         INV_X1 and TAP
+Metal2 over a rail      a Metal2 square 0.01 um inside the keep-out, at both
+                        rails
 pin                     a Metal1 bar that misses the nearest track crossing by
                         0.01 um, a bar 0.20 um wide (0.21 um needed for a Via1
                         landing), and a pin under the cell's own Metal2

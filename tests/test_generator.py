@@ -70,9 +70,9 @@ def test_label_without_metal():
 
 
 def test_crowded_cell_given_up(monkeypatch):
-    monkeypatch.setattr(generator, "ROUTE_PASSES", 2)
-    recipe = dataclasses.replace(recipes.DFF_X1, spread=False)
-    with pytest.raises(GeneratorError, match="DFF_X1: .* crowded nodes left after 2 routing passes"):
+    monkeypatch.setattr(generator, "SCHEDULES", ((2, 1.0, 1.4, False), (3, 2.0, 1.1, True)))
+    recipe = dataclasses.replace(recipes.DFF_X1, spread=1)
+    with pytest.raises(GeneratorError, match=r"DFF_X1: crowded nodes left \(\d+ after 2, \d+ after 3 routing passes\)"):
         generator.generate("DFF_X1", recipe)
 
 
@@ -153,7 +153,7 @@ def test_stripe_ties_both_wells(tmp_path):
 
 def test_pin_without_a_free_crossing():
     # packed tight, the C-element leaves one of its three ports no landing
-    recipe = dataclasses.replace(recipes.MULLERC2_X1, spread=False)
+    recipe = dataclasses.replace(recipes.MULLERC2_X1, spread=1)
     with pytest.raises(GeneratorError, match="MULLERC2_X1: port \\w+ finds no free Metal2 track crossing"):
         generator.generate("MULLERC2_X1", recipe)
 

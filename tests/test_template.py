@@ -140,3 +140,16 @@ def test_garbled_gds(built, tmp_path):
     path = variants.garble(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds")
     with pytest.raises(TemplateError):
         faults_of(path)
+
+
+@pytest.mark.parametrize("y", [1.12 + 0.21 - 0.01 - 0.10, 5.04 - 1.12 - 0.21 + 0.01 + 0.10])
+def test_metal2_over_a_rail(built, tmp_path, y):
+    # a Metal2 square whose edge lies 0.01 um inside the rail keep-out
+    path = variants.add_metal2(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", 1.0, y, 0.10)
+    assert any("Metal2 within 1.33 um" in fault for fault in faults_of(path))
+
+
+@pytest.mark.parametrize("y", [1.12 + 0.21 + 0.10, 5.04 - 1.12 - 0.21 - 0.10])
+def test_metal2_just_off_a_rail(built, tmp_path, y):
+    path = variants.add_metal2(built / "gds/INV_X1.gds", tmp_path / "INV_X1.gds", 1.0, y, 0.10)
+    assert not any("Metal2 within" in fault for fault in faults_of(path))

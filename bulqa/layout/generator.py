@@ -4,6 +4,7 @@
 
 import heapq
 import itertools
+import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +15,13 @@ from bulqa.layout.rules import rule, snap_up
 
 SUPPLIES = ("VDD", "VSS")
 STRIPE = "stripe"        # a gate entry that places a p-tap and n-tap stripe
-ROUTE_PASSES = 60       # negotiation passes before a cell is given up
+ROUTE_SEED = 1
+
+# Negotiation schedules, tried in turn: passes, the history added each pass
+# to a node that two nets still share, the growth each pass of the price of
+# sharing now, and whether the nets are routed in a new order each pass.
+# A fast schedule settles small cells; a slow, shuffled one the larger.
+SCHEDULES = ((100, 1.0, 1.4, False), (300, 3.0, 1.1, True))
 
 
 class GeneratorError(ValueError):
@@ -45,7 +52,7 @@ class Recipe:
     stations: tuple[tuple[str | None, str | None], ...]
     gates:    tuple[Gate | str | None, ...]
     labels:   tuple[str, ...] = ()     # inner nets labelled on Metal1
-    spread:   bool = False             # two grid steps between a gate and a signal station
+    spread:   int = 1                  # grid steps between a gate and a signal station
 
 
 # ------------------------------------------------------------------------------
@@ -167,11 +174,11 @@ def place(name: str, recipe: Recipe) -> Placed:
     def contacted(net: str) -> bool:
         return uses.get(net, 0) > 1 or net in ports or net in SUPPLIES or net in recipe.labels
 
-    # A spread recipe leaves a free grid column beside each signal station, so
+    # A spread recipe leaves free grid columns beside each signal station, so
     # the gate next to it can reach Metal2 past the station's own link.
     def gap(k: int) -> float:
         signal = any(net and net not in SUPPLIES and contacted(net) for net in recipe.stations[k])
-        return dims.pitch if recipe.spread and signal else dims.step
+        return dims.step * recipe.spread if signal else dims.step
 
     stripe_span = snap_up(2 * (extension + rule("pSD_c") + rule("pSD_d")) + dims.contact
                           + 2 * rule("Cnt_c"), dims.pitch)
@@ -368,6 +375,7 @@ class Router:
         self.placed = placed
         self.columns = range(0, placed.columns)
         self.rows = range(-rows, rows + 1)
+        self.layers = (1, 2)
         self.spacing = {1: rule("M1_b"), 2: rule("Mn_b")}
         self.fixed = [(shape, net) for shape, net in placed.drawing.shapes.get("Metal1.drawing", [])]
         self.free_cache: dict = {}
@@ -399,11 +407,17 @@ class Router:
         if key in self.free_cache:
             return self.free_cache[key]
         result = False
-        if i in self.columns and j in self.rows:
+        if i in self.columns and j in self.rows and layer in self.layers:
             half = self.dims.m1_half if layer == 1 else self.dims.m2_half
             box = self.via_pad(i, j, layer) if via else self.pad(i, j, half)
+            # Metal2 keeps off the rails by its spacing, because a block's
+            # power grid drops via stacks onto the rails anywhere.
+            low, high = 0, template.to_dbu(template.CELL_HEIGHT)
+            if layer == 2:
+                low = template.to_dbu(template.RAIL_WIDTH + self.spacing[layer])
+                high -= low
             inside = (box.left >= 0 and box.right <= template.to_dbu(self.placed.width)
-                      and box.bottom >= 0 and box.top <= template.to_dbu(template.CELL_HEIGHT))
+                      and box.bottom >= low and box.top <= high)
             area = box.enlarged(template.to_dbu(self.spacing[layer]) - 1)
             if layer == 1:
                 clear = not any(other != net and area.overlaps(shape) for shape, other in self.fixed)
@@ -447,8 +461,8 @@ class Router:
         if sources & targets:
             return []
 
-        def estimate(state):
-            return min(abs(state[0] - t[0]) + abs(state[1] - t[1]) + (state[2] != t[2]) * 2
+        def estimate(node):
+            return min(abs(node[0] - t[0]) + abs(node[1] - t[1]) + (node[2] != t[2]) * 2
                        for t in targets)
 
         counter = itertools.count()
@@ -567,13 +581,32 @@ def route(name: str, placed: Placed, ports: set[str]) -> Router:
     else:
         raise GeneratorError(f"{name}: {failed}")
     nets = sorted(placed.groups, key=lambda net: (-len(placed.groups[net]), net))
-    for _ in range(ROUTE_PASSES):
+    left = []
+    for passes, history, growth, shuffled in SCHEDULES:
+        fresh = Router(placed)
+        fresh.fixed, fresh.keepout, fresh.pins = router.fixed, router.keepout, router.pins
+        routed = _negotiate(fresh, list(nets), passes, history, growth, shuffled)
+        if isinstance(routed, Router):
+            return routed
+        if isinstance(routed, str):
+            raise GeneratorError(f"{name}: net {routed} has no path among the drawn shapes")
+        left.append(f"{routed} after {passes}")
+    raise GeneratorError(f"{name}: crowded nodes left ({', '.join(left)} routing passes)")
+
+
+def _negotiate(router: Router, nets: list[str], passes: int, history: float, growth: float,
+               shuffled: bool) -> "Router | str | int":
+    """The router when no node is shared, a net with no path, or the count of crowded nodes."""
+    shuffle = random.Random(ROUTE_SEED)
+    for number in range(passes):
+        if shuffled and number:
+            shuffle.shuffle(nets)
         for net in nets:
             for path in router.paths.pop(net, []):
                 router.occupy(net, path, -1)
             paths = _route_net(router, net, router.tight.get(net, set()))
             if paths is None:
-                raise GeneratorError(f"{name}: net {net} has no path among the drawn shapes")
+                return net
             router.paths[net] = paths
             for path in paths:
                 router.occupy(net, path, +1)
@@ -581,9 +614,9 @@ def route(name: str, placed: Placed, ports: set[str]) -> Router:
         if not bad:
             return router
         for key in bad:
-            router.history[key] = router.history.get(key, 0.0) + 1.0
-        router.present *= 1.4
-    raise GeneratorError(f"{name}: {len(bad)} crowded nodes left after {ROUTE_PASSES} routing passes")
+            router.history[key] = router.history.get(key, 0.0) + history
+        router.present *= growth
+    return len(bad)
 
 
 # ------------------------------------------------------------------------------
@@ -606,7 +639,7 @@ def generate(name: str, recipe: Recipe) -> db.Layout:
         return layout.layer(*kit.layer(layer))
 
     # fixed shapes, then each net's metal with its notches filled
-    metal = {1: {}, 2: {}}
+    metal = {layer: {} for layer in router.layers}
     for layer, shapes in drawing.shapes.items():
         if layer == "Metal1.drawing":
             for shape, net in shapes:
@@ -631,8 +664,9 @@ def generate(name: str, recipe: Recipe) -> db.Layout:
                 half = dims.m1_half if layer == 1 else dims.m2_half
                 metal[layer].setdefault(net, db.Region()).insert(router.pad(i, j, half))
 
-    for layer, name_of in ((1, "Metal1.drawing"), (2, "Metal2.drawing")):
-        gap = template.to_dbu(rule("M1_b" if layer == 1 else "Mn_b") / 2)
+    for layer in router.layers:
+        name_of = f"Metal{layer}.drawing"
+        gap = template.to_dbu(router.spacing[layer] / 2)
         for net, region in metal[layer].items():
             closed = region.merged().sized(gap, gap, 2).sized(-gap, -gap, 2)
             top.shapes(index(name_of)).insert(closed | region)

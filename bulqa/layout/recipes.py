@@ -24,7 +24,7 @@ MULLERC2_X1 = Recipe(
     stations=(("N2", "P2"), SUPPLY, ("N2", "P2"), both("X"), ("N1", "P1"), SUPPLY, both("Y")),
     gates=(Gate("B", STACK_N, STACK_P), Gate("A", STACK_N, STACK_P), Gate("Y", STACK_N, STACK_P),
            Gate("A", STACK_N, STACK_P), Gate("B", STACK_N, STACK_P), Gate("X", OUT, OUT)),
-    spread=True,
+    spread=2,
 )
 
 # ------------------------------------------------------------------------------
@@ -50,7 +50,7 @@ DFF_X1 = Recipe(
            Gate("CLKP", LOGIC_N, LOGIC_P, "CLKN"), Gate("M", LOGIC_N, LOGIC_P),
            Gate("SN", OUT, OUT)),
     labels=("M", "MN", "S", "SN", "CLKN", "CLKP"),
-    spread=True,
+    spread=3,
 )
 
 RECIPES = {

@@ -75,6 +75,16 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
     if not outside.is_empty():
         faults.append(f"{name}: Metal1 beyond the top or bottom edge at {outside.bbox()}")
 
+    # A block's power grid drops via stacks onto the rails anywhere, so Metal2
+    # keeps its spacing off both rail bands.
+    metal2 = _region(layout, top, "Metal2.drawing")
+    reach = template.RAIL_WIDTH + rules.rule("Mn_b")
+    near = metal2 & (_box(-1, -1, width_um + 1, reach) + _box(-1, template.CELL_HEIGHT - reach,
+                                                               width_um + 1, template.CELL_HEIGHT + 1))
+    if not near.is_empty():
+        faults.append(f"{name}: Metal2 within {reach:.2f} um of the cell edge, over a rail, at "
+                      f"{_um(near.bbox())}")
+
     # wells and implants
     nwell = _region(layout, top, "NWell.drawing")
     overhang = template.NWELL_OVERHANG
