@@ -11,7 +11,11 @@ corners, on the netlist that ``signoff extract`` writes to
 ``build/extracted``. The decks load the kit's ``cornerMOSlv.lib`` section of
 the corner and run in their own folders under ``build/char``, each with a
 copy of the kit's ``.spiceinit`` set to one thread. The processes are spread
-over one worker per core.
+over one worker per core, and the flip-flops' clock-to-Q tables, the longest
+processes, are started first.
+
+1.1 Combinational cells
+-----------------------
 
 The delay, slew and energy tables of one arc are measured by one ngspice
 process per cell, corner and side state. The process loads the models once
@@ -27,6 +31,81 @@ step is at most 5 ps, and at most a fifth of the ramp. After each edge the
 bench waits 2 ns plus 40 ns per pF of load, and a point whose output is not
 within 2 % of VDD of its rail at the end of that wait stops the run.
 
+1.2 Sequential cells
+--------------------
+
+A sequential cell is driven through a fixed sequence of input edges, one
+after the other, at every point of its table. The measured edges are ramped
+at the table's transition and the others at 0.0966 ns. After an edge that
+may move the output the bench waits 2 ns plus 40 ns per pF of load, and
+after any other edge 2 ns. The output must be within 2 % of VDD of its
+expected rail at the end of every wait. The tables are stepped with
+``alterparam`` and ``reset`` in one process, as for the combinational cells.
+
+The arc tables of MULLERC2_X1 take one process per input, with the sequence
+below for input A (B likewise).
+
+=====  ===============  ============  =========================
+edge   input            ramp          Y at the end of the wait
+=====  ===============  ============  =========================
+1      B rises          0.0966 ns     0, held
+2      A rises          table         1, measured
+3      B falls          0.0966 ns     1, held
+4      A falls          table         0, measured
+=====  ===============  ============  =========================
+
+The clock-to-Q table of DFF_X1 is one process, with the sequence below.
+
+=====  ===============  ============  =========================
+edge   input            ramp          Q at the end of the wait
+=====  ===============  ============  =========================
+1      CLK rises        0.0966 ns     not judged
+2      CLK falls        0.0966 ns     0
+3      D rises          0.0966 ns     0
+4      CLK rises        table         1, measured
+5      CLK falls        0.0966 ns     1
+6      D falls          0.0966 ns     1
+7      CLK rises        table         0, measured
+=====  ===============  ============  =========================
+
+A second process per sequential cell and corner takes the leakage of every
+held state by operating point. A held output has two solutions, so each
+operating point starts from a ``.nodeset`` of the output (MULLERC2_X1) or of
+the storage nodes that the catalog names (M, MN, S and SN of DFF_X1), and
+the output is checked afterwards. A netlist without those nets is refused
+before any run. For DFF_X1 the same process then steps the 7 input
+transitions, at 1 fF on Q, through every edge of D and CLK that leaves Q
+where it is.
+
+=====  ===============  =========================  ==================
+edge   input            state                      Q
+=====  ===============  =========================  ==================
+1, 2   CLK pulse        stores 0, not measured     0
+3      CLK rises        D and Q low                0
+4      D rises          CLK high                   0
+5      D falls          CLK high                   0
+6      CLK falls        D and Q low                0
+7      D rises          CLK low                    0
+8      CLK rises        not measured               1
+9      CLK falls        D and Q high               1
+10     CLK rises        D and Q high               1
+11     CLK falls        not measured               1
+12     D falls          CLK low                    1
+=====  ===============  =========================  ==================
+
+Setup, hold and pulse width take one process per table, six in all. Each
+search chooses its next run from the last one, so these processes run
+ngspice in pipe mode and feed it one run at a time. The lines sent are kept
+in ``commands.sp`` and every try in ``tries.csv``, beside the deck and its
+log. Section 3 gives the searches.
+
+Any error stops the characterisation with one line naming the cell, the
+corner and the deck, and no Liberty or Verilog is written. Errors are a
+failed or aborted ngspice run, a missing, garbled or repeated record, an
+output off its rail, a held state that is not held, and a search that ends
+without a passing point, without a failing point, or with a failing point
+above a passing one.
+
 2 Figures
 =========
 
@@ -40,24 +119,38 @@ negative, where a slow input edge meets a light load.
    * - figure
      - definition
    * - cell_rise, cell_fall
-     - 50 % of the input edge to 50 % of the output edge
+     - 50 % of the input edge to 50 % of the output edge, for DFF_X1 from
+       the rising CLK edge (``rising_edge``)
    * - rise_transition, fall_transition
      - 20 to 80 % time of the output edge
-   * - rise_power, fall_power
+   * - rise_power, fall_power of an arc
      - energy drawn from VDD between the input edge and the next one, less
        the leakage over that time, and less the load's C x VDD\ :sup:`2` on
        the edge that charges it (pJ)
+   * - rise_power, fall_power of an input pin
+     - the same for an edge that leaves the output where it is, per input
+       transition at 1 fF, with the state as its ``when`` (DFF_X1 only)
    * - leakage_power
-     - power of every source in a static input state, the input drivers
+     - power of every source in a static state, the input drivers
        included, because gate leakage is drawn from the driving cell's supply
-       (pW)
+       (pW); for a sequential cell each held output is a state of its own
    * - cell_leakage_power
      - mean of the states' leakage
    * - rise_capacitance, fall_capacitance
      - charge drawn from the input driver over VDD, with the input ramped at
-       0.0966 ns and the output loaded with 1 fF (pF)
+       0.0966 ns and the output loaded with 1 fF (pF); for MULLERC2_X1 on the
+       edges that move Y, for DFF_X1 on the edges with the other input low
    * - capacitance
      - mean of the rise and fall values
+   * - setup_rising
+     - least time from 50 % of D to 50 % of the rising CLK edge at which the
+       flip-flop passes (section 3), D rising (rise_constraint) or falling
+   * - hold_rising
+     - least time from 50 % of the rising CLK edge to 50 % of D changing
+       back at which the flip-flop passes, D rising or falling
+   * - min_pulse_width
+     - least CLK high (rise_constraint) or low pulse, 50 % to 50 %, at which
+       the flip-flop passes, the greater of Q rising and Q falling
 
 Where an input switches the output in more than one state of the other
 inputs, each state is simulated and every table holds the greatest value of
@@ -66,9 +159,18 @@ falling output of INV_X1 is negative, because the rising input returns the
 charge of the gate-to-source and wiring capacitance to VDD. The sum of the
 rise and fall energy of an arc is the energy of one full cycle.
 
-The Verilog models take their function from the catalog and their specify
-delays from the typical Liberty, at input transition 0.3294 ns and load
-0.0648 pF.
+MULLERC2_X1 holds its state in a ``statetable`` with the internal node IQ,
+and Y is its ``state_function``. Its arcs A to Y and B to Y are
+``positive_unate``, each with the side state that lets it switch, the other
+input already at the new level and the output at the old one. DFF_X1 has an
+``ff`` group with ``next_state : "D"`` and ``clocked_on : "CLK"``. Its
+constraint tables take the transitions 0.0186, 0.3294 and 2.5074 ns of D
+(index_1) and CLK (index_2), and its width tables those of CLK.
+
+The Verilog models take their function from the catalog and hold a state in
+a reg where the cell has one. Their specify delays come from the typical
+Liberty at input transition 0.3294 ns and load 0.0648 pF, and the
+``$setuphold`` and ``$width`` limits of DFF_X1 at transitions of 0.3294 ns.
 
 TAP and FILL have no device and no logic. Their Liberty entries hold their
 area and their measured leakage of 0, and they are marked ``dont_use`` and
@@ -77,26 +179,91 @@ bench ``benches/supply_current.sp``, whose rows ``tap_supply`` and
 ``fill_supply`` bound the static current between their rails at 1 pA at every
 corner.
 
-3 CI budget
+3 Constraint searches
+=====================
+
+Every constraint run stores the old Q with a clock pulse, sets D, and
+applies the constrained edges with 1 fF on Q. A run passes when Q ends
+within 2 % of VDD of its new rail 2.04 ns after the last edge, and its
+clock-to-Q is at most 1.10 times the settled value. The settled value is
+measured in the same process for each CLK transition, with the D edge ending
+2 ns before the CLK ramp starts (setup), with no D edge after the clock
+(hold), or with a pulse as long as the CLK ramp plus 2.04 ns (widths). Each
+width pulse has both of its ramps in full, so a width is never less than the
+CLK ramp (the transition divided by 0.6), and a pass at that floor ends its
+search.
+
+Each point is searched in at most six runs, fewer once the bracket is 1 ps
+wide or less, and its table value is the least passing value tried. The
+first run is at the seed. Until a run has passed and another has failed,
+each further run steps away from the seed toward the other outcome by the
+first step, then twice as far, and so on. Once the result is bracketed, a
+run is placed by a secant through the logarithm of the clock-to-Q excess of
+the two runs nearest the bracket. The bracket is halved instead where the
+secant falls within a tenth of its ends, or where the last two runs placed
+inside it fell on the same side, since the secant then creeps toward that
+end.
+
+The middle point of a table is searched first, then the points one step
+from it, then the corners. A constraint moves less than in proportion to
+the transition, so a point beyond the middle takes 0.35 of the straight
+line through the middle and the point across it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - point
+     - seed
+     - first step
+   * - middle (0.3294 ns, 0.3294 ns)
+     - 0 ns
+     - 0.1 ns
+   * - one step toward 0.0186 ns
+     - value of the middle
+     - 0.2 x the change of transition
+   * - one step toward 2.5074 ns
+     - value of the middle, plus 0.35 of the line through the point
+       across it
+     - 0.2 x the change from the middle
+   * - corner
+     - value of the middle, plus its two neighbours' changes from it
+     - 0.2 x the sum of those changes
+
+No first step is less than 0.02 ns. Widths are seeded by their excess over
+the floor, so the middle starts at its floor. In the run named in section 4
+the widest final bracket, from the least passing value down to the greatest
+failing one, was 35.5 ps (slow corner, D and CLK at 2.5074 ns), and half of
+the 120 brackets were at most 5.9 ps wide. The other 24 points were widths
+that passed at their floor.
+
+4 CI budget
 ===========
 
-The counts below are those of ``bulqa cells char`` for the cells built so
-far. A run is one transient or one operating point.
+The counts below are those of ``bulqa cells char`` for each cell and corner.
+A run is one transient or one operating point. A search may stop early, so
+its counts are bounds, and the last column gives those of the run named
+below at each of its corners.
 
-=========  ======================  ===========  ==========
-cell       process                 a corner     three
-                                                corners
-=========  ======================  ===========  ==========
-INV_X1     table A to Y            1 (49 runs)  3 (147)
-INV_X1     leakage and pins        1 (3 runs)   3 (9)
-TAP        leakage                 1 (1 run)    3 (3)
-FILL       leakage                 1 (1 run)    3 (3)
-total                              4 (54 runs)  12 (162)
-=========  ======================  ===========  ==========
+============  =======================  =========  ==========  ========
+cell          process                  processes  runs, most  runs
+============  =======================  =========  ==========  ========
+INV_X1        table A to Y             1          49          49
+INV_X1        leakage and pins         1          3           3
+TAP           leakage                  1          1           1
+FILL          leakage                  1          1           1
+MULLERC2_X1   tables A to Y, B to Y    2          98          98
+MULLERC2_X1   leakage                  1          6           6
+DFF_X1        table CLK to Q           1          49          49
+DFF_X1        leakage and pins         1          15          15
+DFF_X1        setup and hold tables    4          228         228
+DFF_X1        width tables             2          84          44
+total                                  15         534         494
+============  =======================  =========  ==========  ========
 
-The minutes below were measured on two cores of this machine, with each
-stage of ``make test`` started under ``taskset -c 0,1`` and the virtual
-environment already installed, on commit c512c5d (INV_X1 and TAP).
+Three corners take 45 processes and, in that run, 1482 runs. The minutes
+below were measured on two cores of this machine, with the virtual
+environment already installed.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +271,22 @@ environment already installed, on commit c512c5d (INV_X1 and TAP).
 
    * - stage
      - minutes
-   * - ``make cells``: layout, extraction and characterisation with 2 workers
+   * - ``make cells``: layout, extraction and characterisation of INV_X1,
+       TAP and FILL with 2 workers, on commit c512c5d
      - 0.26
-   * - ``pytest``
+   * - ``pytest``, on commit c512c5d
      - 0.74
-   * - ``signoff run signoff/cells.toml``
+   * - ``signoff run signoff/cells.toml``, on commit c512c5d
      - 0.27
+   * - characterisation of the five cells at three corners with 2 workers,
+       on commit 753d3a3 with the sequential benches added to the working
+       tree (27.5 minutes of processor time)
+     - 13.8
+
+The last run was ``taskset -c 0,1 .venv/bin/bulqa cells char --cells
+INV_X1,TAP,FILL,MULLERC2_X1,DFF_X1 --no-layout --netlists build/charall/netlists
+--out build/charall --work build/charall/runs --jobs 2``, with the extracted
+netlists of INV_X1, TAP and FILL and the schematics of MULLERC2_X1 and
+DFF_X1 in its netlist folder, and the GDS of the first three in
+``build/charall/gds`` for their areas. Its Liberty entries of INV_X1, TAP and
+FILL equal those in ``lib/``.

@@ -47,10 +47,11 @@ KIT_GRID = Grid(
 
 @dataclass
 class ArcTables:
-    pin:    str
-    output: str
-    sense:  str
-    tables: dict[str, np.ndarray] = field(default_factory=dict)
+    pin:         str
+    output:      str
+    sense:       str
+    tables:      dict[str, np.ndarray] = field(default_factory=dict)
+    timing_type: str = "combinational"
 
 
 @dataclass(frozen=True)
@@ -225,10 +226,11 @@ def worst(results: list[ArcTables]) -> ArcTables:
     if not results:
         raise ValueError("no side state to choose from")
     first = results[0]
-    if any((r.pin, r.output, r.sense) != (first.pin, first.output, first.sense) for r in results):
+    key = (first.pin, first.output, first.sense, first.timing_type)
+    if any((r.pin, r.output, r.sense, r.timing_type) != key for r in results):
         raise ValueError("side states of different arcs")
     tables = {name: np.maximum.reduce([r.tables[name] for r in results]) for name in TABLES}
-    return ArcTables(first.pin, first.output, first.sense, tables)
+    return ArcTables(first.pin, first.output, first.sense, tables, first.timing_type)
 
 
 # ------------------------------------------------------------------------------

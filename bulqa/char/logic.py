@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# logic.py : arcs and states of combinational cells
+# logic.py : arcs and states of the library's cells
 # ------------------------------------------------------------------------------
 
 import itertools
@@ -85,3 +85,100 @@ def arcs(cell: catalog.Cell) -> dict[tuple[str, str], list[Arc]]:
 def when(levels: dict[str, int]) -> str:
     """Liberty condition of an input state, such as A&!B."""
     return "&".join(name if level else f"!{name}" for name, level in levels.items())
+
+
+# ------------------------------------------------------------------------------
+# Sequential cells
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Statetable:
+    """A Muller C-element: the output follows the inputs when they agree, else holds."""
+    inputs: tuple[str, ...]
+    output: str
+    node:   str = "IQ"
+
+    def next(self, levels: dict[str, int]) -> int | None:
+        values = {levels[name] for name in self.inputs}
+        return values.pop() if len(values) == 1 else None
+
+    def rows(self) -> list[tuple[str, str, str]]:
+        """Liberty rows (inputs, current state, next state), one per input vector."""
+        found = []
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            following = self.next(dict(zip(self.inputs, bits)))
+            found.append((" ".join("H" if bit else "L" for bit in bits), "-",
+                          "N" if following is None else "HL"[1 - following]))
+        return found
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A rising-edge D flip-flop and the storage nodes that hold its state."""
+    data:   str
+    clock:  str
+    output: str
+    master: tuple[str, str]     # node of D's polarity, then its complement
+    slave:  tuple[str, str]     # node of Q's polarity, then its complement
+    node:   str = "IQ"
+
+
+STATETABLES = {
+    "MULLERC2_X1": Statetable(("A", "B"), "Y"),
+}
+
+FLOPS = {
+    "DFF_X1": Flop("D", "CLK", "Q", ("M", "MN"), ("S", "SN")),
+}
+
+
+def kind(cell: catalog.Cell) -> str:
+    """none, combinational, statetable or flop."""
+    if not outputs(cell):
+        return "none"
+    if cell.function == "statetable":
+        statetable(cell)
+        return "statetable"
+    if cell.function == "IQ":
+        flop(cell)
+        return "flop"
+    return "combinational"
+
+
+def statetable(cell: catalog.Cell) -> Statetable:
+    table = STATETABLES.get(cell.name)
+    if table is None:
+        raise LogicError(f"{cell.name}: no statetable is known for its function")
+    if set(table.inputs) != set(inputs(cell)) or [table.output] != outputs(cell):
+        raise LogicError(f"{cell.name}: statetable pins differ from the catalog's")
+    return table
+
+
+def flop(cell: catalog.Cell) -> Flop:
+    found = FLOPS.get(cell.name)
+    if found is None:
+        raise LogicError(f"{cell.name}: no flip-flop description is known for it")
+    if {found.data, found.clock} != set(inputs(cell)) or [found.output] != outputs(cell):
+        raise LogicError(f"{cell.name}: flip-flop pins differ from the catalog's")
+    missing = [node for node in found.master + found.slave if node not in cell.storage_nodes]
+    if missing:
+        raise LogicError(f"{cell.name}: storage nodes {', '.join(missing)} are not in the catalog")
+    return found
+
+
+def held_states(cell: catalog.Cell) -> list[dict[str, int]]:
+    """Every static state: the input vector, and for a sequential cell the held output."""
+    form = kind(cell)
+    if form == "statetable":
+        table = statetable(cell)
+        found = []
+        for levels in states(cell):
+            following = table.next(levels)
+            for level in (0, 1) if following is None else (following,):
+                found.append({**levels, table.output: level})
+        return found
+    if form == "flop":
+        found = flop(cell)
+        return [{found.data: data, found.clock: clock, found.output: stored}
+                for data, clock, stored in itertools.product((0, 1), repeat=3)]
+    return states(cell)

@@ -41,13 +41,16 @@ def prepare(folder: Path) -> None:
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
 
 
+def _environment() -> dict[str, str]:
+    return dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
+
+
 def run(deck: str, folder: Path, label: str) -> str:
     """Run one deck in a new folder; the output with every record line."""
     prepare(folder)
     path = folder / "deck.sp"
     path.write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=kit.KIT,
-                       PDK_ROOT=str(kit.root().parent))
+    environment = _environment()
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                 capture_output=True, text=True)
@@ -85,3 +88,95 @@ def records(output: str, tag: str, names: tuple[str, ...], label: str) -> dict[t
             raise SimulationError(f"{label}: record @{tag} {indices} twice")
         table[indices] = values
     return table
+
+
+# ------------------------------------------------------------------------------
+# Stepped sessions
+# ------------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, fed its control lines one step at a time.
+
+    A search chooses its next run from the last one, so the lines cannot be
+    written ahead into the deck. Every line sent is kept in commands.sp beside
+    the deck, and the whole output in run.log.
+    """
+
+    def __init__(self, deck: str, folder: Path, label: str):
+        prepare(folder)
+        (folder / "deck.sp").write_text(deck)
+        self.folder, self.label = folder, label
+        self.sent: list[str] = []
+        self.output: list[str] = []
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-p", "deck.sp"], cwd=folder, env=_environment(), text=True, bufsize=1,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise SimulationError(f"{label}: ngspice did not start ({error.strerror})") from None
+        self.send(["set noaskquit"])
+
+    def send(self, lines: list[str], allowed: tuple[re.Pattern, ...] = ()) -> str:
+        """Output of these lines; an error line stops the session unless allowed matches it."""
+        self.count += 1
+        marker = f"@end {self.count}"
+        self.sent += lines
+        try:
+            self.process.stdin.write("".join(line + "\n" for line in lines + [f"echo {marker}"]))
+            self.process.stdin.flush()
+        except OSError:
+            self._stop("ngspice stopped taking input")
+        received = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.output += received
+                self._stop("ngspice ended before its step was done")
+            if line.strip() == marker:
+                break
+            received.append(line)
+        self.output += received
+        text = "".join(received)
+        for found in ERROR_LINE.finditer(text):
+            if not any(pattern.search(found.group(0)) for pattern in allowed):
+                self._stop(f"ngspice reported '{found.group(0).strip()}'")
+        return text
+
+    def close(self) -> str:
+        """Quit ngspice; the whole output."""
+        self.sent.append("quit")
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        self.output.append(self.process.stdout.read())
+        status = self.process.wait()
+        self._keep()
+        if status != 0:
+            raise SimulationError(f"{self.label}: ngspice exit status {status}")
+        return "".join(self.output)
+
+    def _keep(self) -> None:
+        (self.folder / "commands.sp").write_text("".join(line + "\n" for line in self.sent))
+        (self.folder / "run.log").write_text("".join(self.output))
+
+    def _stop(self, reason: str):
+        self.process.kill()
+        self.process.wait()
+        self._keep()
+        raise SimulationError(f"{self.label}: {reason}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if self.process.poll() is None:
+            if kind is None:
+                self.close()
+            else:
+                self.process.kill()
+                self.process.wait()
+                self._keep()
+        return False

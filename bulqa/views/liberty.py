@@ -9,13 +9,24 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from bulqa import catalog
-from bulqa.char import benches, logic
+from bulqa.char import benches, constraints, logic
 from bulqa.char.characterise import CellData
 from bulqa.char.corners import Corner
 
-DELAY_TEMPLATE  = "delay_template_7x7"
-ENERGY_TEMPLATE = "energy_template_7x7"
-MAX_CAPACITANCE = 0.3
+DELAY_TEMPLATE      = "delay_template_7x7"
+ENERGY_TEMPLATE     = "energy_template_7x7"
+PASSIVE_TEMPLATE    = "passive_energy_template_7"
+CONSTRAINT_TEMPLATE = "constraint_template_3x3"
+WIDTH_TEMPLATE      = "width_template_3"
+MAX_CAPACITANCE     = 0.3
+
+# Liberty timing groups of the flip-flop's constraint tables: the rise and
+# fall tables of each group.
+CHECKS = (
+    ("setup_rising",    "setup_rise", "setup_fall"),
+    ("hold_rising",     "hold_rise",  "hold_fall"),
+    ("min_pulse_width", "width_high", "width_low"),
+)
 
 
 class LibertyError(ValueError):
@@ -39,7 +50,8 @@ def _attributes(**values) -> list[Attribute]:
 # Library header
 # ------------------------------------------------------------------------------
 
-def _header(corner: Corner, grid: benches.Grid) -> tuple[list[Attribute], list[Group]]:
+def _header(corner: Corner, grid: benches.Grid,
+            sequential: bool = False) -> tuple[list[Attribute], list[Group]]:
     attributes = _attributes(
         comment=EscapedString(f"bulqa hardened library at {corner.name}, from ngspice on extracted netlists"),
         delay_model="table_lookup",
@@ -78,7 +90,22 @@ def _header(corner: Corner, grid: benches.Grid) -> tuple[list[Attribute], list[G
     energy = Group("power_lut_template", [ENERGY_TEMPLATE], _attributes(
         variable_1="input_transition_time", variable_2="total_output_net_capacitance",
         index_1=[_quoted_list(grid.slews)], index_2=[_quoted_list(grid.loads)]))
-    return attributes, [conditions, delay, energy]
+    if not sequential:
+        return attributes, [conditions, delay, energy]
+
+    checked = _constraint_slews(grid)
+    passive = Group("power_lut_template", [PASSIVE_TEMPLATE], _attributes(
+        variable_1="input_transition_time", index_1=[_quoted_list(grid.slews)]))
+    constraint = Group("lu_table_template", [CONSTRAINT_TEMPLATE], _attributes(
+        variable_1="constrained_pin_transition", variable_2="related_pin_transition",
+        index_1=[_quoted_list(checked)], index_2=[_quoted_list(checked)]))
+    width = Group("lu_table_template", [WIDTH_TEMPLATE], _attributes(
+        variable_1="related_pin_transition", index_1=[_quoted_list(checked)]))
+    return attributes, [conditions, delay, energy, passive, constraint, width]
+
+
+def _constraint_slews(grid: benches.Grid) -> list[float]:
+    return [grid.slews[k] for k in constraints.INDICES]
 
 
 # ------------------------------------------------------------------------------
@@ -89,6 +116,93 @@ def _table(kind: str, template: str, grid: benches.Grid, values: np.ndarray) -> 
     rows = [_quoted_list(row) for row in values]
     return Group(kind, [template], _attributes(
         index_1=[_quoted_list(grid.slews)], index_2=[_quoted_list(grid.loads)], values=rows))
+
+
+def _one_row(kind: str, template: str, index: list[float], values: np.ndarray) -> Group:
+    return Group(kind, [template], _attributes(index_1=[_quoted_list(index)],
+                                               values=[_quoted_list(values)]))
+
+
+def _constraint(kind: str, grid: benches.Grid, values: np.ndarray, one_row: bool) -> Group:
+    checked = _constraint_slews(grid)
+    if one_row:
+        return _one_row(kind, WIDTH_TEMPLATE, checked, values[0])
+    return Group(kind, [CONSTRAINT_TEMPLATE], _attributes(
+        index_1=[_quoted_list(checked)], index_2=[_quoted_list(checked)],
+        values=[_quoted_list(row) for row in values]))
+
+
+def _input_pin(cell: catalog.Cell, data: CellData, pin: str, grid: benches.Grid) -> Group:
+    rise, fall = data.capacitance[pin]
+    attributes = _attributes(direction="input")
+    if logic.kind(cell) == "flop":
+        flop = logic.flop(cell)
+        if pin == flop.clock:
+            attributes += _attributes(clock="true")
+        if pin == flop.data:
+            attributes += _attributes(nextstate_type="data")
+    attributes += _attributes(capacitance=number((rise + fall) / 2), rise_capacitance=number(rise),
+                              fall_capacitance=number(fall), max_transition=number(max(grid.slews)))
+
+    groups = []
+    if logic.kind(cell) == "flop":
+        flop = logic.flop(cell)
+        for timing_type, rise_kind, fall_kind in CHECKS:
+            width = timing_type == "min_pulse_width"
+            if (pin == flop.clock) != width:
+                continue
+            tables = [_constraint(edge, grid, data.constraints[name].values, width)
+                      for edge, name in (("rise_constraint", rise_kind), ("fall_constraint", fall_kind))]
+            groups.append(Group("timing", [], _attributes(
+                related_pin=EscapedString(flop.clock), timing_type=timing_type), tables))
+    for passive in (entry for entry in data.passive if entry.pin == pin):
+        groups.append(Group("internal_power", [], _attributes(when=EscapedString(passive.when)), [
+            _one_row("rise_power", PASSIVE_TEMPLATE, list(grid.slews), passive.rise),
+            _one_row("fall_power", PASSIVE_TEMPLATE, list(grid.slews), passive.fall),
+        ]))
+    return Group("pin", [pin], attributes, groups)
+
+
+def _output_pin(cell: catalog.Cell, data: CellData, pin: str, grid: benches.Grid) -> Group:
+    form = logic.kind(cell)
+    pin_groups = []
+    for arc in (arc for arc in data.arcs if arc.output == pin):
+        timing = [_table(name, DELAY_TEMPLATE, grid, arc.tables[name])
+                  for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+        pin_groups.append(Group("timing", [], _attributes(
+            related_pin=EscapedString(arc.pin), timing_sense=arc.sense,
+            timing_type=arc.timing_type), timing))
+        power = [_table(name, ENERGY_TEMPLATE, grid, arc.tables[name])
+                 for name in ("rise_power", "fall_power")]
+        pin_groups.append(Group("internal_power", [], _attributes(
+            related_pin=EscapedString(arc.pin)), power))
+    if form == "statetable":
+        behaviour = _attributes(state_function=EscapedString(logic.statetable(cell).node))
+    elif form == "flop":
+        behaviour = _attributes(function=EscapedString(logic.flop(cell).node))
+    else:
+        behaviour = _attributes(function=EscapedString(cell.function))
+    return Group("pin", [pin], _attributes(direction="output") + behaviour
+                 + _attributes(max_capacitance=number(MAX_CAPACITANCE)), pin_groups)
+
+
+def _state(cell: catalog.Cell) -> list[Group]:
+    """The statetable and its internal node, or the flip-flop's ff group."""
+    form = logic.kind(cell)
+    if form == "statetable":
+        table = logic.statetable(cell)
+        rows = ", ".join(f"{inputs} : {current} : {following}" for inputs, current, following in table.rows())
+        return [
+            Group("statetable", [EscapedString(" ".join(table.inputs)), EscapedString(table.node)],
+                  _attributes(table=EscapedString(rows))),
+            Group("pin", [table.node], _attributes(direction="internal",
+                                                   internal_node=EscapedString(table.node))),
+        ]
+    if form == "flop":
+        flop = logic.flop(cell)
+        return [Group("ff", [flop.node, f"{flop.node}N"], _attributes(
+            clocked_on=EscapedString(flop.clock), next_state=EscapedString(flop.data)))]
+    return []
 
 
 def _cell(cell: catalog.Cell, data: CellData, area: float, grid: benches.Grid) -> Group:
@@ -105,34 +219,16 @@ def _cell(cell: catalog.Cell, data: CellData, area: float, grid: benches.Grid) -
     if cell.filler:
         attributes += _attributes(is_filler_cell="true")
 
-    for pin in logic.inputs(cell):
-        rise, fall = data.capacitance[pin]
-        groups.append(Group("pin", [pin], _attributes(
-            direction="input", capacitance=number((rise + fall) / 2),
-            rise_capacitance=number(rise), fall_capacitance=number(fall),
-            max_transition=number(max(grid.slews)))))
-
-    for pin in logic.outputs(cell):
-        pin_groups = []
-        for arc in (arc for arc in data.arcs if arc.output == pin):
-            timing = [_table(name, DELAY_TEMPLATE, grid, arc.tables[name])
-                      for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-            pin_groups.append(Group("timing", [], _attributes(
-                related_pin=EscapedString(arc.pin), timing_sense=arc.sense,
-                timing_type="combinational"), timing))
-            power = [_table(name, ENERGY_TEMPLATE, grid, arc.tables[name])
-                     for name in ("rise_power", "fall_power")]
-            pin_groups.append(Group("internal_power", [], _attributes(
-                related_pin=EscapedString(arc.pin)), power))
-        groups.append(Group("pin", [pin], _attributes(
-            direction="output", function=EscapedString(cell.function),
-            max_capacitance=number(MAX_CAPACITANCE)), pin_groups))
+    groups += _state(cell)
+    groups += [_input_pin(cell, data, pin, grid) for pin in logic.inputs(cell)]
+    groups += [_output_pin(cell, data, pin, grid) for pin in logic.outputs(cell)]
     return Group("cell", [cell.name], attributes, groups)
 
 
 def library(corner: Corner, cells: list[catalog.Cell], data: list[CellData],
             areas: dict[str, float], grid: benches.Grid = benches.KIT_GRID) -> str:
-    attributes, groups = _header(corner, grid)
+    sequential = any(logic.kind(cell) in ("statetable", "flop") for cell in cells)
+    attributes, groups = _header(corner, grid, sequential)
     for cell, cell_data in zip(cells, data):
         if cell_data.name != cell.name or cell_data.corner != corner:
             raise LibertyError(f"data of {cell_data.name} at {cell_data.corner.name} given for "
