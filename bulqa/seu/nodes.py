@@ -1,0 +1,210 @@
+# ------------------------------------------------------------------------------
+# nodes.py : strike nodes of each flip-flop, by kind
+# ------------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+KINDS   = ("storage", "clock", "writer", "output", "stack")
+LATCHES = ("master", "slave")
+
+# The clock level while each latch holds
+HOLD_PHASE = {"master": "high", "slave": "low"}
+
+# Pins that the strike bench drives or reads, by role
+DATA, CLOCK, OUTPUT, POWER, GROUND = "D", "CLK", "Q", "VDD", "VSS"
+
+
+class NodeError(ValueError):
+    """A netlist or node the engine cannot use; the message is one line."""
+
+
+@dataclass(frozen=True)
+class CellNodes:
+    cell:      str
+    master:    tuple[str, ...]
+    slave:     tuple[str, ...]
+    clock:     tuple[str, ...] = ()
+    writers:   tuple[tuple[str, str], ...] = ()     # node, latch it writes
+    output:    tuple[str, ...] = ()
+    stack:     tuple[tuple[str, str], ...] = ()     # node, latch it belongs to
+    ties:      tuple[tuple[str, str], ...] = ()     # port, supply
+    reference: bool = False
+
+    @property
+    def storage(self) -> tuple[str, ...]:
+        return self.master + self.slave
+
+    def latch(self, name: str) -> tuple[str, ...]:
+        return {"master": self.master, "slave": self.slave}[name]
+
+    def latch_of(self, node: str) -> str:
+        for name in LATCHES:
+            if node in self.latch(name):
+                return name
+        for table in (self.writers, self.stack):
+            if node in dict(table):
+                return dict(table)[node]
+        raise NodeError(f"{self.cell}: {node} belongs to no latch")
+
+    def kind(self, node: str) -> str:
+        if node in self.storage:
+            return "storage"
+        if node in self.clock:
+            return "clock"
+        if node in dict(self.writers):
+            return "writer"
+        if node in self.output:
+            return "output"
+        if node in dict(self.stack):
+            return "stack"
+        raise NodeError(f"{self.cell}: unknown node {node} (nodes: {' '.join(self.strikable)})")
+
+    @property
+    def strikable(self) -> tuple[str, ...]:
+        nodes = self.storage + self.clock + tuple(dict(self.writers)) + self.output + tuple(dict(self.stack))
+        return tuple(dict.fromkeys(nodes))
+
+    def of_kind(self, kind: str) -> tuple[str, ...]:
+        return tuple(node for node in self.strikable if self.kind(node) == kind)
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+# Each storage node of DFF_X1 has its own writer and pass gate: M from WM
+# (= D), MN from WMN, S from WS (= M), SN from WSN. Q = S through an
+# inverter on SN.
+DFF_X1 = CellNodes(
+    cell="DFF_X1",
+    master=("M", "MN"),
+    slave=("S", "SN"),
+    clock=("CLKN", "CLKP"),
+    writers=(("DN", "master"), ("WM", "master"), ("WMN", "master"),
+             ("WS", "slave"), ("WSN", "slave")),
+    output=("Q",),
+)
+
+# The kit's flip-flop, read from its schematic in sg13g2_stdcell.spice:
+# net6 takes Db (= !D with RESET_B high) through the gate open while CLK is
+# low, and net4 = !net6 holds it with the clocked inverter back onto net6.
+# The slave net5 takes net4 while CLK is high, net2 = !net5 is its NAND
+# with RESET_B, and Q = net5 through net1. The stack nodes sit between the
+# series devices of the clocked inverters and of the input NAND.
+SG13G2_DFRBP_1 = CellNodes(
+    cell="sg13g2_dfrbp_1",
+    master=("net6", "net4"),
+    slave=("net5", "net2"),
+    clock=("clkneg", "clkpos"),
+    writers=(("db", "master"),),
+    output=("net1", "Q", "Q_N"),
+    stack=(("net7", "master"), ("net9", "master"), ("net8", "master"), ("net10", "master"),
+           ("net3", "slave"), ("net11", "slave"), ("net12", "slave")),
+    ties=(("RESET_B", POWER),),
+    reference=True,
+)
+
+TABLE = {nodes.cell: nodes for nodes in (DFF_X1, SG13G2_DFRBP_1)}
+
+
+def get(cell: str) -> CellNodes:
+    try:
+        return TABLE[cell]
+    except KeyError:
+        raise NodeError(f"no strike nodes known for {cell} (known: {', '.join(TABLE)})") from None
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Netlist:
+    cell:  str
+    path:  Path
+    ports: tuple[str, ...]
+    nets:  frozenset[str]        # lower case, ports included
+
+
+def _logical_lines(text: str) -> list[tuple[int, str]]:
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line[0] in "*$":
+            continue
+        if line[0] == "+" and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def _device_nets(words: list[str]) -> list[str]:
+    """The nets of one device line, or raises IndexError where it has too few."""
+    letter = words[0][0].lower()
+    plain = [word for word in words[1:] if "=" not in word]
+    counts = {"x": len(plain) - 1, "m": 4, "e": 4, "g": 4, "s": 4}
+    count = counts.get(letter, 2 if letter in "rcldvibfh" else 0)
+    if count < 1 or len(plain) < count + (letter in "xm"):
+        raise IndexError
+    return plain[:count]
+
+
+def read(path: Path, cell: str) -> Netlist:
+    """The cell's subcircuit in a netlist: its ports and every net inside it."""
+    if not path.is_file():
+        raise NodeError(f"{cell}: no netlist {path} (run signoff extract, or give --netlist)")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise NodeError(f"{path}: not a text netlist") from None
+
+    ports, nets, inside, closed = None, set(), False, False
+    for number, line in _logical_lines(text):
+        words = line.split()
+        first = words[0].lower()
+        if first == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports = tuple(word for word in words[2:] if "=" not in word)
+            inside = True
+            continue
+        if not inside:
+            continue
+        if first.startswith(".ends"):
+            closed = True
+            break
+        if first.startswith("."):
+            continue
+        try:
+            found = _device_nets(words)
+        except IndexError:
+            found = []
+        if not found or not all(re.fullmatch(r"[\w.#\[\]<>:/-]+", net) for net in found):
+            raise NodeError(f"{path}:{number}: unreadable device line '{line[:60]}'")
+        nets.update(net.lower() for net in found)
+
+    if ports is None:
+        raise NodeError(f"{path}: holds no .subckt {cell}")
+    if not closed:
+        raise NodeError(f"{path}: .subckt {cell} has no .ends")
+    if not nets:
+        raise NodeError(f"{path}: .subckt {cell} holds no device")
+    return Netlist(cell, path.resolve(), ports, frozenset(nets | {port.lower() for port in ports}))
+
+
+def check(netlist: Netlist, nodes: CellNodes, chosen: tuple[str, ...] = ()) -> None:
+    """Every node of the table and every chosen node is a net of the netlist."""
+    for node in chosen:
+        if node not in nodes.strikable:
+            raise NodeError(f"{nodes.cell}: unknown node {node} (nodes: {' '.join(nodes.strikable)})")
+    missing = [node for node in nodes.strikable if node.lower() not in netlist.nets]
+    if missing:
+        raise NodeError(f"{netlist.path}: no net {' '.join(missing)} in {nodes.cell}")
+    roles = {DATA, CLOCK, OUTPUT, POWER, GROUND} | set(dict(nodes.ties)) | set(nodes.output)
+    for port in netlist.ports:
+        if port not in roles:
+            raise NodeError(f"{netlist.path}: port {port} of {nodes.cell} has no place on the strike bench")
+    for port in (DATA, CLOCK, OUTPUT, POWER, GROUND):
+        if port not in netlist.ports:
+            raise NodeError(f"{netlist.path}: {nodes.cell} has no port {port}")

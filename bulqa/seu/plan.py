@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# plan.py : clock phases, conditions and the strikes of a study
+# ------------------------------------------------------------------------------
+
+import itertools
+import math
+import random
+from dataclasses import dataclass
+
+from bulqa.seu.nodes import HOLD_PHASE, LATCHES, CellNodes
+from bulqa.seu.source import CHARGE_IN
+
+# Clock of 10 ns, low at the start so that the operating point writes D into
+# the master. Its first rise starts at EDGE.
+EDGE         = 0.5e-9
+RAMP         = 50e-12
+PERIOD       = 10e-9
+STRIKE_DELAY = 1e-9      # strike after the edge that opens the phase
+DATA_LEAD    = 0.5e-9    # D takes its new value this long before the strike
+
+PHASE_START = {"high": EDGE + RAMP / 2, "low": EDGE + PERIOD / 2 + RAMP / 2}
+
+
+@dataclass(frozen=True)
+class Condition:
+    phase:   str                  # clock level during the strike
+    state:   int                  # value that Q holds before the strike
+    data:    int                  # D from DATA_LEAD before the strike
+    latches: tuple[str, ...]      # latches judged for an upset
+    strike:  float = 0.0          # s; 0 takes STRIKE_DELAY into the phase
+
+    @property
+    def start(self) -> float:
+        return PHASE_START[self.phase]
+
+    @property
+    def end(self) -> float:
+        """The start of the edge that closes the phase."""
+        return self.start - RAMP / 2 + PERIOD / 2
+
+    @property
+    def time(self) -> float:
+        return self.strike or self.start + STRIKE_DELAY
+
+    @property
+    def data_time(self) -> float:
+        return self.time - DATA_LEAD
+
+    def label(self) -> str:
+        return f"state {self.state}, CLK {self.phase}, D {self.data}"
+
+
+@dataclass(frozen=True)
+class Strike:
+    nodes:     tuple[str, ...]
+    condition: Condition
+    kind:      str
+
+    @property
+    def name(self) -> str:
+        return "+".join(self.nodes)
+
+    def label(self) -> str:
+        return f"{self.name} at {self.condition.label()}"
+
+
+def conditions(nodes: CellNodes, node: str, state: int) -> list[Condition]:
+    """The conditions in which one node is struck.
+
+    A storage node is struck while its latch holds, and only that latch is
+    judged. Clock nodes are struck in both phases with D opposite to the
+    stored value, writers in the phase in which their latch holds with D
+    equal and opposite, the output stage while the slave holds. These runs
+    judge both latches.
+    """
+    kind = nodes.kind(node)
+    both = LATCHES
+    other = 1 - state
+    if kind == "storage":
+        latch = nodes.latch_of(node)
+        return [Condition(HOLD_PHASE[latch], state, state, (latch,))]
+    if kind == "clock":
+        return [Condition(phase, state, other, both) for phase in ("high", "low")]
+    if kind == "writer":
+        phase = HOLD_PHASE[nodes.latch_of(node)]
+        return [Condition(phase, state, data, both) for data in (state, other)]
+    if kind == "stack":
+        return [Condition(HOLD_PHASE[nodes.latch_of(node)], state, state, both)]
+    return [Condition("low", state, state, both)]
+
+
+def single(nodes: CellNodes, states: tuple[int, ...], chosen: tuple[str, ...] = (),
+           kinds: tuple[str, ...] = ()) -> list[Strike]:
+    strikes = []
+    for node in chosen or nodes.strikable:
+        kind = nodes.kind(node)
+        if kinds and kind not in kinds:
+            continue
+        for state in states:
+            strikes += [Strike((node,), condition, kind) for condition in conditions(nodes, node, state)]
+    return strikes
+
+
+def pairs(nodes: CellNodes, states: tuple[int, ...], chosen: tuple[str, ...] = ()) -> list[Strike]:
+    """Every pair of storage nodes, struck at once with equal charge.
+
+    A pair within one latch is struck while it holds. A pair across the
+    latches is struck in both phases, and both latches are judged.
+    """
+    storage = [node for node in nodes.storage if not chosen or node in chosen]
+    strikes = []
+    for first, second in itertools.combinations(storage, 2):
+        latches = tuple(dict.fromkeys((nodes.latch_of(first), nodes.latch_of(second))))
+        phases = [HOLD_PHASE[latch] for latch in latches]
+        for state in states:
+            for phase in phases:
+                condition = Condition(phase, state, state, latches if len(latches) == 1 else LATCHES)
+                strikes.append(Strike((first, second), condition, "pair"))
+    return strikes
+
+
+@dataclass(frozen=True)
+class Draw:
+    strike: Strike
+    charge: float
+
+
+def draws(nodes: CellNodes, count: int, seed: int, low: float, high: float,
+          states: tuple[int, ...] = (0, 1), chosen: tuple[str, ...] = ()) -> list[Draw]:
+    """Random node, condition, strike time within the hold phase, and charge.
+
+    The charge is drawn evenly on a logarithmic scale. The strike time lies
+    from DATA_LEAD after the phase opens, so that a new D never reaches the
+    closing latch, to CHARGE_IN before it closes.
+    """
+    generator = random.Random(seed)
+    pool = list(chosen or nodes.strikable)
+    drawn = []
+    for _ in range(count):
+        node = generator.choice(pool)
+        state = generator.choice(states)
+        condition = generator.choice(conditions(nodes, node, state))
+        earliest = condition.start + DATA_LEAD
+        latest = condition.end - CHARGE_IN
+        time = round(earliest + (latest - earliest) * generator.random(), 12)
+        charge = math.exp(math.log(low) + (math.log(high) - math.log(low)) * generator.random())
+        timed = Condition(condition.phase, state, condition.data, condition.latches, time)
+        drawn.append(Draw(Strike((node,), timed, nodes.kind(node)), charge))
+    return drawn
