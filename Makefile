@@ -27,6 +27,7 @@ setup: $(VENV)/.installed
 cells: setup
 	$(BIN)/bulqa cells build --out $(OUT)
 	signoff extract signoff/cells.toml
+	signoff extract signoff/cells.toml sg13g2_dfrbp_1
 	$(BIN)/bulqa cells char --out $(OUT)
 
 views: cells

@@ -13,9 +13,9 @@ export SDC_FILE            = $(DESIGN_DIR)/bulqa_block.sdc
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Four rows of 96 sites, in margins of ten sites and twelve Metal1 tracks
-export DIE_AREA            = 0 0 55.68 30.24
-export CORE_AREA           = 4.80 5.04 50.88 25.20
+# Six rows of 96 sites, in margins of ten sites and twelve Metal1 tracks
+export DIE_AREA            = 0 0 55.68 40.32
+export CORE_AREA           = 4.80 5.04 50.88 35.28
 export PLACE_DENSITY       = 0.50
 
 # ------------------------------------------------------------------------------

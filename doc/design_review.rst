@@ -77,7 +77,9 @@ trial GQFF_X1 by block, DRC and extraction runs. The change was not taken.
      - major
      - Three outcomes per strike (state upset including a stuck half-flip,
        output glitch, recovery time) and a recovery limit of 2.0 ns.
-     - Spec rows ``seu_gqff`` and ``seu_gqff_recovery``. Not built yet.
+     - The strike engine's outcomes, held by ``tests/test_seu_engine.py``
+       and ``tests/test_seu_dff.py`` on DFF_X1. Spec rows ``seu_gqff`` and
+       ``seu_gqff_recovery`` once GQFF_X1 is drawn.
    * - 5
      - A strike of the wrong sense pushes a node towards its own rail, Q never
        moves and the node reads as immune up to 1000 fC.
@@ -85,9 +87,10 @@ trial GQFF_X1 by block, DRC and extraction runs. The change was not taken.
      - The sense is taken from the node's voltage before the strike, a run
        whose struck node does not cross VDD/2 at the specification's charge
        fails, and DFF_X1 is a control that must upset.
-     - Spec row ``seu_dff_control`` and the capacitor strike test in both
-       senses. Not built yet: ``brief:fault:halve_charge``,
-       ``cells:spec:seu_dff_control``.
+     - Spec row ``seu_dff_control`` (bench ``seu_dff``), the capacitor
+       strike and sense tests in ``tests/test_seu_search.py`` and
+       ``tests/test_seu_engine.py``, and the planted fault ``halve_charge``,
+       which the integral test in ``tests/test_seu_source.py`` catches.
    * - 6
      - Under a layout fault a bench reaches only nets labelled in the top
        cell, so a probe of ``xdut.sa`` voids the run, and a crash is no
@@ -214,8 +217,10 @@ trial GQFF_X1 by block, DRC and extraction runs. The change was not taken.
        cell and corner, two hold phases in each 10 ns cycle, and the CI
        budget line is set from measured figures before the second hardened
        cell's strikes enter CI. No corner or row is dropped.
-     - The CI budget of the upset bench (``brief:study:seu``,
-       ``brief:case:strike_budget``).
+     - The strikes of one cell and corner share one ngspice process, and
+       the bench ``seu_dff`` takes 58 s for all seven corners on two cores
+       (doc/seu.rst). ``brief:case:strike_budget`` holds the hardened
+       cells' share until they are drawn.
    * - 16
      - With 1.12 um rails inside each cell, 2.80 um are left between the
        rails, five Metal1 tracks (y = 1.68 to 3.36 um) and one contact band of
@@ -246,7 +251,8 @@ trial GQFF_X1 by block, DRC and extraction runs. The change was not taken.
      - None in the circuit, because ``seu_pairs`` is a stretch row. The
        datasheet and the node spacing report will state that every pair
        upsets, not only A with C and B with D.
-     - Stretch row ``seu_pairs`` (``brief:study:seu``).
+     - Stretch row ``seu_pairs`` (``brief:stretch:seu_pairs``), and the pair
+       strikes of ``bulqa seu``.
    * - 19
      - The clock rows named neither the latch judged after a clock-node
        strike nor when D changes, and the TDICE latches' clocked feedback

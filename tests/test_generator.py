@@ -71,7 +71,7 @@ def test_label_without_metal():
 
 def test_crowded_cell_given_up(monkeypatch):
     monkeypatch.setattr(generator, "SCHEDULES", ((2, 1.0, 1.4, False), (3, 2.0, 1.1, True)))
-    recipe = dataclasses.replace(recipes.DFF_X1, spread=1)
+    recipe = dataclasses.replace(recipes.DFF_X1, spread=2)
     with pytest.raises(GeneratorError, match=r"DFF_X1: crowded nodes left \(\d+ after 2, \d+ after 3 routing passes\)"):
         generator.generate("DFF_X1", recipe)
 

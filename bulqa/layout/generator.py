@@ -16,6 +16,7 @@ from bulqa.layout.rules import rule, snap_up
 SUPPLIES = ("VDD", "VSS")
 STRIPE = "stripe"        # a gate entry that places a p-tap and n-tap stripe
 ROUTE_SEED = 1
+PIN_EXIT = 0.84         # um of Metal2 track kept free each way from a pin's landing
 
 # Negotiation schedules, tried in turn: passes, the history added each pass
 # to a node that two nets still share, the growth each pass of the price of
@@ -513,8 +514,9 @@ def _pins(router: Router, ports: list[str]) -> None:
     """A Via1 landing on a Metal2 track crossing for each port, before routing.
 
     The landing is a Metal1 square of a Via1 pad around the crossing, taken
-    into the port's terminals, and no Metal2 of the cell comes within Mn.b of
-    a via there, so that the block's router finds an access point.
+    into the port's terminals. No Metal2 of the cell comes within Mn.b of a
+    via there, nor of either track for PIN_EXIT each way, so that the block's
+    router finds an access point and a way out of it.
     """
     dims = router.dims
     reach = dims.m1_half - template.DBU * 20
@@ -538,9 +540,12 @@ def _pins(router: Router, ports: list[str]) -> None:
             area = pad.enlarged(template.to_dbu(router.spacing[1]) - 1)
             if any(other != net and area.overlaps(shape) for shape, other in router.fixed):
                 continue
-            keepout = pad.enlarged(template.to_dbu(router.spacing[2]) - 1)
+            # The block's router leaves the landing along one of its two
+            # tracks, so both are kept clear for PIN_EXIT each way as well.
+            clear = template.to_dbu(router.spacing[2]) - 1
+            exit_length = template.to_dbu(PIN_EXIT)
+            router.keepout += [pad.enlarged(clear, clear), pad.enlarged(exit_length, clear)]
             router.fixed.append((pad, net))
-            router.keepout.append(keepout)
             drawing.shapes.setdefault("Metal1.drawing", []).append((pad, net))
             router.placed.groups[net].append({(i, j, 1)})
             router.pins[net] = (cx, cy)

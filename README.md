@@ -7,11 +7,12 @@ central cell. DICE, feedback-transistor DICE, unguarded Quatro and an
 unhardened reference flip-flop stand beside it, and every one is compared
 after extraction with the kit's sg13g2_dfrbp_1.
 
-The library so far holds INV_X1, the well-tie cell TAP and the filler FILL,
-characterised at
-the typical, slow and fast corners by the project's own ngspice benches on
-the extracted netlists. The cells still to come, and every figure of the
-specification not met yet, are listed in signoff/pending.
+The library so far holds INV_X1, the well-tie cell TAP, the filler FILL, the
+Muller C-element MULLERC2_X1 and the reference flip-flop DFF_X1, each
+characterised at the typical, slow and fast corners by the project's own
+ngspice benches on the extracted netlists. GQFF_X1 exists as a schematic.
+The cells still to come, and every figure of the specification not met yet,
+are listed in signoff/pending.
 
 ## 1 Requirements
 
@@ -51,6 +52,12 @@ specification and the routed block are judged only by the full run of
 `make test`. A cell that is not built yet is refused
 with its row of signoff/pending.
 
+`bulqa seu DFF_X1 --state 0 --single --pairs --corner typ` strikes every
+internal node of a flip-flop on its extracted netlist and bisects the
+critical charge of each node, for a state upset and for a glitch at Q. It
+writes a table, CSV and a plot of the lowest-charge upset under `build/seu`.
+doc/seu.rst gives the strike model and the figures.
+
 ## 3 Sign-off
 
 Sign-off is the machine's `signoff` command, which the project needs and does
@@ -62,6 +69,8 @@ signoff/pending with its reason, and it is not a sign-off.
 
 | document | contents |
 |---|---|
-| doc/template.rst | row template: height, site, rails, wells, pins, taps |
+| doc/datasheet.rst | the cells, their circuits and sizing, and the comparison with sg13g2_dfrbp_1 |
+| doc/template.rst | row template: height, site, rails, wells, pins, taps, the cell generator |
 | doc/characterisation.rst | characterisation benches, their definitions and the CI budget |
+| doc/seu.rst | the strike engine, critical charges and its CI budget |
 | doc/design_review.rst | failing cases found against the design, their fixes and the runs that cover them |
