@@ -283,6 +283,24 @@ environment already installed.
        tree (27.5 minutes of processor time)
      - 13.8
 
+The routed block and the whole of CI were timed on all eight cores of this
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - stage
+     - minutes
+   * - ``make block``: synthesis, placement and routing of 16 INV_X1, 2
+       MULLERC2_X1 and 4 DFF_X1 with TAP and FILL, on the working tree that
+       became commit 13e4747
+     - 0.77
+   * - ``.ci/run`` on a clean clone of commit 13e4747 with an empty HOME:
+       virtual environment, ``make cells`` for the five cells at three
+       corners, ``pytest`` (313 tests), ``make block`` and ``signoff run``
+     - 11.9
+
 The last run was ``taskset -c 0,1 .venv/bin/bulqa cells char --cells
 INV_X1,TAP,FILL,MULLERC2_X1,DFF_X1 --no-layout --netlists build/charall/netlists
 --out build/charall --work build/charall/runs --jobs 2``, with the extracted

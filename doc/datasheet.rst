@@ -1,0 +1,181 @@
+======================
+bulqa cell datasheet
+======================
+
+1 Library
+=========
+
+The library is drawn on the 12-track row template of ``doc/template.rst`` for
+sg13_lv devices at 1.2 V. Every device has L = 0.13 um. The cells built so far
+are listed below, with the area of their layout.
+
+===========  ==================================  =====  ===========  =======  ================
+cell         function                            sites  area (um2)   devices  layout
+===========  ==================================  =====  ===========  =======  ================
+INV_X1       Y = !A                              3      7.26         2        c4m-flexcell
+TAP          well ties                           2      4.84         0        c4m-flexcell
+FILL         filler                              1      2.42         0        c4m-flexcell
+MULLERC2_X1  static Muller C-element of A, B     11     26.61        12       bulqa generator
+DFF_X1       rising-edge D flip-flop             42     101.61       32       bulqa generator
+===========  ==================================  =====  ===========  =======  ================
+
+GQFF_X1 exists as a schematic of 80 devices (section 5). Its layout does not
+route yet in Metal1 and Metal2 with Metal2 kept off the rails, as rows 25 to
+29 of the design review record. The cells drawn by bulqa's generator are
+wider than the kit's, because every signal station is given free routing
+columns beside it and Metal2 keeps off the rails (design review rows 24 and
+26).
+
+2 INV_X1
+========
+
+The inverter is c4m-flexcell's inverter at drive 1 on the template.
+
+=======  =========  =============================================
+device   W (um)     reason
+=======  =========  =============================================
+N1, P1   1.32       the widest device of the flexcell row, the X1 drive of
+                    the library
+=======  =========  =============================================
+
+3 MULLERC2_X1
+=============
+
+The C-element is a static complementary gate on an inner node X with an
+output inverter. X is pulled low through N1 and N2 (A and B) or through N3
+(Y) with N4 or N5 (A or B), and pulled high through the dual PMOS network, so
+X = !(A&B | Y&(A|B)) and Y = !X. In a hold state only the network that
+agrees with Y conducts, so no ratio decides the state and no device fights
+another. Y follows the inputs as below.
+
+===  ===  ==========
+A    B    Y
+===  ===  ==========
+0    0    0
+1    1    1
+0    1    held
+1    0    held
+===  ===  ==========
+
+The devices are sized as listed below.
+
+===============  =========  ===================================================
+devices          W (um)     reason
+===============  =========  ===================================================
+N1 to N5         0.64       two in series on every path, and X loads only the
+                            output inverter's gates (2.64 um), so half the
+                            output stage's NMOS width is enough
+P1 to P5         0.96       1.5 times the stack NMOS, for the PMOS's lower
+                            mobility
+N6, P6           1.32       the output inverter at the drive of INV_X1
+===============  =========  ===================================================
+
+4 DFF_X1
+========
+
+DFF_X1 is the unhardened reference flip-flop. Its storage nodes M and MN
+(master) and S and SN (slave) are each written by their own inverter through
+their own transmission gate: M from D, MN from DN, S from MN and SN from M.
+The master is open while CLK is low and the slave while CLK is high, and Q is
+driven from SN. No latch is joined node to node to another, so the slave is
+written by its writers alone and loads the master only with their gates.
+
+The devices are sized as listed below.
+
+========================================  ===========  ======================================
+devices                                   W (um)       reason
+========================================  ===========  ======================================
+clock pair, data inverter, writers        0.42 / 0.64  NMOS / PMOS, small logic with
+                                                       the PMOS 1.5 times wider
+transmission gates                        0.42 / 0.64  each node's own gate, which overrides
+                                                       its keeper together with the writer
+keepers (M and MN, S and SN)              0.30 / 0.30  weak, so that the writer through its
+                                                       gate wins; both nodes of a latch
+                                                       are written at once
+output inverter                           1.32 / 1.32  the drive of INV_X1
+========================================  ===========  ======================================
+
+On the write bench (rows transfer and transfer_q), with 5 fF on each slave
+node, the master nodes move by at most 3.87 % of VDD (fs, 1.32 V, -40 C)
+while the slave is written, and Q takes both values at the slow and skewed
+corners, in the sign-off run of commit 13e4747.
+
+5 GQFF_X1
+=========
+
+GQFF_X1 holds two fully guarded Quatro latches. In a state the nodes hold
+{A, B, C, D} = {0, 1, 0, 1}, and B and D carry D. Every node has a pull-up of
+two PMOS in series and a pull-down of two NMOS in series, gated by the other
+nodes as the catalog lists, so recovery after a strike rests on no
+PMOS-to-NMOS ratio. Each node is written by its own inverter through its own
+NMOS pass device, and each node k has its own clock pair (CLKN_k from CLK,
+CLKP_k from CLKN_k) for its master and slave pass devices. SB and SD drive a
+four-device C-element, whose output CE gives Q = !CE.
+
+The device count was fixed before layout as listed below.
+
+====================================================  =======
+group                                                 devices
+====================================================  =======
+data inverter and four master writers                 10
+eight NMOS pass devices                               8
+two guarded latches                                   32
+four slave writers                                    8
+four clock pairs                                      16
+C-element and output inverter                         6
+total                                                 80
+====================================================  =======
+
+With NMOS pass devices the design has 80 devices in place of 88 with
+transmission gates. The writers, clock inverters and the C-element's PMOS are
+0.30 um NMOS and 0.45 um PMOS, every latch and pass device is 0.30 um, and
+the output inverter has the 1.32 um devices of INV_X1.
+
+6 Comparison with sg13g2_dfrbp_1
+================================
+
+DFF_X1 and the kit's sg13g2_dfrbp_1, extracted with ``signoff extract`` and
+with RESET_B tied high, run side by side on the bench
+``benches/compare_dff.sp``. Each Q carries 20 fF, CLK has a 10 ns period and
+D changes 4 ns after every rising edge, so that each edge captures the
+opposite of Q. Clock-to-Q is the worse of the rising and falling Q, and the
+energy is that drawn from each cell's own supply over four cycles, divided
+by four. Leakage is taken at the operating point with CLK and D low. The
+figures below were printed by the sign-off run of commit 13e4747
+(``signoff run signoff/cells.toml``, stretch rows ``dff_clk_to_q`` and
+``dff_energy``). The areas are those of the layouts and of the kit's
+Liberty.
+
+=================================  ===========  ==============  =======
+figure                             DFF_X1       sg13g2_dfrbp_1  ratio
+=================================  ===========  ==============  =======
+area (um2)                         101.61       52.62           1.93
+clock-to-Q at 20 fF, typical (ps)  300.2        220.9           1.36
+clock-to-Q at 20 fF, slow (ps)     482.4        344.7           1.40
+energy per cycle, typical (fJ)     98.48        69.73           1.41
+leakage, typical (pW)              408.1        592.3           0.69
+=================================  ===========  ==============  =======
+
+7 Critical charge
+=================
+
+The least charge that upsets the struck latch, with the specification's
+pulse (200 ps and 50 ps) at the typical corner, is listed below for the
+storage nodes of both cells, each struck while its latch holds and D equals
+the stored value. For DFF_X1 it was bisected by
+``bulqa seu DFF_X1 --single --corner typ`` on the netlist extracted at
+commit 13e4747, for sg13g2_dfrbp_1 by
+``bulqa seu sg13g2_dfrbp_1 --single --corner typ`` with the engine of commit
+c3e96a5. The master nodes of the kit cell are net4 and net6 and its slave
+nodes net5 and net2, as its schematic names them in the extracted netlist.
+doc/seu.rst gives the method and the other nodes.
+
+===========  ==============  ==============  ===========  ==============  ==============
+DFF_X1 node  state 0 (fC)    state 1 (fC)    kit node     state 0 (fC)    state 1 (fC)
+===========  ==============  ==============  ===========  ==============  ==============
+M            41.30           26.36           net4         114.4           81.82
+MN           25.67           40.57           net6         18.41           23.36
+S            37.56           22.61           net5         33.11           21.38
+SN           26.60           41.35           net2         29.39           29.59
+===========  ==============  ==============  ===========  ==============  ==============
+
