@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# conftest.py : shared paths for the tests
+# conftest.py : shared paths and stand-ins for the tests
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -19,3 +20,12 @@ def built() -> Path:
     if not (BUILD / "gds").is_dir():
         pytest.fail(f"{BUILD} is missing; run make cells first")
     return BUILD
+
+
+def fake_ngspice(folder, script):
+    """An ngspice on PATH that runs the given shell lines instead of a simulation."""
+    folder.mkdir(exist_ok=True)
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script + "\n")
+    path.chmod(0o755)
+    return f"{folder}:{os.environ['PATH']}"

@@ -3,27 +3,17 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 
 import numpy as np
 import pytest
 
 from bulqa import catalog
 from bulqa.char import benches, characterise, corners, logic, spice
-from conftest import ROOT
+from conftest import ROOT, fake_ngspice
 
 CASES = ROOT / "tests" / "cases"
 TYPICAL = corners.TYPICAL
 RC_BUFFER = catalog.Cell("RCBUF", (catalog.A, catalog.Y) + catalog.SUPPLY, "A", "none", "0")
-
-
-def fake_ngspice(folder, script):
-    """An ngspice on PATH that runs the given shell lines instead of a simulation."""
-    folder.mkdir(exist_ok=True)
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script + "\n")
-    path.chmod(0o755)
-    return f"{folder}:{os.environ['PATH']}"
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # test_char_sequential.py : C-element and flip-flop characterisation
 # ------------------------------------------------------------------------------
 
-import os
 import shutil
 import subprocess
 
@@ -14,7 +13,7 @@ from bulqa import catalog, cli
 from bulqa.char import benches, characterise, constraints, corners, logic, search, sequence, sequential, spice
 from bulqa.char.characterise import CellData
 from bulqa.views import liberty, verilog
-from conftest import ROOT
+from conftest import ROOT, fake_ngspice
 
 TYPICAL = corners.TYPICAL
 MULLER = catalog.get("MULLERC2_X1")
@@ -25,15 +24,6 @@ SETTLED_NS = 0.3
 
 def schematic(name):
     return benches.read_netlist(ROOT / "cells" / f"{name}.spice", name)
-
-
-def fake_ngspice(folder, script):
-    """An ngspice on PATH that runs the given shell lines instead of a simulation."""
-    folder.mkdir(exist_ok=True)
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script + "\n")
-    path.chmod(0o755)
-    return f"{folder}:{os.environ['PATH']}"
 
 
 # A pipe-mode ngspice that answers each step's closing echo, and each run

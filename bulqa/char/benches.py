@@ -178,11 +178,8 @@ def _slew_meas(name: str, node: str, edge: str, low: float, high: float, delay: 
 
 def table_results(output: str, arc: logic.Arc, corner: Corner, grid: Grid, label: str) -> ArcTables:
     """Liberty tables (ns, pJ) of one arc and side state from its run's records."""
-    points = spice.records(output, "point", TABLE_RECORD, label)
     expected = {(i, j) for i in range(len(grid.slews)) for j in range(len(grid.loads))}
-    if set(points) != expected:
-        missing = sorted(expected ^ set(points))
-        raise spice.SimulationError(f"{label}: no record, or one too many, of points {missing[:3]}")
+    points = spice.complete_records(output, "point", TABLE_RECORD, label, expected, "points")
 
     vdd = corner.vdd
     rising_out = arc.sense == "positive_unate"
@@ -291,10 +288,8 @@ def static_results(output: str, cell, corner: Corner, label: str):
     cell_states = logic.states(cell)
     cell_inputs = logic.inputs(cell)
     sources = ("vdd",) + tuple(name.lower() for name in cell_inputs)
-    leaks = spice.records(output, "leak", sources, label)
-    missing = sorted({(k,) for k in range(len(cell_states))} ^ set(leaks))
-    if missing:
-        raise spice.SimulationError(f"{label}: no record, or one too many, of leakage states {missing[:3]}")
+    leaks = spice.complete_records(output, "leak", sources, label,
+                                   {(k,) for k in range(len(cell_states))}, "leakage states")
     leakage = []
     for k, state in enumerate(cell_states):
         currents = leaks[(k,)]
@@ -302,10 +297,8 @@ def static_results(output: str, cell, corner: Corner, label: str):
         power -= sum(currents[name.lower()] * level * vdd for name, level in state.items())
         leakage.append((state, power * 1e12))
 
-    charges = spice.records(output, "pin", ("charge_rise", "charge_fall"), label)
-    missing = sorted({(k,) for k in range(len(cell_inputs))} ^ set(charges))
-    if missing:
-        raise spice.SimulationError(f"{label}: no record, or one too many, of input pins {missing[:3]}")
+    charges = spice.complete_records(output, "pin", ("charge_rise", "charge_fall"), label,
+                                     {(k,) for k in range(len(cell_inputs))}, "input pins")
     capacitance = {}
     for k, pin in enumerate(cell_inputs):
         rise = -charges[(k,)]["charge_rise"] / vdd * 1e12

@@ -164,11 +164,8 @@ def results(output: str, sequence: Sequence, corner: Corner, grid: Grid,
             label: str) -> dict[tuple[int, int], dict[str, EdgeResult]]:
     """Measured edges of every grid point, each output checked at its expected rail."""
     names = record_names(sequence)
-    points = spice.records(output, "point", names, label)
     expected = {(i, j) for i in range(len(grid.slews)) for j in range(len(grid.loads))}
-    if set(points) != expected:
-        missing = sorted(expected ^ set(points))
-        raise spice.SimulationError(f"{label}: no record, or one too many, of points {missing[:3]}")
+    points = spice.complete_records(output, "point", names, label, expected, "points")
 
     vdd = corner.vdd
     found = {}

@@ -216,10 +216,8 @@ def static_results(output: str, cell: catalog.Cell, corner: Corner, grid: Grid, 
     pin_out = logic.outputs(cell)[0]
     states = logic.held_states(cell)
     names = ("vdd",) + tuple(name.lower() for name in inputs) + ("held",)
-    leaks = spice.records(output, "leak", names, label)
-    missing = sorted({(k,) for k in range(len(states))} ^ set(leaks))
-    if missing:
-        raise spice.SimulationError(f"{label}: no record, or one too many, of leakage states {missing[:3]}")
+    leaks = spice.complete_records(output, "leak", names, label,
+                                   {(k,) for k in range(len(states))}, "leakage states")
     leakage = []
     for k, state in enumerate(states):
         currents = leaks[(k,)]

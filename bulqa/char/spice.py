@@ -90,6 +90,16 @@ def records(output: str, tag: str, names: tuple[str, ...], label: str) -> dict[t
     return table
 
 
+def complete_records(output: str, tag: str, names: tuple[str, ...], label: str,
+                     expected: set[tuple[int, ...]], what: str) -> dict[tuple[int, ...], dict[str, float]]:
+    """The records of a tag, which must be exactly those of the expected indices."""
+    table = records(output, tag, names, label)
+    missing = sorted(expected ^ set(table))
+    if missing:
+        raise SimulationError(f"{label}: no record, or one too many, of {what} {missing[:3]}")
+    return table
+
+
 # ------------------------------------------------------------------------------
 # Stepped sessions
 # ------------------------------------------------------------------------------

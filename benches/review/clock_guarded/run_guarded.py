@@ -4,15 +4,14 @@
 # -----------------------------------------------------------------------
 
 import argparse
-import os
-import re
 import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from runner import RunError, edit, fresh_folder, ngspice, pool_map, read_waves, set_param  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 MAX_JOBS = 4
@@ -105,43 +104,12 @@ def write_runs():
 
 
 # -----------------------------------------------------------------------
-# run failures
+# deck edit and run
 # -----------------------------------------------------------------------
-class RunError(RuntimeError):
-    pass
-
-
-LOG_ERROR = re.compile(r"\berror\b|\baborted\b|\bfailed\b|interrupted|too small|"
-                       r"no simulations run", re.I)
-
-
 def describe(run):
     return "{} {} {} node {} cslave {}, run {}".format(
         run["deck"], run["condition"], run["point"], run["node"], run["cslave"],
         run["folder"])
-
-
-def spiceinit():
-    root = os.environ.get("PDK_ROOT", "")
-    path = Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not root or not path.is_file():
-        raise RunError(f"PDK_ROOT gives no .spiceinit at {path}")
-    return path
-
-
-# -----------------------------------------------------------------------
-# deck edit and run
-# -----------------------------------------------------------------------
-def edit(text, pattern, replacement, label, run):
-    text, count = re.subn(pattern, replacement, text, flags=re.M)
-    if count != 1:
-        raise RunError(f"{describe(run)}: deck has {count} '{label}' lines, expected one")
-    return text
-
-
-def set_param(text, name, value, run):
-    return edit(text, rf"^(\.param\s+{name}\s*=\s*)\S+", rf"\g<1>{value}",
-                f".param {name}", run)
 
 
 def prepare(run, scratch):
@@ -151,45 +119,26 @@ def prepare(run, scratch):
                                        run["node"], run["cslave"])
     folder = scratch / name
     run.update(folder=folder, vsupply=vsupply, model=model, temp=temp)
-    if os.path.lexists(folder):
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    fresh_folder(folder)
     shutil.copy(HERE / "cells.inc", folder / "cells.inc")
 
+    where = describe(run)
     text = (HERE / run["deck"]).read_text()
     text = edit(text, r"^\.lib cornerMOSlv\.lib \S+", f".lib cornerMOSlv.lib {model}",
-                ".lib cornerMOSlv.lib", run)
-    text = edit(text, r"^\.temp \S+", f".temp {temp}", ".temp", run)
-    text = set_param(text, "vsupply", f"{vsupply:.2f}", run)
-    text = set_param(text, "pick", run["pick"], run)
-    text = set_param(text, "new_d", run["new_d"], run)
-    text = set_param(text, "clock_high", run["clock_high"], run)
-    text = set_param(text, "cslave", run["cslave"], run)
-    text = set_param(text, "tedge", f"{run['tedge'] * 1e9:.2f}n", run)
+                ".lib cornerMOSlv.lib", where)
+    text = edit(text, r"^\.temp \S+", f".temp {temp}", ".temp", where)
+    text = set_param(text, "vsupply", f"{vsupply:.2f}", where)
+    text = set_param(text, "pick", run["pick"], where)
+    text = set_param(text, "new_d", run["new_d"], where)
+    text = set_param(text, "clock_high", run["clock_high"], where)
+    text = set_param(text, "cslave", run["cslave"], where)
+    text = set_param(text, "tedge", f"{run['tedge'] * 1e9:.2f}n", where)
     (folder / run["deck"]).write_text(text)
     return run
 
 
 def simulate(run):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        with open(run["folder"] / "ngspice.log", "w") as log:
-            status = subprocess.run(["ngspice", "-b", run["deck"]], cwd=run["folder"],
-                                    env=env, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-    except OSError as error:
-        raise RunError(f"{describe(run)}: ngspice did not start ({error})")
-    if status != 0:
-        raise RunError(f"{describe(run)}: ngspice exit status {status}")
-
-    text = (run["folder"] / "ngspice.log").read_text(errors="replace")
-    for line in text.splitlines():
-        match = LOG_ERROR.search(line)
-        if match:
-            # Progress lines have no line ends, so only the error is quoted.
-            quote = line[max(0, match.start() - 40):match.end() + 80].strip()
-            raise RunError(f"{describe(run)}: ngspice log says '{quote}'")
+    ngspice(run["folder"], run["deck"], "ngspice.log", describe(run))
     return run
 
 
@@ -197,35 +146,12 @@ def simulate(run):
 # waveform helpers
 # -----------------------------------------------------------------------
 def load(run):
-    path = run["folder"] / "waves.txt"
-    if not path.is_file() or path.stat().st_size == 0:
-        raise RunError(f"{describe(run)}: waves.txt missing or empty")
-    with open(path, errors="replace") as handle:
-        header = handle.readline().split()
     nodes = MASTER_NODES + SLAVE_NODES
     if run["node"] != "none":
         nodes = nodes + [run["node"]]
-    missing = [n for n in nodes if f"v({n})" not in header]
-    if header[:1] != ["time"] or missing:
-        lacking = " ".join(missing) or "time"
-        raise RunError(f"{describe(run)}: waves.txt header lacks {lacking}")
-
-    try:
-        waves = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        reason = " ".join(str(error).split())
-        raise RunError(f"{describe(run)}: waves.txt unreadable ({reason})")
-    if waves.shape[0] < 2 or waves.shape[1] != len(header):
-        raise RunError(f"{describe(run)}: waves.txt has {waves.shape[0]} rows of "
-                       f"{waves.shape[1]} columns, header has {len(header)}")
-    if not np.all(np.isfinite(waves)):
-        raise RunError(f"{describe(run)}: waves.txt holds NaN or infinite values")
-    time = waves[:, 0]
-    if time[0] != 0.0 or np.any(np.diff(time) < 0) or time[-1] < TEND * (1 - 1e-6):
-        raise RunError(f"{describe(run)}: waves.txt runs from {time[0] * 1e9:.4g} "
-                       f"to {time[-1] * 1e9:.4g} ns, not 0 to {TEND * 1e9:g} ns")
+    header, waves = read_waves(run["folder"] / "waves.txt", nodes, TEND, describe(run))
     columns = {name[2:-1]: waves[:, i] for i, name in enumerate(header) if i}
-    return time, columns
+    return waves[:, 0], columns
 
 
 def latch_bits(value):
@@ -434,18 +360,9 @@ def write_table(runs):
 # -----------------------------------------------------------------------
 # main
 # -----------------------------------------------------------------------
-# The first failure cancels the runs not yet started, so the error is
-# not held back until the whole list has run.
 def execute(runs, scratch, jobs):
     runs = [prepare(run, scratch) for run in runs]
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
-        futures = [pool.submit(simulate, run) for run in runs]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    return pool_map(simulate, runs, min(jobs, MAX_JOBS))
 
 
 def main():

@@ -4,15 +4,15 @@
 # ----------------------------------------------------------------------
 
 import argparse
-import concurrent.futures
 import csv
 import itertools
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from runner import RunError, fresh_folder, ngspice, pool_map as run_pool  # noqa: E402
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
 SCRATCH = os.environ.get("REVIEW_SCRATCH", "/tmp/review_quatro")
@@ -33,14 +33,8 @@ POINTS = {
 
 
 # ----------------------------------------------------------------------
-# run failures
+# spice numbers
 # ----------------------------------------------------------------------
-class RunError(RuntimeError):
-    pass
-
-
-LOG_ERROR = re.compile(r"\berror\b|\baborted\b|\bfailed\b|interrupted|too small|"
-                       r"no simulations run", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -48,14 +42,6 @@ def spice_number(text):
     if text[-1:].lower() in SCALE:
         return float(text[:-1]) * SCALE[text[-1].lower()]
     return float(text)
-
-
-def spiceinit():
-    root = os.environ.get("PDK_ROOT", "")
-    path = os.path.join(root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    if not root or not os.path.isfile(path):
-        raise RunError("PDK_ROOT gives no .spiceinit at %s" % path)
-    return path
 
 
 # ----------------------------------------------------------------------
@@ -98,37 +84,10 @@ def render(text, corner, temp, params, tstop="", where=""):
 
 
 def run_ngspice(folder, deck_name, text, where=""):
-    if os.path.lexists(folder):
-        shutil.rmtree(folder)
-    os.makedirs(folder)
-    shutil.copy(spiceinit(), os.path.join(folder, ".spiceinit"))
+    fresh_folder(folder)
     with open(os.path.join(folder, deck_name), "w") as handle:
         handle.write(text)
-
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        with open(os.path.join(folder, "log.txt"), "w") as log:
-            status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
-                                    stdout=log, stderr=subprocess.STDOUT).returncode
-    except OSError as error:
-        raise RunError("%s: ngspice did not start (%s)" % (where, error))
-    with open(os.path.join(folder, "log.txt"), errors="replace") as handle:
-        log = handle.read()
-
-    if status != 0:
-        raise RunError("%s: ngspice exit status %d" % (where, status))
-    for line in log.splitlines():
-        match = LOG_ERROR.search(line)
-        if match:
-            raise RunError("%s: ngspice log says '%s'" % (where, excerpt(line, match)))
-    return log
-
-
-# Progress lines have no line ends and can run to megabytes, so only the
-# part around the error is quoted.
-def excerpt(line, match):
-    start = max(0, match.start() - 40)
-    return line[start:match.end() + 80].strip()
+    return ngspice(folder, deck_name, "log.txt", where)
 
 
 # ----------------------------------------------------------------------
@@ -282,17 +241,9 @@ def emit(rows, out):
     sys.stdout.flush()
 
 
-# The first failure cancels the runs not yet started, so the error is
-# not held back until the whole sweep has finished.
+# The first failure cancels the runs not yet started (runner.pool_map).
 def pool_map(function, jobs):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
-        futures = [pool.submit(function, job) for job in jobs]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    return run_pool(function, jobs, MAX_JOBS)
 
 
 def main():

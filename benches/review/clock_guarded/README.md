@@ -13,6 +13,7 @@ These benches check whether one clock pair per storage node, as in `../clock_str
 | `shared_plan.cir`    | one clock pair for all gates, plan latch, write reference     |
 | `series_guarded.cir` | two series gates per path on two clock pairs, guarded latches |
 | `run_guarded.py`     | run list, deck edits, four ngspice jobs at a time, tables     |
+| `../runner.py`       | ngspice calls, deck edits, wave files of the review benches   |
 | `results.md`         | tables written by the last run                                |
 
 The script copies each deck into its own folder under `/tmp/review_guarded/` and sets the model corner, temperature, supply, struck node, data value, clock phase and slave load there. Each folder is deleted and created empty before the run, so no file of an earlier run is read. Run it with `python3 run_guarded.py`, with `PDK_ROOT` set. It runs `series_guarded.cir` only on the split strikes that fail. None failed, so no strike of that deck has been judged. It was run once at its default parameters, which only shows that it parses and simulates.

@@ -14,6 +14,7 @@ These benches test a 100 fC strike on an internal clock node of the Quatro maste
 | `series_clock.cir` | two series gates per path, on two different clock pairs          |
 | `strike_check.cir` | integral of the EXP strike current                               |
 | `run_strikes.py`   | run list, deck edits, three ngspice jobs at a time, tables       |
+| `../runner.py`     | ngspice calls, deck edits and wave files of all review benches   |
 | `results.md`       | tables written by the last run                                   |
 
 The script sets the corner, charge, struck node (`pick`), data value and clock phase in a copy of each deck. Each run gets its own folder under `/tmp/review_clock/`, which is deleted and created empty before the run, so no file of an earlier run is read. Run it with `python3 run_strikes.py`, with `PDK_ROOT` set.

@@ -24,7 +24,8 @@ PMOS.
 ngspice processes at a time, each single-threaded in its own folder under
 `$REVIEW_SCRATCH` (default `/tmp/review_quatro`). Each run folder is deleted
 and created empty before its run, so a run never reads a file left by an
-earlier one.
+earlier one. The ngspice call, the run folder and the pool of jobs are
+those of `../runner.py`, which the clock benches share.
 
 A failed or missing ngspice run is an error, unlike a strike that leaves the
 latch stuck or flipped, which is a table row. `run_strikes.py` then stops with
