@@ -179,3 +179,27 @@ S            37.56           22.61           net5         33.11           21.38
 SN           26.60           41.35           net2         29.39           29.59
 ===========  ==============  ==============  ===========  ==============  ==============
 
+
+Struck in pairs, both nodes of a pair at once with the same charge, the two
+cells in state 0 at the typical corner need the charges below. They were
+bisected by ``bulqa seu DFF_X1 --state 0 --single --pairs --corner typ`` and
+``bulqa seu sg13g2_dfrbp_1 --state 0 --single --pairs --corner typ`` with
+the engine of commit 61be955, on extracted netlists equal to those that
+``make cells`` wrote on a clean clone of that commit. Their single-node
+charges in state 0 equal those above. A pair of one master and one slave node is struck with CLK high and
+with CLK low, and the table gives the lesser charge.
+
+=================  ===========  ====================  ===========
+DFF_X1 pair        upset (fC)   kit pair              upset (fC)
+=================  ===========  ====================  ===========
+M and MN           13.15        net4 and net6         14.86
+S and SN           12.94        net5 and net2         13.82
+M and S            37.90        net4 and net5         33.11
+M and SN           26.60        net4 and net2         29.36
+MN and S           25.81        net6 and net5         14.91
+MN and SN          25.80        net6 and net2         18.43
+=================  ===========  ====================  ===========
+
+Both nodes of one latch of DFF_X1 struck together upset it at 0.51 (master)
+and 0.49 (slave) of the charge of the weaker node alone. The kit cell's slave
+pair upsets at 0.47 of net2 alone, and its master pair at 0.81 of net6 alone.

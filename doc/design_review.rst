@@ -298,8 +298,11 @@ trial GQFF_X1 by block, DRC and extraction runs. The change was not taken.
      - The budget is rebalanced to 50 minutes with a die line, and the die
        enters CI only after its runs are measured. No corner or row is
        dropped.
-     - The CI budget table, not written yet (``brief:view:liberty``,
-       ``brief:die:bench_probe``).
+     - The measured CI budget tables, doc/characterisation.rst section 4
+       (``.ci/run`` of 11.9 minutes on eight cores on a clean clone of commit
+       13e4747, with the strike row and fault in it) and doc/seu.rst section
+       8. The die line stays open until the die is drawn and its runs are
+       measured (``brief:die:bench_probe``).
 
    * - 23
      - The block's router stopped with "No access point" on pin A of the

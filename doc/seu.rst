@@ -230,8 +230,10 @@ reference only.
 =========
 
 ``bulqa seu CELL`` strikes the netlist that ``signoff extract`` wrote to
-``build/extracted/CELL.spice``. DFF_X1 is not in the library yet, so its
-runs below were made on its schematic with ``--netlist cells/DFF_X1.spice``.
+``build/extracted/CELL.spice``. The runs of DFF_X1 in this document were
+made on its schematic with ``--netlist cells/DFF_X1.spice``, before its
+layout entered the library. The charges of the extracted DFF_X1 beside those
+of the kit cell, single and in pairs, are in the cell datasheet, section 7.
 
 .. list-table::
    :header-rows: 1
@@ -333,8 +335,8 @@ state 1) and 62.40 fC for the kit cell (Q in state 1).
 
 Struck in pairs with ``--pairs``, the storage nodes of DFF_X1 at the typical
 corner are upset from 10.95 fC (S and SN, state 1) and 11.13 fC (M and MN),
-about half the charge of one node alone. In 20 draws with seed 1, 5 strikes
-upset the cell.
+about half the charge of one node alone, on the schematic. In 20 draws with
+seed 1, 5 strikes upset the cell.
 
 8 Budget
 ========
