@@ -179,15 +179,15 @@ S            37.56           22.61           net5         33.11           21.38
 SN           26.60           41.35           net2         29.39           29.59
 ===========  ==============  ==============  ===========  ==============  ==============
 
-
 Struck in pairs, both nodes of a pair at once with the same charge, the two
 cells in state 0 at the typical corner need the charges below. They were
 bisected by ``bulqa seu DFF_X1 --state 0 --single --pairs --corner typ`` and
 ``bulqa seu sg13g2_dfrbp_1 --state 0 --single --pairs --corner typ`` with
 the engine of commit 61be955, on extracted netlists equal to those that
 ``make cells`` wrote on a clean clone of that commit. Their single-node
-charges in state 0 equal those above. A pair of one master and one slave node is struck with CLK high and
-with CLK low, and the table gives the lesser charge.
+charges in state 0 equal those above. A pair of one master and one slave
+node is struck with CLK high and with CLK low, and the table gives the
+lesser charge.
 
 =================  ===========  ====================  ===========
 DFF_X1 pair        upset (fC)   kit pair              upset (fC)
