@@ -181,3 +181,43 @@ def test_ngspice_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(spice.SimulationError, match="ngspice did not start"):
         spice.run("* deck\n.end\n", tmp_path / "run", "INV_X1 at typ")
+
+
+# ------------------------------------------------------------------------------
+# Cell functions
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("function, levels, value", [
+    ("A^B^C", {"A": 1, "B": 0, "C": 1}, 0),
+    ("A^B^C", {"A": 1, "B": 1, "C": 1}, 1),
+    ("!A^B", {"A": 1, "B": 1}, 1),
+    ("A^!B", {"A": 1, "B": 1}, 1),
+    ("A&B^C", {"A": 1, "B": 1, "C": 1}, 0),
+    ("A^B&C", {"A": 1, "B": 1, "C": 1}, 0),
+    ("A|B&C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("A&B|C", {"A": 0, "B": 1, "C": 1}, 1),
+    ("!(A&B)", {"A": 1, "B": 1}, 0),
+])
+def test_function_binds_as_liberty(function, levels, value):
+    assert logic.evaluate(function, levels) == value
+
+
+@pytest.mark.parametrize("function, message", [
+    ("A&", "ends early"),
+    ("(A|B", "ends early"),
+    ("A B", "left over"),
+    ("A)", "left over"),
+    ("&A", "where an operand belongs"),
+    ("A+B", "characters outside"),
+    ("A&Z", "Z, which is no input"),
+])
+def test_garbled_function_refused(function, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.evaluate(function, {"A": 1, "B": 0})
+
+
+def test_netlist_ports_on_continuation_lines(tmp_path):
+    path = tmp_path / "split.spice"
+    path.write_text("* ports split over lines\n.subckt SPLIT D CLK\n+ Q VDD\n* comment\n+ VSS\n"
+                    "R1 D Q 1k\n.ends SPLIT\n")
+    assert benches.read_netlist(path, "SPLIT").ports == ("D", "CLK", "Q", "VDD", "VSS")

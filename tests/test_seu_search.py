@@ -151,3 +151,57 @@ def test_draws_repeat_with_their_seed():
         condition = draw.strike.condition
         assert condition.start + plan.DATA_LEAD <= condition.time <= condition.end - 1e-9
         assert search.LOW <= draw.charge <= search.HIGH
+
+
+# ------------------------------------------------------------------------------
+# Outcomes that do not rise with charge
+# ------------------------------------------------------------------------------
+
+class WindowEngine(ThresholdEngine):
+    """Upsets in a low window of charge and again from a high threshold; glitches from 1 fC."""
+
+    def __init__(self, window: tuple[float, float], threshold: float):
+        super().__init__({}, {})
+        self.window, self.threshold = window, threshold
+
+    def run(self, strike, charge, land=False, tau=None):
+        self.runs += 1
+        upset = self.window[0] <= charge <= self.window[1] or charge >= self.threshold
+        return outcome(strike, charge, upset, charge >= 1e-15)
+
+
+def test_upset_below_the_critical_charge_stops_the_study():
+    # The glitch search runs inside the window, the upset search does not.
+    engine = WindowEngine((1e-15, 3e-15), 200e-15)
+    with pytest.raises(study.SeuError, match="does not rise with charge"):
+        study.critical(engine, [STRIKE_M])
+
+
+@pytest.mark.parametrize("first, second", [(False, True), (True, False)])
+def test_monotonic_either_order(first, second):
+    critical = Critical(10e-15, 9.9e-15, "found")
+    runs = [outcome(STRIKE_M, 5e-15, first), outcome(STRIKE_M, 20e-15, second)]
+    if (first, second) == (False, True):
+        search.monotonic(runs, search.upset, critical, "M")
+    else:
+        with pytest.raises(study.SeuError, match="5 fC gave the event"):
+            search.monotonic(runs, search.upset, critical, "M")
+
+
+def test_monotonic_just_past_the_critical_charge():
+    critical = Critical(10e-15, 9.9e-15, "found")
+    search.monotonic([outcome(STRIKE_M, 10e-15, True), outcome(STRIKE_M, 9.9e-15, False)],
+                     search.upset, critical, "M")
+    with pytest.raises(study.SeuError, match="9.9 fC gave the event"):
+        search.monotonic([outcome(STRIKE_M, 9.9e-15, True)], search.upset, critical, "M")
+    with pytest.raises(study.SeuError, match="10 fC did not give the event"):
+        search.monotonic([outcome(STRIKE_M, 10e-15, False)], search.upset, critical, "M")
+
+
+def test_monotonic_above_and_below_the_sweep():
+    with pytest.raises(study.SeuError, match="gave the event"):
+        search.monotonic([outcome(STRIKE_M, 100e-15, True)], search.upset,
+                         Critical(None, search.HIGH, "above"), "M")
+    with pytest.raises(study.SeuError, match="did not give the event"):
+        search.monotonic([outcome(STRIKE_M, 100e-15, False)], search.upset,
+                         Critical(search.LOW, None, "below"), "M")

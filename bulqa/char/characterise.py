@@ -147,14 +147,14 @@ def sequential_jobs(cell: catalog.Cell, form: str, netlist: benches.Netlist, cor
 def netlist_has_net(netlist: benches.Netlist, net: str) -> bool:
     """Whether a net of this name appears inside the cell's .subckt."""
     inside = False
-    for line in netlist.path.read_text().splitlines():
+    for _, line in spice.logical_lines(netlist.path.read_text()):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             inside = words[1] == netlist.cell
             continue
-        if words and words[0].lower() == ".ends":
+        if words[0].lower() == ".ends":
             inside = False
-        elif inside and words and not words[0].startswith("*"):
+        elif inside:
             if net.lower() in (word.lower() for word in words[1:]):
                 return True
     return False

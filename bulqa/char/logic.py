@@ -8,7 +8,6 @@ from dataclasses import dataclass
 
 from bulqa import catalog
 
-OPERATORS = {"!": " not ", "&": " and ", "|": " or ", "^": " != "}
 SEQUENTIAL = ("IQ", "statetable")
 
 
@@ -33,17 +32,63 @@ def outputs(cell: catalog.Cell) -> list[str]:
 
 
 def evaluate(function: str, levels: dict[str, int]) -> int:
-    """Value of a catalog function (!, &, |, ^, parentheses, 0 and 1)."""
-    if function in ("0", "1"):
-        return int(function)
+    """Value of a catalog function (!, ^, &, |, parentheses, 0 and 1).
+
+    The operators bind as in Liberty, ! before ^ before & before |.
+    """
     if not re.fullmatch(r"[A-Za-z0-9_!&|^() ]+", function):
         raise LogicError(f"function {function!r} has characters outside ! & | ^ ( )")
-    expression = "".join(OPERATORS.get(char, char) for char in function)
-    names = set(re.findall(r"[A-Za-z_]\w*", expression)) - {"not", "and", "or"}
-    missing = names - set(levels)
+    tokens = re.findall(r"[A-Za-z_]\w*|[01]|[!&|^()]|\S", function)
+    missing = {token for token in tokens if re.fullmatch(r"[A-Za-z_]\w*", token)} - set(levels)
     if missing:
         raise LogicError(f"function {function!r} reads {', '.join(sorted(missing))}, which is no input")
-    return int(bool(eval(expression, {"__builtins__": {}}, {name: bool(levels[name]) for name in names})))
+    position = 0
+
+    def peek() -> str:
+        return tokens[position] if position < len(tokens) else ""
+
+    def take() -> str:
+        nonlocal position
+        if position >= len(tokens):
+            raise LogicError(f"function {function!r} ends early")
+        position += 1
+        return tokens[position - 1]
+
+    def chain(operator: str, operand, combine) -> int:
+        value = operand()
+        while peek() == operator:
+            take()
+            value = combine(value, operand())
+        return value
+
+    def unary() -> int:
+        token = take()
+        if token == "!":
+            return 1 - unary()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise LogicError(f"function {function!r} has an unclosed parenthesis")
+            return value
+        if token in ("0", "1"):
+            return int(token)
+        if token in levels:
+            return int(bool(levels[token]))
+        raise LogicError(f"function {function!r} has {token!r} where an operand belongs")
+
+    def exclusive() -> int:
+        return chain("^", unary, lambda left, right: left ^ right)
+
+    def both() -> int:
+        return chain("&", exclusive, lambda left, right: left & right)
+
+    def either() -> int:
+        return chain("|", both, lambda left, right: left | right)
+
+    value = either()
+    if position != len(tokens):
+        raise LogicError(f"function {function!r} has {tokens[position]!r} left over")
+    return value
 
 
 def combinational(cell: catalog.Cell) -> None:

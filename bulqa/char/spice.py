@@ -66,6 +66,20 @@ def run(deck: str, folder: Path, label: str) -> str:
     return output
 
 
+def logical_lines(text: str) -> list[tuple[int, str]]:
+    """Netlist statements with '+' continuations joined and comments dropped, with line numbers."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line[0] in "*$":
+            continue
+        if line[0] == "+" and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
 def records(output: str, tag: str, names: tuple[str, ...], label: str) -> dict[tuple[int, ...], dict[str, float]]:
     """Lines '@tag i j name=value ...' keyed by their indices.
 

@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from bulqa.char import spice
+
 KINDS   = ("storage", "clock", "writer", "output", "stack")
 LATCHES = ("master", "slave")
 
@@ -128,19 +130,6 @@ class Netlist:
     nets:  frozenset[str]        # lower case, ports included
 
 
-def _logical_lines(text: str) -> list[tuple[int, str]]:
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line[0] in "*$":
-            continue
-        if line[0] == "+" and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-    return lines
-
-
 def _device_nets(words: list[str]) -> list[str]:
     """The nets of one device line, or raises IndexError where it has too few."""
     letter = words[0][0].lower()
@@ -162,7 +151,7 @@ def read(path: Path, cell: str) -> Netlist:
         raise NodeError(f"{path}: not a text netlist") from None
 
     ports, nets, inside, closed = None, set(), False, False
-    for number, line in _logical_lines(text):
+    for number, line in spice.logical_lines(text):
         words = line.split()
         first = words[0].lower()
         if first == ".subckt" and len(words) > 1 and words[1] == cell:

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from typing import Callable
 
-from bulqa.seu.engine import Outcome
+from bulqa.seu.engine import Outcome, SeuError
 
 LOW   = 0.1e-15     # C
 HIGH  = 1000e-15    # C
@@ -81,9 +81,17 @@ class Search:
             raise ValueError(f"bisection left a bracket of {high - low} grid steps")
         return Critical(charge_at(high), charge_at(low), "found")
 
-    def least_event(self, event: Callable[[Outcome], bool]) -> Outcome | None:
-        """The run of least charge among those that gave the event."""
-        return least_charge([outcome for outcome in self.done.values() if event(outcome)])
+
+def monotonic(outcomes: list[Outcome], event: Callable[[Outcome], bool], critical: Critical, what: str) -> None:
+    """Every run must agree with the critical charge: the event at or above it, none below."""
+    for outcome in outcomes:
+        if critical.bound == "found" and critical.below < outcome.charge < critical.charge:
+            continue
+        expected = critical.bound == "below" or (critical.bound == "found" and outcome.charge >= critical.charge)
+        if event(outcome) != expected:
+            said = "gave" if event(outcome) else "did not give"
+            raise SeuError(f"{what}: the run at {outcome.charge * 1e15:.4g} fC {said} the event, against a "
+                           f"critical charge {critical.text()}; the outcome does not rise with charge")
 
 
 def least_charge(outcomes: list[Outcome]) -> Outcome | None:

@@ -13,7 +13,7 @@ from bulqa.char.corners import Corner
 from bulqa.seu import source
 from bulqa.seu.engine import Engine, Outcome, SeuError
 from bulqa.seu.plan import Draw, Strike
-from bulqa.seu.search import Critical, Search, glitch, least_charge, upset
+from bulqa.seu.search import Critical, Search, glitch, least_charge, monotonic, upset
 
 LIMITS = Path("signoff/cells.limits.toml")
 
@@ -59,7 +59,10 @@ def critical(engine: Engine, strikes: list[Strike], advance: Callable[[Strike], 
         spec = engine.run(strike, source.SPEC_CHARGE)
         reference = engine.run(strike, source.REFERENCE_CHARGE,
                                tau=(source.REFERENCE_TAU_A, source.REFERENCE_TAU_B))
-        candidates = [outcome for outcome in list(search.done.values()) + [spec] if outcome.upset]
+        runs = list(search.done.values()) + [spec]
+        monotonic(runs, upset, upset_charge, f"{strike.label()} upset")
+        monotonic(runs, glitch, glitch_charge, f"{strike.label()} glitch")
+        candidates = [outcome for outcome in runs if outcome.upset]
         lowest = least_charge([outcome for outcome in (lowest, least_charge(candidates)) if outcome])
         rows.append(Row(strike, upset_charge, glitch_charge, _bare(spec), _bare(reference), engine.runs - before))
         advance(strike)

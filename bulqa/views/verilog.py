@@ -2,7 +2,6 @@
 # verilog.py : behavioural Verilog models of the library's cells
 # ------------------------------------------------------------------------------
 
-from pathlib import Path
 
 import jinja2
 from liberty.types import Group
@@ -154,10 +153,3 @@ def module(cell: catalog.Cell, library: Group | None = None) -> str:
         name=cell.name, ports=[p.name for p in signals], source=source,
         inputs=inputs, outputs=outputs, state=state, node=node, assign=assign, paths=paths,
     )
-
-
-def write(cell: catalog.Cell, out: Path, library: Group | None = None) -> Path:
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{cell.name}.v"
-    path.write_text(module(cell, library))
-    return path
