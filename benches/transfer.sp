@@ -1,10 +1,18 @@
 * transfer.sp : slave write over the opposite old state, 5 fF on each slave node
-xdff d clk q vdd vss DFF_X1
+xdff d clk q_dff vdd vss DFF_X1
+xgq d clk q_gq vdd vss GQFF_X1
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-cslave xdff.s 0 5f
-cslaven xdff.sn 0 5f
-cload q 0 5f
+
+* slave nodes and outputs
+cdff_s xdff.s 0 5f
+cdff_sn xdff.sn 0 5f
+cgq_sa xgq.sa 0 5f
+cgq_sb xgq.sb 0 5f
+cgq_sc xgq.sc 0 5f
+cgq_sd xgq.sd 0 5f
+cdff_q q_dff 0 5f
+cgq_q q_gq 0 5f
 
 * CLK rises at 5, 15 and 25 ns. D is 1 for the first edge, 0 for the
 * second and 1 again for the third, so the slave is written 1 to 0, then
@@ -14,37 +22,62 @@ vd d 0 pwl(0 {vdd} 9n {vdd} 9.05n 0 19n 0 19.05n {vdd})
 
 .control
 tran 2p 30n
-
 meas tran supply find v(vdd) at=1n
-meas tran m_fall find v(xdff.m) at=15n
-meas tran m_fall_high max v(xdff.m) from=15n to=18n
-meas tran m_fall_low min v(xdff.m) from=15n to=18n
-meas tran mn_fall find v(xdff.mn) at=15n
-meas tran mn_fall_high max v(xdff.mn) from=15n to=18n
-meas tran mn_fall_low min v(xdff.mn) from=15n to=18n
-meas tran m_rise find v(xdff.m) at=25n
-meas tran m_rise_high max v(xdff.m) from=25n to=28n
-meas tran m_rise_low min v(xdff.m) from=25n to=28n
-meas tran mn_rise find v(xdff.mn) at=25n
-meas tran mn_rise_high max v(xdff.mn) from=25n to=28n
-meas tran mn_rise_low min v(xdff.mn) from=25n to=28n
-meas tran q_after_fall find v(q) at=19.9n
-meas tran q_after_rise find v(q) at=29.9n
 
-* greatest move of a master node from its level at the edge
-let moves = vector(8)
-let moves[0] = abs(m_fall_high - m_fall)
-let moves[1] = abs(m_fall_low - m_fall)
-let moves[2] = abs(mn_fall_high - mn_fall)
-let moves[3] = abs(mn_fall_low - mn_fall)
-let moves[4] = abs(m_rise_high - m_rise)
-let moves[5] = abs(m_rise_low - m_rise)
-let moves[6] = abs(mn_rise_high - mn_rise)
-let moves[7] = abs(mn_rise_low - mn_rise)
-let excursion = 100 * vecmax(moves) / supply
-echo "excursion_pct = $&excursion"
+* greatest move of a master node from its level at each edge; the
+* measures are cleared for each node, so one that fails leaves an error
+* and not the last node's value
+let dff_moves = vector(8)
+let k = 0
+foreach node xdff.m xdff.mn
+  unlet fall_at fall_high fall_low rise_at rise_high rise_low
+  meas tran fall_at find v($node) at=15n
+  meas tran fall_high max v($node) from=15n to=18n
+  meas tran fall_low min v($node) from=15n to=18n
+  meas tran rise_at find v($node) at=25n
+  meas tran rise_high max v($node) from=25n to=28n
+  meas tran rise_low min v($node) from=25n to=28n
+  let dff_moves[k] = abs(fall_high - fall_at)
+  let dff_moves[k + 1] = abs(fall_low - fall_at)
+  let dff_moves[k + 2] = abs(rise_high - rise_at)
+  let dff_moves[k + 3] = abs(rise_low - rise_at)
+  let k = k + 4
+end
 
-let follows = (q_after_fall lt 0.1 * supply) * (q_after_rise gt 0.9 * supply)
-echo "q_follows = $&follows"
+let gq_moves = vector(16)
+let k = 0
+foreach node xgq.ma xgq.mb xgq.mc xgq.md
+  unlet fall_at fall_high fall_low rise_at rise_high rise_low
+  meas tran fall_at find v($node) at=15n
+  meas tran fall_high max v($node) from=15n to=18n
+  meas tran fall_low min v($node) from=15n to=18n
+  meas tran rise_at find v($node) at=25n
+  meas tran rise_high max v($node) from=25n to=28n
+  meas tran rise_low min v($node) from=25n to=28n
+  let gq_moves[k] = abs(fall_high - fall_at)
+  let gq_moves[k + 1] = abs(fall_low - fall_at)
+  let gq_moves[k + 2] = abs(rise_high - rise_at)
+  let gq_moves[k + 3] = abs(rise_low - rise_at)
+  let k = k + 4
+end
+
+meas tran dff_q_fall find v(q_dff) at=19.9n
+meas tran dff_q_rise find v(q_dff) at=29.9n
+meas tran gq_q_fall find v(q_gq) at=19.9n
+meas tran gq_q_rise find v(q_gq) at=29.9n
+
+* each flip-flop's figures, then each under the row's name
+let dff_excursion = 100 * vecmax(dff_moves) / supply
+let gq_excursion = 100 * vecmax(gq_moves) / supply
+let dff_follows = (dff_q_fall lt 0.1 * supply) * (dff_q_rise gt 0.9 * supply)
+let gq_follows = (gq_q_fall lt 0.1 * supply) * (gq_q_rise gt 0.9 * supply)
+echo "dff_excursion_pct = $&dff_excursion"
+echo "gqff_excursion_pct = $&gq_excursion"
+echo "dff_q_follows = $&dff_follows"
+echo "gqff_q_follows = $&gq_follows"
+echo "excursion_pct = $&dff_excursion"
+echo "excursion_pct = $&gq_excursion"
+echo "q_follows = $&dff_follows"
+echo "q_follows = $&gq_follows"
 .endc
 .end

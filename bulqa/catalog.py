@@ -25,6 +25,8 @@ class Cell:
     filler: bool = False
     description: str = ""
     rules: tuple[str, ...] = field(default=())
+    rows: int = 1                # template rows the cell spans
+    liberty: bool = True         # characterised; False while its Liberty is still to come
 
     @property
     def signal_ports(self) -> tuple[Port, ...]:
@@ -101,7 +103,7 @@ CELLS = (
     Cell("DICEFF_X1", FLOP, "IQ", "klayout", "about 28",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
          description="Master-slave DICE flip-flop, Q from one slave node."),
-    Cell("GQFF_X1", FLOP, "IQ", "klayout", "80",
+    Cell("GQFF_X1", FLOP, "IQ", "klayout", "80", built=True, rows=2, liberty=False,
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES + (
              "Every node of both latches is guarded as GUARDED_QUATRO lists: "
              "A and B carry series guards as C and D do, so recovery needs "
@@ -152,6 +154,10 @@ BY_NAME = {cell.name: cell for cell in CELLS}
 
 def built() -> tuple[Cell, ...]:
     return tuple(cell for cell in CELLS if cell.built)
+
+
+def characterised() -> tuple[Cell, ...]:
+    return tuple(cell for cell in built() if cell.liberty)
 
 
 def get(name: str) -> Cell:

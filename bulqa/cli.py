@@ -121,13 +121,14 @@ def build(out: Path, schematics: Path) -> None:
               show_default=True, help="Run folders, one a ngspice process.")
 @click.option("--corners", default="typ,slow,fast", show_default=True)
 @click.option("--jobs", type=int, default=0, help="Workers; 0 takes the number of cores.")
-@click.option("--cells", "names", default="", help="Comma-separated cells of the catalog; default the built ones.")
+@click.option("--cells", "names", default="",
+              help="Comma-separated cells of the catalog; default the built ones that have Liberty.")
 @click.option("--no-layout", is_flag=True,
               help="Write area 0 for cells with no GDS, for a Liberty from schematic netlists.")
 def char(out: Path, netlists: Path, work: Path, corners: str, jobs: int, names: str, no_layout: bool) -> None:
     """Liberty at each corner and Verilog from the typical one.
 
-    Every built cell, or each one named in --cells, is simulated with
+    Every built cell with Liberty, or each one named in --cells, is simulated with
     ngspice on the netlist that signoff extract wrote. Nothing is written
     unless every run passes. The
     Verilog models are written only when the typical corner is among those
@@ -139,7 +140,7 @@ def char(out: Path, netlists: Path, work: Path, corners: str, jobs: int, names: 
         from bulqa.views import lef, liberty, verilog
         chosen = [corner_table.get(name.strip()) for name in corners.split(",")]
         cells_built = ([catalog.get(name.strip()) for name in names.split(",")] if names
-                       else list(catalog.built()))
+                       else list(catalog.characterised()))
     except (kit.SetupError, ImportError, ValueError, KeyError) as error:
         fail(str(error).strip("'\"").splitlines()[0])
 
@@ -199,9 +200,10 @@ def char(out: Path, netlists: Path, work: Path, corners: str, jobs: int, names: 
 def check(cell_name: str, corners: str, out: Path) -> None:
     """Drawn and models checks of one cell at the given corners.
 
-    Runs `signoff run` on the cell and the tap cell with the drawn checks but
-    routed (the routed block is judged with the whole library) and the models
-    checks, and passes its output and exit status through. Its verdict is SIGNOFF
+    Runs `signoff run` in OUT/CELL on the cell and the tap cell with the drawn
+    checks but routed (the routed block is judged with the whole library) and
+    the models checks, with the pending rows that name them, and passes its
+    output and exit status through. Its verdict is SIGNOFF
     PARTIAL: the specification's rows are judged only by the full run of
     signoff/cells.toml (`make test`).
     """
@@ -227,12 +229,12 @@ def check(cell_name: str, corners: str, out: Path) -> None:
             fail(f"unknown corner {name!r} (typ, slow, fast or a corner of {LIMITS})")
         wanted.append(known[name])
 
-    folder = out / cell_name
+    folder = (out / cell_name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     config = write_check_config(cell_name, wanted, folder)
-    command = ["signoff", "run", str(config), "--only", CHECKS,
-               "--out", str(folder / "signoff")]
-    sys.exit(subprocess.call(command))
+    write_check_pending(cell_name, folder)
+    command = ["signoff", "run", config.name, "--only", CHECKS, "--out", "run"]
+    sys.exit(subprocess.call(command, cwd=folder))
 
 
 def pending_row(key: str) -> str:
@@ -244,19 +246,29 @@ def pending_row(key: str) -> str:
     return f"no row {key} in {PENDING}"
 
 
+def check_cells(cell_name: str) -> list[str]:
+    tap = tomllib.loads(CONFIG.read_text())["library"].get("tap", "")
+    return [cell_name] + ([tap] if tap and tap != cell_name else [])
+
+
 def write_check_config(cell_name: str, corners: list[dict], folder: Path) -> Path:
     """A configuration of one cell and its tap at these corners, without spec rows.
 
-    Each corner's Liberty is narrowed to the same cells, because the liberty
+    The run starts in folder, so the library's paths are made absolute. Each
+    corner's Liberty is narrowed to the same cells, because the liberty
     check wants every cell of a library listed. The benches that stand in for
     cells without logic are left out with the spec rows that bind them.
     """
     limits = tomllib.loads(LIMITS.read_text())
     implementation = tomllib.loads(CONFIG.read_text())
     library = dict(implementation["library"])
-    tap = library.get("tap", "")
-    names = [cell_name] + ([tap] if tap and tap != cell_name else [])
+    names = check_cells(cell_name)
     library["cells"] = names
+    for key in ("layout", "schematic", "verilog"):
+        if key in library:
+            library[key] = str(Path(library[key]).resolve())
+    if "lef" in library:
+        library["lef"] = [str(Path(path).resolve()) for path in library["lef"]]
 
     narrowed = []
     for corner in corners:
@@ -283,7 +295,7 @@ def write_check_config(cell_name: str, corners: list[dict], folder: Path) -> Pat
 def narrow_liberty(path: Path, names: list[str], out: Path) -> str:
     """A copy of a built Liberty holding only the named cells; a missing one stays as named."""
     if not path.is_file():
-        return str(path)
+        return str(path.resolve())
     from liberty.parser import parse_liberty
 
     try:
@@ -297,6 +309,25 @@ def narrow_liberty(path: Path, names: list[str], out: Path) -> str:
     copy.write_text(f"/* {path.name} : generated by bulqa cells check from {path}, "
                     f"cells {' '.join(names)} */\n{library}\n")
     return str(copy)
+
+
+def write_check_pending(cell_name: str, folder: Path) -> Path:
+    """The project's pending rows whose item names a checked cell.
+
+    signoff fails a row under which nothing fails, so the rows of cells
+    outside this run are left out.
+    """
+    names = set(check_cells(cell_name))
+    rows = []
+    for line in PENDING.read_text().splitlines() if PENDING.is_file() else []:
+        key = line.split(None, 1)[:1]
+        parts = key[0].split(":") if key and not line.startswith("#") else []
+        if len(parts) == 3 and names & set(parts[2].split("/")):
+            rows.append(line)
+    path = folder / "signoff" / "pending"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(f"# generated by bulqa cells check from {PENDING}\n" + "".join(f"{row}\n" for row in rows))
+    return path
 
 
 # ------------------------------------------------------------------------------

@@ -16,6 +16,10 @@ SITE_WIDTH      = 0.48
 SITE_SYMMETRY   = "Y"
 CELL_SYMMETRY   = "X Y"
 
+# A cell two rows high has VSS at both edges, so a flip about X would put
+# it on rows with VDD below; the placer is given Y alone.
+STACK_SYMMETRY  = "Y"
+
 # Metal2 tracks cross Metal1 pins at these offsets from the cell origin.
 PIN_TRACK_X0    = 0.24
 PIN_TRACK_PX    = 0.48
@@ -67,5 +71,13 @@ def pin_tracks_x(width: float) -> list[float]:
     return [round(PIN_TRACK_X0 + k * PIN_TRACK_PX, 3) for k in range(count)]
 
 
-def pin_tracks_y() -> list[float]:
-    return [round(PIN_TRACK_Y0 + k * PIN_TRACK_PY, 3) for k in range(TRACKS + 1)]
+def pin_tracks_y(height: float = CELL_HEIGHT) -> list[float]:
+    count = int(round(height / PIN_TRACK_PY))
+    return [round(PIN_TRACK_Y0 + k * PIN_TRACK_PY, 3) for k in range(count + 1)]
+
+
+def rail_bands(height: float, reach: float) -> list[tuple[float, float]]:
+    """Spans within reach of each rail of a cell one or more rows high."""
+    rows = int(round(height / CELL_HEIGHT))
+    return [(round(row * CELL_HEIGHT - reach, 3), round(row * CELL_HEIGHT + reach, 3))
+            for row in range(rows + 1)]

@@ -17,14 +17,14 @@ TAP          well ties                           2      4.84         0        c4
 FILL         filler                              1      2.42         0        c4m-flexcell
 MULLERC2_X1  static Muller C-element of A, B     11     26.61        12       bulqa generator
 DFF_X1       rising-edge D flip-flop             42     101.61       32       bulqa generator
+GQFF_X1      guarded Quatro D flip-flop          76     367.72       80       bulqa generator,
+                                                                              two rows
 ===========  ==================================  =====  ===========  =======  ================
 
-GQFF_X1 exists as a schematic of 80 devices (section 5). Its layout does not
-route yet in Metal1 and Metal2 with Metal2 kept off the rails, as rows 25 to
-29 of the design review record. The cells drawn by bulqa's generator are
-wider than the kit's, because every signal station is given free routing
-columns beside it and Metal2 keeps off the rails (design review rows 24 and
-26).
+GQFF_X1 is two rows high (10.08 um), so its sites count twice in its area
+(section 5). The cells drawn by bulqa's generator are wider than the kit's,
+because every signal station is given free routing columns beside it and
+Metal2 keeps off the rails (design review rows 24 and 26).
 
 2 INV_X1
 ========
@@ -127,9 +127,77 @@ total                                                 80
 ====================================================  =======
 
 With NMOS pass devices the design has 80 devices in place of 88 with
-transmission gates. The writers, clock inverters and the C-element's PMOS are
-0.30 um NMOS and 0.45 um PMOS, every latch and pass device is 0.30 um, and
-the output inverter has the 1.32 um devices of INV_X1.
+transmission gates. The sizes and their reasons are listed below.
+
+==============================  ===========  ==========================================
+devices                         W (um) N/P   reason
+==============================  ===========  ==========================================
+master and slave writers        0.30 / 0.45  each writes one node through its NMOS
+                                             pass device over the guarded latch
+NMOS pass devices               0.30         NMOS alone holds the write bench at the
+                                             slow and skewed corners (below), which
+                                             saves eight devices
+latch, pull-ups and pull-downs  0.30 / 0.30  every node is guarded, so recovery rests
+                                             on no width ratio
+clock pairs                     0.30 / 0.45  each drives one master and one slave
+                                             pass device
+C-element                       0.30 / 0.45  holds CE only while SB and SD disagree
+output inverter                 1.32 / 1.32  the drive of INV_X1, until the output
+                                             stage is sized from its glitch charge
+==============================  ===========  ==========================================
+
+On the write bench (rows transfer and transfer_q) of the sign-off run of
+the commit that drew the cell, with 5 fF on each slave node, the master nodes of the
+extracted GQFF_X1 moved by at most 5.94 % of VDD (fs, 1.32 V, -40 C) and Q
+took both values at all five slow and skewed corners. The NMOS pass devices
+are therefore kept.
+
+5.1 Layout
+----------
+
+GQFF_X1 is drawn two rows high, with VSS at both edges and VDD in the middle
+(doc/template.rst section 6.1). The lower band holds the data inverter and
+the four master node groups, each with its writer, its pass device, its two
+guard columns and the slave writer that it feeds. The upper band, mirrored,
+holds the four clock pairs, the four slave node groups and the C-element
+with the output inverter. The cell is cut into two slices, nodes A and B
+then C and D, with a tap stripe between them in each band, so a stripe lies
+between each same-state pair. In each slice four GatPoly jumpers under the
+middle rail carry the slice's two master clocks down and its two slave
+writer outputs up. Every storage node and every clock node is labelled on
+its Metal1.
+
+The figures below were measured with ``bulqa cells nodes GQFF_X1`` on the
+GDS that ``make cells`` drew at the commit that drew the cell and on the netlist that
+``signoff extract`` wrote from it. The least edge-to-edge distance between
+the drain diffusions of each same-state pair is listed below.
+
+=====  =============
+pair   spacing (um)
+=====  =============
+MA/MC  13.823
+MB/MD  12.794
+SA/SC  13.823
+SB/SD  14.854
+=====  =============
+
+The wiring capacitance that extraction adds to each storage node is listed
+below. Seven of the eight nodes carry more than the 6 fF budget (design
+review rows 29 and 48), which stays open in signoff/pending until the upset
+bench judges recovery on the extracted cell.
+
+=====  ===========  =====  ===========
+node   wiring (fF)  node   wiring (fF)
+=====  ===========  =====  ===========
+MA     6.123        SA     6.678
+MB     9.178        SB     7.852
+MC     7.974        SC     8.498
+MD     6.216        SD     5.999
+=====  ===========  =====  ===========
+
+The cell is 76 sites wide, 367.72 um2, which is 6.99 times the 52.62 um2 of
+sg13g2_dfrbp_1 (goal gqff_area_ratio) against the 3.0 times of row
+gqff_area. The clock nets carry 27.6 fF of wiring in all.
 
 6 Comparison with sg13g2_dfrbp_1
 ================================

@@ -32,7 +32,11 @@ clear. The generator carries the second proposal, but GQFF_X1 has not routed
 with it yet (row 25). Rows 37 to 40 come from the review of a third proposal,
 a template of 16 tracks (6.72 um) for every cell, made on a GQFF_X1 drawn at
 that height in a scratch copy by strike, characterisation and block runs that
-are not kept in the repository. That change was not taken.
+are not kept in the repository. That change was not taken. Rows 41 to 44 come
+from the review of a fourth proposal, GQFF_X1 drawn two rows high with GatPoly
+jumpers under the middle rail, made by five DRC runs of drawn cases, seven
+OpenROAD placement runs of two-row stand-ins and one ngspice run, none kept in
+the repository. Rows 45 to 48 were found while that cell was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +166,8 @@ are not kept in the repository. That change was not taken.
        the GQFF_X1 catalog entry.
      - ``benches/review/quatro_latch`` (``tt_plan.csv``, ``tt_plan_width.csv``,
        ``corner_guarded.csv``). Spec rows ``seu_gqff`` and
-       ``seu_gqff_recovery`` once GQFF_X1 is drawn (``brief:cell:GQFF_X1``).
+       ``seu_gqff_recovery`` with their upset bench
+       (``cells:spec:seu_gqff``).
    * - 12
      - CLK high, the flip-flop holds 0 and D is already 1. A 100 fC strike on
        the one internal CLKN (charged) or CLKP (discharged) stays past VDD/2
@@ -214,8 +219,9 @@ are not kept in the repository. That change was not taken.
        C-element. The per-node clock pairs stay, because a shared clock node
        opens two nodes of one latch. The limit is not eased. If the budget
        cannot meet it, the figures go to the users with the row left open.
-     - Spec row ``gqff_area`` (``cells:spec:gqff_area``), and
-       ``brief:case:gqff_device_budget``.
+     - Spec row ``gqff_area`` (``cells:spec:gqff_area``, 367.72 um2 for the
+       two-row layout of 80 devices), and the lvs check, which matches the
+       drawn GQFF_X1 to its schematic of 80 devices.
    * - 15
      - One transient per strike case costs 3.6 s for GQFF_X1, 2.6 s for
        DICE and 1.4 s for sg13g2_dfrbp_1 (15 ns, schematic netlist, one
@@ -239,11 +245,12 @@ are not kept in the repository. That change was not taken.
        so the 12-track template has less room for the hardened cells' guard
        stripes than the kit's row.
      - major
-     - Hardened cells drawn by bulqa's own generator are to be tried with
-       0.56 um rails inside the cell while the flexcell row cells keep
-       1.12 um. The template records the second width only after the
-       abutment of both kinds passes the kit's DRC in ``signoff run``.
-     - ``brief:case:rail_room``, with the first cell of bulqa's generator.
+     - The rails stay 1.12 um for every cell, and the 0.56 um rail was not
+       tried. MULLERC2_X1 and DFF_X1 route in one row with free columns
+       beside their stations (row 24), and GQFF_X1 is drawn two rows high
+       with its devices in two bands (rows 41 to 48).
+     - The drawn checks of the sign-off on every cell, and
+       ``cells:spec:gqff_area`` for the area the second row costs.
    * - 17
      - With the guarded latch, deleting N6 no longer restores the basic
        Quatro path. A strike on MA or SA in state 0 leaves the latch stuck
@@ -361,8 +368,11 @@ are not kept in the repository. That change was not taken.
        14 tracks (45.60 and 59.04 um), and routed at 16 tracks and 45.60 um
        (rows 37 to 40). Two DFF_X1 stacked into one double-height cell passed
        the drawn checks of the sign-off, but OpenROAD's detailed placement put
-       them on rows whose edges are VDD, VSS and VDD (row 40).
-     - ``brief:cell:GQFF_X1`` in signoff/pending.
+       them on rows whose edges are VDD, VSS and VDD (row 40). GQFF_X1 is now
+       drawn two rows high, its master in the lower band and its clock pairs
+       and slave in the upper, and routes at 76 sites (rows 41 to 48).
+     - ``make cells`` draws GQFF_X1, and the drc, lvs, pex, lef and abutment
+       checks of the sign-off pass on it.
    * - 26
      - A trial GQFF_X1 wired on Metal1 to Metal3 passed the kit's DRC and
        LVS alone at 62 sites (150.0 um2). Placed eight times in a block, the
@@ -386,7 +396,8 @@ are not kept in the repository. That change was not taken.
      - None yet for a cell of that density. The generator keeps Metal2 out
        of Mn.b around each pin's via pad, which serves MULLERC2_X1 and
        DFF_X1 as far as the routed check shows.
-     - The routed check of the sign-off, and ``brief:cell:GQFF_X1``.
+     - The routed check of the sign-off once GQFF_X1 enters the block
+       (``cells:routed:uses/GQFF_X1``).
    * - 28
      - TAP placed every 40 sites leaves gaps of 38 sites at most, so the
        block cannot place a cell of 62 sites (GQFF_X1) or 42 (DFF_X1).
@@ -402,8 +413,8 @@ are not kept in the repository. That change was not taken.
      - major
      - None yet. The generator needs a bound on the wire of storage nodes,
        and the extracted capacitance of each node is to be checked before
-       the strike rows run.
-     - ``brief:cell:GQFF_X1``.
+       the strike rows run. The two-row layout still exceeds it (row 48).
+     - ``brief:case:gqff_node_wiring``.
    * - 30
      - The LEF abstracts carry no antenna gate or diffusion areas, so the
        block's antenna check counts nothing on the library's pins.
@@ -431,7 +442,7 @@ are not kept in the repository. That change was not taken.
        pad. The pin takes the crossing whose kept track shuts the fewest
        terminals of other nets.
      - None yet. The routed check once GQFF_X1 enters the block
-       (``brief:cell:GQFF_X1``).
+       (``cells:routed:uses/GQFF_X1``).
    * - 33
      - Metal2 or Metal3 wider than 0.39 um kept 0.105 um from a side edge
        comes 0.21 um from an abutted neighbour's wire, under Mn.e.
@@ -472,8 +483,7 @@ are not kept in the repository. That change was not taken.
        gqff_clk_to_q and gqff_energy with its extraction, and the generator
        needs a bound on the total and clock-net wire, not only on the storage
        nodes.
-     - ``brief:cell:GQFF_X1`` and the spec rows gqff_clk_to_q and
-       gqff_energy in signoff/pending.
+     - The spec rows gqff_clk_to_q and gqff_energy in signoff/pending.
    * - 38
      - At 6.72 um only 48 sites fit row gqff_area (157.9 um2). The narrowest
        16-track width tried, 32.64 um, is already 219.3 um2 and did not
@@ -497,10 +507,93 @@ are not kept in the repository. That change was not taken.
        passed. Snapped to even row boundaries first, all 4 sat on matching
        rails. Routing across the middle rail was not tried.
      - minor
-     - A double-height cell needs a snap step and the project's own check of
-       placed rails in the block flow. Any template taken should add that
-       check, because the placer does not flag joined rails.
-     - None yet (``brief:cell:GQFF_X1``).
+     - A double-height cell needs the project's own check of placed rails in
+       the block flow, because the placer does not flag joined rails. Row 42
+       gives the two-row LEF SYMMETRY Y, which keeps the placer off those
+       rows.
+     - ``tests/test_generator.py`` (the two-row LEF), and
+       ``cells:routed:uses/GQFF_X1`` for the block.
+   * - 41
+     - Eight jumpers 0.52 um apart, with each n-tap row cut round each
+       jumper by Gat.d, leave tap pieces of 0.25 by 0.30 um, under Act.d
+       (0.122 um2). The kit's deck reported 14 Act.d and 14 pSD.g errors; cut
+       once across the zone, the same drawn case was clean.
+     - major
+     - Each n-tap row is cut once across a jumper zone, from Gat.d before
+       its first jumper to Gat.d past its last.
+     - ``tests/test_generator.py`` (the tap gap round a jumper), the drc
+       check on GQFF_X1.
+   * - 42
+     - With SYMMETRY X Y, OpenROAD's detailed placement put 9 of 12 two-row
+       stand-ins flipped (MX) on rows whose lower edge is VDD, and
+       check_placement passed. With SYMMETRY Y alone all 12 sat on even rows
+       unflipped, also after improve_placement and optimize_mirroring.
+     - major
+     - A two-row cell's LEF has SYMMETRY Y alone. The block keeps its own
+       check of placed rails to come with GQFF_X1.
+     - ``tests/test_generator.py`` (the two-row LEF), and
+       ``cells:routed:uses/GQFF_X1``.
+   * - 43
+     - The proposal set no bound on the wire of the eight nets crossing the
+       middle rail. From row 37, the energy limit leaves about 41 fF of wire
+       and clock-to-Q about 54 fF, and a jumper of 200 ohm and 1 fF on
+       CLKN_k delayed the CLKP_k inverter by 10 ps at ss (one run).
+     - major
+     - Each clock pair stands in the slice of the nodes it serves, beside
+       that slice's jumper zone. The extracted clock nets carry 27.6 fF in
+       all (CLK 6.75 fF), but no bound is set, because the clock-to-Q and
+       energy benches are still to come.
+     - ``cells:spec:gqff_clk_to_q`` and ``cells:spec:gqff_energy``.
+   * - 44
+     - The two-row height, the middle rail and the tap gap were written in
+       no statement of the template.
+     - minor
+     - doc/template.rst section 6.1 states them, ``bulqa/template.py``
+       holds the two-row symmetry and the rail bands, and the catalog gives
+       each cell its row count.
+     - ``tests/test_generator.py`` (two-row cases of the template check).
+   * - 45
+     - A route that stepped off its via's landing on Metal2 and back put a
+       Via1 and a Via2 on one node with a stub of 0.117 and 0.127 um2, under
+       M2.d (0.144 um2), in the first two-row GQFF_X1. The kit's deck found
+       both.
+     - minor
+     - The route search carries the node where a via entered a layer while
+       the path is within one step of it, and no via stands on that node.
+     - ``tests/test_generator.py`` (no via returns to its landing), the drc
+       check on GQFF_X1.
+   * - 46
+     - With one jumper zone for all eight crossing nets, every master clock
+       and slave writer output runs to the middle of the cell, so up to 14
+       nets cross one column of the lower band (counted from the recipe). At
+       70 sites, 202 to 207 grid nodes were still crowded after 50 to 70
+       passes.
+     - major
+     - Two slices (nodes A and B, then C and D), each with its own zone that
+       carries its two master clocks up and its two slave writer outputs
+       down. GQFF_X1 routes with a spread of 3 at 76 sites. With a spread of
+       2 (62 sites), 24 to 40 crowded nodes were left after 310 to 370
+       passes in three scratch runs of other group orders.
+     - ``make cells``, which stops if GQFF_X1 does not route, and the drawn
+       checks of the sign-off.
+   * - 47
+     - The write bench measured each master node in a loop under the same
+       vector names, so a node missing from the netlist left the previous
+       node's figures in place and printed a passing excursion.
+     - minor
+     - Each node's measures are cleared first, so a failed measure leaves an
+       ngspice error, which voids the run.
+     - ``tests/test_transfer_bench.py`` (a stand-in without MD).
+   * - 48
+     - Extraction adds 6.12 to 9.18 fF to seven of the eight storage nodes of
+       the two-row GQFF_X1 (MB 9.18, SC 8.50, MC 7.97, SB 7.85 fF), over the
+       6 fF budget. At schematic level, recovery at the slow corner took
+       2.17 ns with 8 fF added.
+     - major
+     - None yet. The node groups are 5 to 7 um wide at a spread of 3, and
+       each storage node reaches the guard gates of two other groups.
+     - ``brief:case:gqff_node_wiring``, and ``seu_gqff_recovery`` on the
+       extracted cell with the upset bench.
 
 2 Checked and found sound
 =========================

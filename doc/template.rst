@@ -124,15 +124,39 @@ the track pitch (0.21 um), where a via pad keeps other nets two rows away, and
 no via lands on a via just taken, because a lone Metal2 pad fails Mn.d. Metal2
 and Metal3 keep off the rail bands as above and keep half of Mn.e from both
 side edges. Each pin keeps its Metal2 track clear from its landing to the
-nearer cell edge and Metal3 clear round the landing, so the block's router
-reaches it on Metal2 through a rail or by a via stack from Metal4. No drawn
-cell uses Metal3 yet.
+nearer rail and Metal3 clear round the landing, so the block's router
+reaches it on Metal2 through a rail or by a via stack from Metal4. GQFF_X1 is
+the only drawn cell that uses Metal3.
 
 A recipe can break the diffusion with a p-tap stripe across the NMOS band and
 an n-tap stripe across the PMOS band, tied to VSS and VDD. The p-tap has its
 own pSD, and the PMOS band's pSD is cut around the n-tap over its full
 height. The PMOS band's pSD is therefore held at the side edges of a cell
 only, where cells meet.
+
+6.1 Two-row cells
+-----------------
+
+A cell too large for one row (GQFF_X1) is drawn two rows high, 10.08 um, with
+VSS at both edges and VDD in the middle. The lower band is a row of the
+template and the upper band the same row mirrored about the middle rail, so
+the middle rail is 2.24 um wide, as where two rows abut, and one NWell runs
+from 2.52 to 7.56 um. Its LEF has SYMMETRY Y alone, because a flip about X
+would put it on rows whose lower edge is VDD.
+
+Nets of both bands cross the middle rail on GatPoly jumpers, never on Metal2
+or Metal3, because a block's power grid drops via stacks onto the middle rail
+as onto any other. A jumper is contacted on Metal1 in each band on the highest
+0.21 um row whose pad keeps M1.b off the rail (3.57 and 6.51 um), and jumpers
+stand on every second routing column in zones free of diffusion, at the same
+place in both bands. Each n-tap row is cut once across a zone, from Gat.d
+before the first jumper to Gat.d past the last. Pieces left between jumpers
+0.52 um apart would fail Act.d. Both n-tap rows keep their contacts
+elsewhere, and every tap stripe of either band still ties the NWell.
+
+The template values hold band by band: the check mirrors the upper band
+about the middle rail and judges each band as a one-row cell, cut off at
+the NWell overhang past its VDD edge.
 
 7 Checks
 ========
@@ -164,4 +188,8 @@ pin                     a Metal1 bar that misses the nearest track crossing by
                         0.01 um, a bar 0.20 um wide (0.21 um needed for a Via1
                         landing), and a pin under the cell's own Metal2
 TAP width               one site
+two rows                a gap of 0.5 um in the upper VSS rail, Metal2 0.005 um
+                        inside the middle rail's keep-out (fails) and just
+                        outside it (passes), and a two-row cell judged as one
+                        row, in a two-row test cell drawn by the generator
 ======================  ==========================================================

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_block.py : the routed block carries every row cell with logic
+# test_block.py : the routed block carries every characterised cell with logic
 # ------------------------------------------------------------------------------
 
 import re
@@ -20,7 +20,7 @@ def instances(text: str) -> dict[str, tuple[str, dict[str, str]]]:
 
 
 def logic_cells() -> list[catalog.Cell]:
-    return [cell for cell in catalog.built() if cell.function]
+    return [cell for cell in catalog.characterised() if cell.function]
 
 
 def unused(text: str) -> list[str]:

@@ -10,7 +10,7 @@ import tomllib
 import pytest
 from click.testing import CliRunner
 
-from bulqa import cli, kit
+from bulqa import catalog, cli, kit
 from conftest import ROOT
 
 
@@ -33,6 +33,9 @@ def test_build_with_wrong_kit(tmp_path, monkeypatch):
 
 
 def test_build_writes_only_its_out_folder(tmp_path, monkeypatch):
+    # the one-row cells; GQFF_X1 takes minutes to route
+    one_row = tuple(cell for cell in catalog.built() if cell.rows == 1)
+    monkeypatch.setattr(catalog, "built", lambda: one_row)
     out = tmp_path / "lib"
     monkeypatch.chdir(tmp_path)
     result = run("cells", "build", "--out", str(out), "--schematics", str(ROOT / "cells"))
@@ -129,8 +132,8 @@ def test_check_config_has_no_spec_rows(fake_signoff, built, tmp_path, corners, n
     assert config["library"]["cells"] == ["INV_X1", "TAP"]
     assert config["name"] == "cells"
     assert not {"include", "spec", "goal", "bench", "fault"} & set(config)
-    assert fake_signoff.read_text().split() == [
-        "run", str(config_path), "--only", cli.CHECKS, "--out", str(tmp_path / "check/INV_X1/signoff")]
+    assert fake_signoff.read_text().split() == ["run", "cells.toml", "--only", cli.CHECKS, "--out", "run"]
+    assert config["library"]["layout"] == str(ROOT / "build/lib/gds/{cell}.gds")
 
 
 def test_check_liberty_narrowed_to_the_cell(fake_signoff, built, tmp_path):
@@ -149,11 +152,11 @@ def test_check_passes_signoff_through(fake_signoff, tmp_path, status):
 
 
 def test_check_unbuilt_cell_names_pending_row(fake_signoff, tmp_path):
-    result = check("GQFF_X1", "--out", str(tmp_path / "check"))
+    result = check("DICEFF_X1", "--out", str(tmp_path / "check"))
     assert result.returncode != 0
     lines = result.stderr.splitlines()
     assert len(lines) == 1
-    assert "GQFF_X1 is not built yet" in lines[0] and "brief:cell:GQFF_X1" in lines[0]
+    assert "DICEFF_X1 is not built yet" in lines[0] and "brief:cell:DICEFF_X1" in lines[0]
     assert fake_signoff.read_text() == ""
     assert not (tmp_path / "check").exists()
 
@@ -164,6 +167,28 @@ def test_check_unbuilt_cell_without_pending_row(fake_signoff, tmp_path, monkeypa
     monkeypatch.setattr(cli, "PENDING", pending)
     assert cli.pending_row("brief:cell:GQFF_X1") == f"no row brief:cell:GQFF_X1 in {pending}"
     assert cli.pending_row("brief:cell:DFF_X1") == "pending: brief:cell:DFF_X1 not drawn yet"
+
+
+def test_check_keeps_the_pending_rows_of_its_cells(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n"
+                       "cells:liberty:GQFF_X1/*        no Liberty yet\n"
+                       "cells:routed:uses/GQFF_X1      not in the block\n"
+                       "cells:lvs:TAP/ports            a row of the tap\n"
+                       "cells:spec:gqff_area           too large\n"
+                       "brief:cell:DICEFF_X1           not drawn yet\n"
+                       "cells:drc                      garbled: no item\n")
+    monkeypatch.setattr(cli, "PENDING", pending)
+    rows = cli.write_check_pending("GQFF_X1", tmp_path).read_text().splitlines()[1:]
+    assert [row.split()[0] for row in rows] == ["cells:liberty:GQFF_X1/*", "cells:routed:uses/GQFF_X1",
+                                                "cells:lvs:TAP/ports"]
+    rows = cli.write_check_pending("INV_X1", tmp_path).read_text().splitlines()[1:]
+    assert [row.split()[0] for row in rows] == ["cells:lvs:TAP/ports"]
+
+
+def test_check_without_pending_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "PENDING", tmp_path / "none")
+    assert cli.write_check_pending("INV_X1", tmp_path).read_text().splitlines()[1:] == []
 
 
 # ------------------------------------------------------------------------------

@@ -9,16 +9,21 @@ import klayout.db as db
 import pytest
 from click.testing import CliRunner
 
-from bulqa import catalog, cli, kit
+from bulqa import catalog, cli, kit, template
 from bulqa.layout import generator, recipes, rules
 from bulqa.layout.generator import Gate, GeneratorError, Recipe
 from bulqa.layout.templatecheck import check_gds
 
 
+# GQFF_X1 takes minutes to route, so only make cells draws it, and
+# test_template.py holds the built GDS to the template.
+ONE_ROW = sorted(name for name in recipes.RECIPES if catalog.get(name).rows == 1)
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("drawn")
-    return {name: generator.write(name, recipe, folder) for name, recipe in recipes.RECIPES.items()}
+    return {name: generator.write(name, recipes.RECIPES[name], folder) for name in ONE_ROW}
 
 
 def labels(path):
@@ -33,7 +38,7 @@ def labels(path):
     return found
 
 
-@pytest.mark.parametrize("name", sorted(recipes.RECIPES))
+@pytest.mark.parametrize("name", ONE_ROW)
 def test_recipe_holds_template(drawn, name):
     assert check_gds(drawn[name], catalog.get(name)) == []
 
@@ -259,14 +264,131 @@ def schematic_devices(path):
 
 def test_gqff_recipe_is_the_schematic():
     from conftest import ROOT
-    recipe = recipes.gqff(recipes.GQFF_ORDER, spread=2)
-    assert recipe_devices(recipe) == schematic_devices(ROOT / "cells" / "GQFF_X1.spice")
-    assert len(recipe_devices(recipe)) == 80
+    stack = recipes.GQFF_X1
+    devices = sorted(recipe_devices(stack.lower) + recipe_devices(stack.upper))
+    assert devices == schematic_devices(ROOT / "cells" / "GQFF_X1.spice")
+    assert len(devices) == 80
 
 
 def test_gqff_recipe_keeps_a_stripe_between_same_state_pairs():
-    order = recipes.GQFF_ORDER
-    for latch in "MS":
+    for order, latch in ((recipes.GQFF_LOWER, "M"), (recipes.GQFF_UPPER, "S")):
         for first, second in (("A", "C"), ("B", "D")):
             low, high = sorted((order.index(latch + first), order.index(latch + second)))
             assert "|" in order[low:high], (latch, first, second)
+
+
+def test_no_via_returns_to_its_landing(fine):
+    # Metal1 round the target is taken, so the way down passes one step away
+    router = generator.Router(fine.placed, 3)
+    for di in (-1, 1):
+        router.free_cache[(12 + di, 2, 1, "net", False)] = False
+        router.free_cache[(12, 2 + di, 1, "net", False)] = False
+    path = router.search("net", {(12, 2, 3)}, {(12, 2, 1)}, set())
+    assert path is not None
+    assert len(set(path)) == len(path), path
+    vias = [a[:2] for a, b in zip(path, path[1:]) if a[2] != b[2]]
+    assert len(set(vias)) == len(vias), path
+
+
+# ------------------------------------------------------------------------------
+# Two rows
+# ------------------------------------------------------------------------------
+
+STACKED = catalog.Cell("STACKED", (catalog.Port("A", "INPUT"), catalog.Port("Y", "OUTPUT"))
+                       + catalog.SUPPLY, "A", "klayout", "4", built=True, rows=2)
+
+
+def stacked(lower_zone=("X",), upper_zone=("X",), metals=3):
+    supply = ("VSS", "VDD")
+    lower = Recipe(stations=(("X", "X"), supply, (None, None)),
+                   gates=(Gate("A", 0.3, 0.45), generator.Jumpers(lower_zone)), spread=4, metals=metals)
+    upper = Recipe(stations=(supply, ("Y", "Y"), (None, None)),
+                   gates=(Gate("X", 0.3, 0.45), generator.Jumpers(upper_zone)), spread=4, metals=metals)
+    return generator.Stack(lower, upper)
+
+
+@pytest.fixture
+def two_rows(monkeypatch, tmp_path):
+    monkeypatch.setitem(catalog.BY_NAME, "STACKED", STACKED)
+    return generator.write("STACKED", stacked(), tmp_path)
+
+
+def test_two_rows_hold_the_template(two_rows):
+    assert check_gds(two_rows, STACKED) == []
+
+
+def test_jumper_passes_under_the_middle_rail(two_rows):
+    layout = db.Layout()
+    layout.read(str(two_rows))
+    top = layout.top_cells()[0]
+
+    def region(name):
+        return db.Region(top.shapes(layout.find_layer(*kit.layer(name)))).merged()
+
+    # the tap rows lie between the PMOS bands' pSD edges, 4.45 and 5.63 um
+    middle = db.Region(db.Box(0, 4450, 100000, 5630))
+    poly = region("GatPoly.drawing") & middle
+    assert poly.count() == 1 and poly.bbox().height() == 1180
+    taps = region("Activ.drawing") & middle
+    assert taps.count() == 4
+    gap = db.Region(poly.bbox().enlarged(round((rules.rule("Gat_d") - 0.001) * 1000), 0))
+    assert (taps & gap).is_empty()
+    assert layout.top_cells()[0].bbox().height() == 10080
+
+
+def test_two_rows_label_both_ground_rails(two_rows):
+    layout = db.Layout()
+    layout.read(str(two_rows))
+    top = layout.top_cells()[0]
+    texts = top.shapes(layout.find_layer(*kit.layer("Metal1.text"))).each(db.Shapes.STexts)
+    heights = sorted(shape.text.trans.disp.y for shape in texts if shape.text.string == "VSS")
+    assert len(heights) == 2 and heights[0] < 5040 < heights[1]
+
+
+def test_two_rows_lef_flips_in_y_only(two_rows):
+    from bulqa.views import lef
+    text = lef.abstract(two_rows, STACKED)
+    assert "SYMMETRY Y ;" in text and "BY 10.08 ;" in text
+
+
+def test_two_rows_need_metal3(monkeypatch):
+    monkeypatch.setitem(catalog.BY_NAME, "STACKED", STACKED)
+    with pytest.raises(GeneratorError, match="STACKED: a two-row cell routes on the half-track rows"):
+        generator.place_stack("STACKED", stacked(metals=2))
+
+
+def test_bands_with_different_zones_fail(monkeypatch):
+    monkeypatch.setitem(catalog.BY_NAME, "STACKED", STACKED)
+    with pytest.raises(GeneratorError, match="STACKED: the bands keep different jumper zones"):
+        generator.place_stack("STACKED", stacked(upper_zone=("Y",)))
+
+
+def test_crossing_net_without_a_jumper_fails(monkeypatch):
+    monkeypatch.setitem(catalog.BY_NAME, "STACKED", STACKED)
+    with pytest.raises(GeneratorError, match="STACKED: nets crossing the middle rail \\['X'\\] but jumpers for \\['A'\\]"):
+        generator.place_stack("STACKED", stacked(lower_zone=("A",), upper_zone=("A",)))
+
+
+def test_two_rows_judged_band_by_band(two_rows, tmp_path):
+    import variants
+    top = 2 * template.CELL_HEIGHT
+    short = variants.cut_box(two_rows, tmp_path / "short.gds", "Metal1.drawing",
+                             0, top - template.RAIL_WIDTH, 0.5, top - template.RAIL_WIDTH + 0.01)
+    assert check_gds(short, STACKED) == [
+        f"STACKED: upper band: VSS rail does not cover {template.RAIL_WIDTH} um from the edge over the full width"]
+
+    # Metal2 beside the middle rail's lower edge, just inside its Mn.b
+    reach = template.RAIL_WIDTH + rules.rule("Mn_b")
+    low = template.CELL_HEIGHT - reach + 0.005
+    crossing = variants.add_box(two_rows, tmp_path / "crossing.gds", "Metal2",
+                                0.5, low - 0.2, 0.7, low)
+    faults = check_gds(crossing, STACKED)
+    assert len(faults) == 1 and faults[0].startswith("STACKED: lower band: Metal2 within")
+    clear = variants.add_box(two_rows, tmp_path / "clear.gds", "Metal2",
+                             0.5, low - 0.205, 0.7, low - 0.005)
+    assert check_gds(clear, STACKED) == []
+
+
+def test_two_rows_judged_as_one_fail(two_rows):
+    one = dataclasses.replace(STACKED, rows=1)
+    assert f"STACKED: height 10.080 um, not {template.CELL_HEIGHT}" in check_gds(two_rows, one)

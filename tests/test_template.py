@@ -171,3 +171,18 @@ def test_long_run_beside_the_power_stacks(built, tmp_path, metal, edge, length, 
                             0.2, bottom, 0.2 + length, bottom + 0.20)
     found = [fault for fault in faults_of(path, "DFF_X1") if f"{metal} runs" in fault]
     assert bool(found) == fails
+
+
+def test_two_row_cell_labels_storage_and_clock_nodes(built):
+    import klayout.db as db
+    from bulqa import kit
+    from bulqa.layout import recipes
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "GQFF_X1.gds"))
+    top = layout.top_cells()[0]
+    metal = db.Region(top.shapes(layout.find_layer(*kit.layer("Metal1.drawing"))))
+    placed = {shape.text.string for shape in top.shapes(layout.find_layer(*kit.layer("Metal1.text"))).each()
+              if not metal.interacting(db.Region(db.Box(shape.text.trans.disp.to_p(),
+                                                        shape.text.trans.disp.to_p()).enlarged(1))).is_empty()}
+    assert set(recipes.GQFF_LABELS) <= placed
+    assert len(recipes.GQFF_LABELS) == 16

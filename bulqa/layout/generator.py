@@ -42,6 +42,13 @@ class Gate:
 
 
 @dataclass(frozen=True)
+class Jumpers:
+    """A gate entry that keeps a zone of poly jumpers under the middle rail
+    of a two-row cell, one for each net, in the same place in both bands."""
+    nets: tuple[str, ...]
+
+
+@dataclass(frozen=True)
 class Recipe:
     """Devices in one row of columns: diffusion stations between gates.
 
@@ -55,6 +62,25 @@ class Recipe:
     labels:   tuple[str, ...] = ()     # inner nets labelled on Metal1
     spread:   int = 1                  # grid steps between a gate and a signal station
     metals:   int = 2                  # routing layers, 3 adds Metal3 over Via2
+
+
+@dataclass(frozen=True)
+class Stack:
+    """A cell two rows high, rails VSS, VDD and VSS.
+
+    The lower band is a row of the template and the upper band the same row
+    mirrored about the middle VDD rail. Nets of both bands cross under that
+    rail on GatPoly jumpers, in zones that both bands keep with the same
+    Jumpers entries, because a block's power grid drops via stacks onto the
+    middle rail as onto any other.
+    """
+    lower:  Recipe
+    upper:  Recipe
+    labels: tuple[str, ...] = ()
+
+    @property
+    def metals(self) -> int:
+        return self.lower.metals
 
 
 # ------------------------------------------------------------------------------
@@ -154,9 +180,15 @@ class Placed:
     groups:   dict[str, list[set[tuple[int, int, int]]]]   # net to terminals (i, j, layer)
     columns:  int
     row_step: float
+    height:   float = template.CELL_HEIGHT
+    zones:    list = field(default_factory=list)   # x of each zone's first jumper
+    jumpers:  list = field(default_factory=list)   # terminal pairs joined under the middle rail
 
 
-def place(name: str, recipe: Recipe) -> Placed:
+def place(name: str, recipe: Recipe, leaving: frozenset = frozenset(),
+          shifts: tuple[float, ...] = (), width: float = 0.0) -> Placed:
+    """One row of devices; nets in leaving cross to the other band of a
+    stack, through jumper zones each moved right by its shift."""
     dims = dimensions()
     if len(recipe.gates) != len(recipe.stations) - 1:
         raise GeneratorError(f"{name}: {len(recipe.gates)} gates for {len(recipe.stations)} stations")
@@ -177,7 +209,8 @@ def place(name: str, recipe: Recipe) -> Placed:
     ports = set(catalog.get(name).port_names) if name in catalog.BY_NAME else set()
 
     def contacted(net: str) -> bool:
-        return uses.get(net, 0) > 1 or net in ports or net in SUPPLIES or net in recipe.labels
+        return uses.get(net, 0) > 1 or net in ports or net in SUPPLIES or net in recipe.labels \
+            or net in leaving
 
     # A spread recipe leaves free grid columns beside each signal station, so
     # the gate next to it can reach Metal2 past the station's own link.
@@ -189,7 +222,15 @@ def place(name: str, recipe: Recipe) -> Placed:
                           + 2 * rule("Cnt_c"), dims.pitch)
     station_x = [dims.left]
     gate_x = []
+    zones = []
     for k, gate in enumerate(recipe.gates):
+        if isinstance(gate, Jumpers):
+            # poly keeps Gat.d off the station's diffusion, two steps on
+            shift = shifts[len(zones)] if len(zones) < len(shifts) else 0.0
+            zones.append(round(station_x[k] + shift + 2 * dims.step, 3))
+            gate_x.append(None)
+            station_x.append(round(zones[-1] + 2 * len(gate.nets) * dims.step, 3))
+            continue
         if not isinstance(gate, Gate):
             gate_x.append(None)
             span = stripe_span if gate == STRIPE else dims.pitch
@@ -197,7 +238,7 @@ def place(name: str, recipe: Recipe) -> Placed:
             continue
         gate_x.append(round(station_x[k] + gap(k), 3))
         station_x.append(round(gate_x[k] + gap(k + 1), 3))
-    width = snap_up(station_x[-1] + extension + rule("Act_b") / 2, template.SITE_WIDTH)
+    width = max(width, snap_up(station_x[-1] + extension + rule("Act_b") / 2, template.SITE_WIDTH))
 
     groups: dict[str, list[set]] = {}
 
@@ -316,9 +357,104 @@ def place(name: str, recipe: Recipe) -> Placed:
         if gate == STRIPE:
             _stripe(drawing, dims, round((station_x[k] + station_x[k + 1]) / 2, 3))
 
-    _frame(drawing, dims, width)
+    reach = rule("Gat_a") / 2 + rule("Gat_d")
+    counts = [len(gate.nets) for gate in recipe.gates if isinstance(gate, Jumpers)]
+    gaps = [(x - reach, x + 2 * (count - 1) * dims.step + reach) for x, count in zip(zones, counts)]
+    _frame(drawing, dims, width, gaps)
     columns = int((width - dims.left) / dims.step + 1e-6) + 1
-    return Placed(width, drawing, groups, columns, row_step)
+    return Placed(width, drawing, groups, columns, row_step, zones=zones)
+
+
+def _mirrored(drawing: Drawing, height: float) -> Drawing:
+    flip = db.Trans(db.Trans.M0, db.Vector(0, template.to_dbu(height)))
+    result = Drawing()
+    for layer, shapes in drawing.shapes.items():
+        result.shapes[layer] = [(shape.transformed(flip), net) for shape, net in shapes]
+    for layer, cuts in drawing.cuts.items():
+        result.cuts[layer] = [cut.transformed(flip) for cut in cuts]
+    return result
+
+
+def place_stack(name: str, stack: Stack) -> Placed:
+    dims = dimensions()
+    if stack.lower.metals != 3 or stack.upper.metals != 3:
+        raise GeneratorError(f"{name}: a two-row cell routes on the half-track rows of Metal3")
+    height = 2 * template.CELL_HEIGHT
+    mirror_rows = round((height - 2 * dims.channel) / (template.TRACK_PITCH_Y / 2))
+
+    def nets(recipe: Recipe) -> set[str]:
+        found = {net for pair in recipe.stations for net in pair if net}
+        return found | {net for gate in recipe.gates if isinstance(gate, Gate) for net in gate.nets}
+
+    crossing = frozenset((nets(stack.lower) & nets(stack.upper)) - set(SUPPLIES))
+    zoned = [tuple(gate for gate in recipe.gates if isinstance(gate, Jumpers))
+             for recipe in (stack.lower, stack.upper)]
+    if zoned[0] != zoned[1]:
+        raise GeneratorError(f"{name}: the bands keep different jumper zones")
+    jumped = [net for zone in zoned[0] for net in zone.nets]
+    if sorted(jumped) != sorted(crossing):
+        raise GeneratorError(f"{name}: nets crossing the middle rail {sorted(crossing)} "
+                             f"but jumpers for {sorted(jumped)}")
+
+    # Zones are lined up from the left, each by moving the band that
+    # reaches it first, and then both bands take the wider width.
+    recipes = (stack.lower, stack.upper)
+    shifts = [[0.0] * len(zoned[0]) for _ in recipes]
+    for number in range(len(zoned[0])):
+        found = [place(name, recipe, crossing, tuple(shift)).zones[number]
+                 for recipe, shift in zip(recipes, shifts)]
+        for shift, x in zip(shifts, found):
+            shift[number] = round(max(found) - x, 3)
+    width = max(place(name, recipe, crossing, tuple(shift)).width for recipe, shift in zip(recipes, shifts))
+    lower, upper = (place(name, recipe, crossing, tuple(shift), width)
+                    for recipe, shift in zip(recipes, shifts))
+
+    drawing = Drawing()
+    for source in (lower.drawing, _mirrored(upper.drawing, height)):
+        for layer, shapes in source.shapes.items():
+            if layer != "prBoundary.boundary":
+                drawing.shapes.setdefault(layer, []).extend(shapes)
+        for layer, cuts in source.cuts.items():
+            drawing.cuts.setdefault(layer, []).extend(cuts)
+    drawing.box("prBoundary.boundary", 0, 0, width, height)
+
+    groups: dict[str, list[set]] = {net: list(terminals) for net, terminals in lower.groups.items()}
+    for net, terminals in upper.groups.items():
+        groups.setdefault(net, []).extend({(i, mirror_rows - j, layer) for i, j, layer in group}
+                                          for group in terminals)
+
+    # Jumpers in the order of their nets' mean x, each contacted on the
+    # highest row whose Metal1 pad keeps M1.b off the middle rail.
+    row_step = lower.row_step
+    low_row = int((template.CELL_HEIGHT - template.RAIL_WIDTH - rule("M1_b") - dims.contact / 2
+                   - dims.channel) / row_step + 1e-6)
+    low_y = round(dims.channel + low_row * row_step, 3)
+    high_y = round(height - low_y, 3)
+
+    def mean_x(net: str) -> float:
+        columns = [i for group in groups[net] for i, _, _ in group]
+        return sum(columns) / len(columns)
+
+    poly_half = rule("Gat_a") / 2
+    pad_half = dims.contact / 2 + rule("Cnt_d")
+    pad_x = dims.contact / 2 + rule("M1_c1")
+    jumpers = []
+    places = [(round(first + 2 * k * dims.step, 3), net)
+              for first, zone in zip(lower.zones, zoned[0])
+              for k, net in enumerate(sorted(zone.nets, key=lambda net: (mean_x(net), net)))]
+    for x, net in places:
+        drawing.box("GatPoly.drawing", x - poly_half, low_y - pad_half, x + poly_half, high_y + pad_half)
+        for y in (low_y, high_y):
+            drawing.around("GatPoly.drawing", x, y, pad_half, pad_half)
+            drawing.around("Cont.drawing", x, y, dims.contact / 2, dims.contact / 2)
+            drawing.around("Metal1.drawing", x, y, pad_x, dims.contact / 2, net)
+        i = round((x - dims.left) / dims.step)
+        pair = {(i, low_row, 1), (i, mirror_rows - low_row, 1)}
+        groups[net].append(pair)
+        jumpers.append(pair)
+
+    columns = max(lower.columns, upper.columns)
+    return Placed(width, drawing, groups, columns, row_step, height, lower.zones, jumpers)
 
 
 def _stripe(drawing: Drawing, dims: Dimensions, x: float) -> None:
@@ -346,8 +482,9 @@ def _stripe(drawing: Drawing, dims: Dimensions, x: float) -> None:
     drawing.cut("pSD.drawing", x - cut, template.PSD_PMOS_BOTTOM, x + cut, template.PSD_NTAP_BOTTOM)
 
 
-def _frame(drawing: Drawing, dims: Dimensions, width: float) -> None:
-    """Rails, tap rows, wells and implants of the row template."""
+def _frame(drawing: Drawing, dims: Dimensions, width: float, gaps: list | None = None) -> None:
+    """Rails, tap rows, wells and implants of the row template; gaps leave
+    the n-tap row open where jumpers pass under the rail."""
     height = template.CELL_HEIGHT
     rail = template.RAIL_WIDTH
     drawing.box("Metal1.drawing", 0, 0, width, rail, "VSS")
@@ -355,12 +492,17 @@ def _frame(drawing: Drawing, dims: Dimensions, width: float) -> None:
 
     inset = template.TAP_INSET
     for bottom in (inset, height - inset - dims.tap_height):
-        drawing.box("Activ.drawing", inset, bottom, width - inset, bottom + dims.tap_height)
-        x = inset + rule("Cnt_c")
-        while x + dims.contact <= width - inset - rule("Cnt_c") + 1e-9:
-            drawing.box("Cont.drawing", x, bottom + rule("Cnt_c"), x + dims.contact,
-                        bottom + rule("Cnt_c") + dims.contact)
-            x = round(x + dims.contact_pitch, 3)
+        pieces = [(inset, width - inset)]
+        if gaps and bottom > inset:
+            edges = [inset] + [edge for gap in sorted(gaps) for edge in gap] + [width - inset]
+            pieces = list(zip(edges[::2], edges[1::2]))
+        for left, right in pieces:
+            drawing.box("Activ.drawing", left, bottom, right, bottom + dims.tap_height)
+            x = left + rule("Cnt_c")
+            while x + dims.contact <= right - rule("Cnt_c") + 1e-9:
+                drawing.box("Cont.drawing", x, bottom + rule("Cnt_c"), x + dims.contact,
+                            bottom + rule("Cnt_c") + dims.contact)
+                x = round(x + dims.contact_pitch, 3)
 
     # pSD runs past the side edges, so diffusion at the edge keeps pSD.c alone
     overhang = template.NWELL_OVERHANG
@@ -384,7 +526,8 @@ class Router:
         self.placed = placed
         self.columns = range(0, placed.columns)
         rows = int(self.dims.channel / placed.row_step - 1e-6)
-        self.rows = range(-rows, rows + 1)
+        above = round((placed.height - 2 * self.dims.channel) / placed.row_step)
+        self.rows = range(-rows, rows + above + 1)
         # A via pad keeps other nets two rows away on the finer rows, where
         # one row is closer than the pad's half width and Mn.b together.
         self.pad_rows = 1 if placed.row_step == self.dims.step else 2
@@ -429,15 +572,15 @@ class Router:
             # block's power grid drops via stacks onto the rails anywhere. They
             # keep half the wide-metal spacing from the side edges, where cells
             # abut in any flip.
-            low, high = 0, template.to_dbu(template.CELL_HEIGHT)
             left, right = 0, template.to_dbu(self.placed.width)
+            inside = box.bottom >= 0 and box.top <= template.to_dbu(self.placed.height)
             if layer >= 2:
-                low = template.to_dbu(template.RAIL_WIDTH + self.spacing[layer])
-                high -= low
                 left = template.to_dbu(rule("Mn_e") / 2)
                 right -= left
-            inside = (box.left >= left and box.right <= right
-                      and box.bottom >= low and box.top <= high)
+                for low, high in template.rail_bands(self.placed.height,
+                                                     template.RAIL_WIDTH + self.spacing[layer]):
+                    inside &= box.top <= template.to_dbu(low) or box.bottom >= template.to_dbu(high)
+            inside &= box.left >= left and box.right <= right
             area = box.enlarged(template.to_dbu(self.spacing[layer]) - 1)
             if layer == 1:
                 clear = not any(other != net and area.overlaps(shape) for shape, other in self.fixed)
@@ -495,11 +638,13 @@ class Router:
             return min(abs(node[0] - t[0]) + abs(node[1] - t[1]) + (node[2] != t[2]) * 2
                        for t in targets)
 
-        # With Metal3, a state also says whether it was entered by a via,
-        # because no via may land on a via just taken: a Metal2 pad alone is
-        # under Mn.d. On two layers a second via only goes back.
+        # With Metal3, a state also carries the node where a via entered its
+        # layer, while the path is within one step of it. No via may stand on
+        # that node, even after a step out and back, because a Metal2 pad
+        # alone, or with a stub, is under Mn.d. On two layers a second via
+        # only goes back.
         counter = itertools.count()
-        frontier = [(estimate(s), next(counter), 0.0, (*s, False), None) for s in sources]
+        frontier = [(estimate(s), next(counter), 0.0, (*s, None), None) for s in sources]
         heapq.heapify(frontier)
         came: dict = {}
         while frontier:
@@ -507,22 +652,23 @@ class Router:
             if state in came:
                 continue
             came[state] = parent
-            i, j, layer, stacked = state
+            i, j, layer, landing = state
             if state[:3] in targets:
                 path = [state]
                 while came[path[-1]] is not None:
                     path.append(came[path[-1]])
                 return [step[:3] for step in path[::-1]]
             for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                nxt = (i + di, j + dj, layer, False)
+                near = landing and abs(i + di - landing[0]) + abs(j + dj - landing[1]) <= 1
+                nxt = (i + di, j + dj, layer, landing if near else None)
                 if nxt not in came and self.free(*nxt[:3], net):
                     price = self.price(nxt[:3], net)
                     heapq.heappush(frontier, (cost + price + estimate(nxt), next(counter),
                                               cost + price, nxt, state))
-            if stacked:
+            if landing == (i, j):
                 continue
             for other in (layer - 1, layer + 1):
-                nxt = (i, j, other, len(self.layers) > 2)
+                nxt = (i, j, other, (i, j) if len(self.layers) > 2 else None)
                 lower = min(layer, other)
                 if other not in self.layers or nxt in came or (i, j, lower) in banned \
                         or not self.free(i, j, layer, net, via=True) or not self.free(i, j, other, net, via=True):
@@ -558,7 +704,8 @@ def _pins(router: Router, ports: list[str]) -> None:
     """
     dims = router.dims
     reach = dims.m1_half - template.DBU * 20
-    crossings = [(x, y) for x in template.pin_tracks_x(router.placed.width) for y in template.pin_tracks_y()]
+    crossings = [(x, y) for x in template.pin_tracks_x(router.placed.width)
+                 for y in template.pin_tracks_y(router.placed.height)]
     drawing = router.placed.drawing
     for net in ports:
         terminals = [node for group in router.placed.groups.get(net, []) for node in group]
@@ -603,11 +750,12 @@ def _pins(router: Router, ports: list[str]) -> None:
 
 
 def _chimney(y: float) -> tuple[int, int]:
-    """Span of a pin's Metal2 track kept clear, from the landing to the nearer edge."""
+    """Span of a pin's Metal2 track kept clear, from the landing to the nearer rail."""
     reach = rule("V1_a") / 2 + rule("V1_c1") + rule("Mn_b")
-    if y < template.CELL_HEIGHT / 2:
-        return 0, template.to_dbu(y + reach)
-    return template.to_dbu(y - reach), template.to_dbu(template.CELL_HEIGHT)
+    bottom = int(y / template.CELL_HEIGHT) * template.CELL_HEIGHT
+    if y - bottom < template.CELL_HEIGHT / 2:
+        return template.to_dbu(bottom), template.to_dbu(y + reach)
+    return template.to_dbu(y - reach), template.to_dbu(bottom + template.CELL_HEIGHT)
 
 
 def _shut(router: Router, net: str, x: float, y: float) -> int:
@@ -624,6 +772,7 @@ def _shut(router: Router, net: str, x: float, y: float) -> int:
 
 def _route_net(router: Router, net: str, banned: set) -> list | None:
     groups = [set(group) for group in router.placed.groups[net]]
+    pairs = [group for group in groups if group in router.placed.jumpers]
     tree = set(groups.pop(0))
     paths = []
     while groups:
@@ -632,6 +781,10 @@ def _route_net(router: Router, net: str, banned: set) -> list | None:
             return None
         paths.append(path)
         tree |= set(path)
+        # a jumper reached at one end brings its other end into the tree
+        for pair in pairs:
+            if pair & tree:
+                tree |= pair
         groups = [group for group in groups if not group & tree]
     return paths
 
@@ -695,9 +848,9 @@ def _negotiate(router: Router, nets: list[str], passes: int, history: float, gro
 # Cell
 # ------------------------------------------------------------------------------
 
-def generate(name: str, recipe: Recipe) -> db.Layout:
+def generate(name: str, recipe: Recipe | Stack) -> db.Layout:
     cell = catalog.get(name)
-    placed = place(name, recipe)
+    placed = place_stack(name, recipe) if isinstance(recipe, Stack) else place(name, recipe)
     signal_ports = {port.name for port in cell.signal_ports}
     router = route(name, placed, signal_ports, recipe.metals)
     drawing = placed.drawing
@@ -745,17 +898,22 @@ def generate(name: str, recipe: Recipe) -> db.Layout:
             closed = region.merged().sized(gap, gap, 2).sized(-gap, -gap, 2)
             top.shapes(index(name_of)).insert(closed | region)
 
-    # labels on each port's and each inner net's Metal1
+    # labels on each port's and each inner net's Metal1, and on every rail
     text = index("Metal1.text")
     for net in sorted(signal_ports | set(recipe.labels) | set(SUPPLIES)):
         if net in router.pins:
             x, y = router.pins[net]
-            point = db.Point(template.to_dbu(x), template.to_dbu(y))
+            points = [db.Point(template.to_dbu(x), template.to_dbu(y))]
+        elif net in SUPPLIES and net in metal[1]:
+            rails = [db.Region(piece) for piece in metal[1][net].merged().each()
+                     if piece.bbox().width() >= template.to_dbu(placed.width)]
+            points = [_label_point(router, rail) for rail in rails] or [None]
         else:
-            point = _label_point(router, metal[1].get(net))
-        if point is None:
-            raise GeneratorError(f"{name}: label {net} has no Metal1 to sit on")
-        top.shapes(text).insert(db.Text(net, db.Trans(point)))
+            points = [_label_point(router, metal[1].get(net))]
+        for point in points:
+            if point is None:
+                raise GeneratorError(f"{name}: label {net} has no Metal1 to sit on")
+            top.shapes(text).insert(db.Text(net, db.Trans(point)))
     return layout
 
 
@@ -765,7 +923,7 @@ def _label_point(router: Router, region: db.Region | None) -> db.Point | None:
         return None
     merged = region.merged()
     for x in template.pin_tracks_x(router.placed.width):
-        for y in template.pin_tracks_y():
+        for y in template.pin_tracks_y(router.placed.height):
             point = db.Point(template.to_dbu(x), template.to_dbu(y))
             if (db.Region(db.Box(point, point).enlarged(1)) - merged).is_empty():
                 return point
@@ -773,7 +931,7 @@ def _label_point(router: Router, region: db.Region | None) -> db.Point | None:
     return piece.center()
 
 
-def write(name: str, recipe: Recipe, out: Path) -> Path:
+def write(name: str, recipe: Recipe | Stack, out: Path) -> Path:
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{name}.gds"
     generate(name, recipe).write(str(path))

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from bulqa.catalog import GUARDED_QUATRO
-from bulqa.layout.generator import STRIPE, Gate, Recipe
+from bulqa.layout.generator import STRIPE, Gate, Jumpers, Recipe, Stack
 
 SUPPLY = ("VSS", "VDD")
 
@@ -54,10 +54,6 @@ DFF_X1 = Recipe(
     spread=3,
 )
 
-RECIPES = {
-    "MULLERC2_X1": MULLERC2_X1,
-    "DFF_X1":      DFF_X1,
-}
 
 # ------------------------------------------------------------------------------
 # GQFF_X1
@@ -99,27 +95,55 @@ def _group(tag: str) -> tuple[list, list]:
 
 
 def gqff(order: tuple[str, ...], spread: int) -> Recipe:
-    """Node groups in order; '|' puts a tap stripe between two groups."""
+    """Node groups in order; '|' puts a tap stripe between two groups, and
+    'J' followed by nodes a zone of a two-row cell's jumpers, which carry
+    those nodes' master clocks and slave writer outputs."""
     stations, gates = [], []
-    joint = None
+    joints = []
     for tag in order:
         if tag == "|":
-            joint = STRIPE
+            joints.append(STRIPE)
+            continue
+        if tag.startswith("J"):
+            joints.append(Jumpers(tuple(f"{net}{node}" for node in tag[1:] for net in ("CLKN_", "WS"))))
             continue
         group_stations, group_gates = _group(tag)
-        if stations and joint is None and stations[-1] == group_stations[0]:
+        if not stations and joints:
+            stations.append((None, None))
+        if stations and not joints and stations[-1] == group_stations[0]:
             group_stations = group_stations[1:]
         elif stations:
-            gates.append(joint)
-        joint = None
+            for number, joint in enumerate(joints or [None]):
+                if number:
+                    stations.append((None, None))
+                gates.append(joint)
+        joints = []
         stations += group_stations
         gates += group_gates
-    labels = tuple(f"{latch}{node}" for latch in "MS" for node in "ABCD") \
-        + tuple(f"{clock}_{node}" for clock in ("CLKN", "CLKP") for node in "ABCD")
-    return Recipe(tuple(stations), tuple(gates), labels=labels, spread=spread, metals=3)
+    for joint in joints:
+        gates.append(joint)
+        stations.append((None, None))
+    return Recipe(tuple(stations), tuple(gates), labels=GQFF_LABELS, spread=spread, metals=3)
 
 
-# The order with the fewest nets crossing one column (11) that a search of
-# swaps found, with a tap stripe between each same-state pair.
-GQFF_ORDER = ("DN", "MB", "MA", "|", "MD", "MC", "KA", "KD", "KB", "KC",
-              "SB", "SA", "|", "SD", "SC", "CE")
+def gqff_stack(lower: tuple[str, ...], upper: tuple[str, ...], spread: int) -> Stack:
+    return Stack(gqff(lower, spread), gqff(upper, spread), labels=GQFF_LABELS)
+
+
+GQFF_LABELS = tuple(f"{latch}{node}" for latch in "MS" for node in "ABCD") \
+    + tuple(f"{clock}_{node}" for clock in ("CLKN", "CLKP") for node in "ABCD")
+
+# Two rows, the master below and the clock pairs with the slave above, in
+# slices of nodes A and B then C and D. Each slice's jumper zone carries its
+# master clocks up and its slave writer outputs down, and a tap stripe
+# stands between the slices, so between each same-state pair.
+GQFF_LOWER = ("DN", "MB", "JAB", "MA", "|", "MD", "JCD", "MC")
+GQFF_UPPER = ("SB", "KB", "JAB", "KA", "SA", "|", "SD", "KD", "JCD", "KC", "SC", "CE")
+
+GQFF_X1 = gqff_stack(GQFF_LOWER, GQFF_UPPER, 3)
+
+RECIPES = {
+    "MULLERC2_X1": MULLERC2_X1,
+    "DFF_X1":      DFF_X1,
+    "GQFF_X1":     GQFF_X1,
+}

@@ -27,6 +27,22 @@ def _box(left: float, bottom: float, right: float, top: float) -> db.Region:
                             template.to_dbu(right), template.to_dbu(top)))
 
 
+def _band(layout: db.Layout, top: db.Cell, band: int, rows: int):
+    """Shapes of one row band as a one-row cell would hold them.
+
+    The upper band of a two-row cell is mirrored about the middle rail, and
+    each band is cut off above the NWell overhang past its VDD edge.
+    """
+    height = template.to_dbu(template.CELL_HEIGHT)
+    flip = db.Trans(db.Trans.M0, db.Vector(0, 2 * height)) if band else db.Trans()
+    keep = db.Region(db.Box(-10**7, -10**7, 10**7, height + template.to_dbu(template.NWELL_OVERHANG)))
+
+    def region(name: str) -> db.Region:
+        shapes = _region(layout, top, name).transformed(flip)
+        return shapes & keep if rows > 1 else shapes
+    return region
+
+
 def _covers(region: db.Region, area: db.Region) -> bool:
     return (area - region).is_empty()
 
@@ -48,21 +64,64 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
     faults = []
     name = cell.name
     site = template.to_dbu(template.SITE_WIDTH)
-    height = template.to_dbu(template.CELL_HEIGHT)
+    height_um = round(cell.rows * template.CELL_HEIGHT, 3)
+    height = template.to_dbu(height_um)
     width_um = outline.width() * template.DBU
 
     # outline
     if outline.left != 0 or outline.bottom != 0:
         faults.append(f"{name}: origin at {outline.p1}, not 0,0")
     if outline.height() != height:
-        faults.append(f"{name}: height {outline.height() * template.DBU:.3f} um, not {template.CELL_HEIGHT}")
+        faults.append(f"{name}: height {outline.height() * template.DBU:.3f} um, not {height_um}")
     if outline.width() <= 0 or outline.width() % site:
         faults.append(f"{name}: width {width_um:.3f} um is no whole number of {template.SITE_WIDTH} um sites")
     if cell.well_tap and outline.width() < template.TAP_MIN_SITES * site:
         faults.append(f"{name}: tap narrower than {template.TAP_MIN_SITES} sites")
 
-    # rails
     metal1 = _region(layout, top, "Metal1.drawing")
+    outside = metal1 - db.Region(db.Box(-10**6, 0, 10**6, height))
+    if not outside.is_empty():
+        faults.append(f"{name}: Metal1 beyond the top or bottom edge at {outside.bbox()}")
+
+    for band in range(cell.rows):
+        where = f"{name}: {('lower', 'upper')[band]} band:" if cell.rows > 1 else f"{name}:"
+        faults += [fault.replace(f"{name}:", where, 1)
+                   for fault in _band_faults(_band(layout, top, band, cell.rows), cell, width_um)]
+
+    # storage nodes labelled on their Metal1
+    labels = lefview._labels(layout, top)
+    metal1 = _region(layout, top, "Metal1.drawing")
+    for node in cell.storage_nodes:
+        spots = [point for metal, point in labels.get(node, []) if metal == "Metal1"]
+        if not any(metal1.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()
+                   for point in spots):
+            faults.append(f"{name}: storage node {node} has no label on Metal1")
+
+    # pins on track crossings
+    crossings = [db.Point(template.to_dbu(x), template.to_dbu(y))
+                 for x in template.pin_tracks_x(width_um) for y in template.pin_tracks_y(height_um)]
+    for port in cell.signal_ports:
+        if port.name not in labels:
+            faults.append(f"{name}: port {port.name} has no label")
+            continue
+        for metal, point in labels[port.name]:
+            net = _region(layout, top, f"{metal}.drawing").interacting(
+                db.Region(db.Box(point, point).enlarged(1, 1)))
+            if not any(_covers(net, db.Region(db.Box(c, c).enlarged(1, 1))) for c in crossings):
+                faults.append(f"{name}: pin {port.name} covers no Metal2 track crossing")
+            elif metal == "Metal1" and not _via_access(layout, top, net, width_um, height_um):
+                faults.append(f"{name}: pin {port.name} has no Via1 landing on a Metal2 track "
+                              f"clear of the cell's Metal2")
+    return faults
+
+
+def _band_faults(region, cell: catalog.Cell, width_um: float) -> list[str]:
+    """Template faults of one row band, rails, wells, implants and taps."""
+    faults = []
+    name = cell.name
+
+    # rails
+    metal1 = region("Metal1.drawing")
     rail = template.RAIL_WIDTH
     rails = {
         "VSS": _box(0, template.VSS_RAIL_Y, width_um, template.VSS_RAIL_Y + rail),
@@ -71,9 +130,6 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
     for supply, area in rails.items():
         if not _covers(metal1, area):
             faults.append(f"{name}: {supply} rail does not cover {rail} um from the edge over the full width")
-    outside = metal1 - db.Region(db.Box(-10**6, 0, 10**6, height))
-    if not outside.is_empty():
-        faults.append(f"{name}: Metal1 beyond the top or bottom edge at {outside.bbox()}")
 
     # A block's power grid drops via stacks onto the rails anywhere, so Metal2
     # and Metal3 keep their spacing off both rail bands.
@@ -81,7 +137,7 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
     bands = _box(-1, -1, width_um + 1, reach) + _box(-1, template.CELL_HEIGHT - reach,
                                                      width_um + 1, template.CELL_HEIGHT + 1)
     for metal in ("Metal2", "Metal3"):
-        near = _region(layout, top, f"{metal}.drawing") & bands
+        near = region(f"{metal}.drawing") & bands
         if not near.is_empty():
             faults.append(f"{name}: {metal} within {reach:.2f} um of the cell edge, over a rail, at "
                           f"{_um(near.bbox())}")
@@ -92,13 +148,13 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
     margin = _box(-1, -1, width_um + 1, wide) + _box(-1, template.CELL_HEIGHT - wide,
                                                      width_um + 1, template.CELL_HEIGHT + 1)
     for metal in ("Metal2", "Metal3"):
-        for piece in (_region(layout, top, f"{metal}.drawing") & margin).merged().each():
-            if piece.bbox().width() * layout.dbu > rules.rule("Mn_e_cr") + 1e-9:
-                faults.append(f"{name}: {metal} runs {piece.bbox().width() * layout.dbu:.2f} um "
+        for piece in (region(f"{metal}.drawing") & margin).merged().each():
+            if piece.bbox().width() * template.DBU > rules.rule("Mn_e_cr") + 1e-9:
+                faults.append(f"{name}: {metal} runs {piece.bbox().width() * template.DBU:.2f} um "
                               f"within {wide:.2f} um of the cell edge, at {_um(piece.bbox())}")
 
     # wells and implants
-    nwell = _region(layout, top, "NWell.drawing")
+    nwell = region("NWell.drawing")
     overhang = template.NWELL_OVERHANG
     well = _box(-overhang, template.NWELL_BOTTOM, width_um + overhang, template.CELL_HEIGHT + overhang)
     if nwell.is_empty():
@@ -113,36 +169,12 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
 
     # A filler holds no device, so it needs neither implants nor well ties.
     if not cell.filler:
-        faults += _implants_and_taps(layout, top, name, width_um, nwell, outline)
-
-    # storage nodes labelled on their Metal1
-    labels = lefview._labels(layout, top)
-    metal1 = _region(layout, top, "Metal1.drawing")
-    for node in cell.storage_nodes:
-        spots = [point for metal, point in labels.get(node, []) if metal == "Metal1"]
-        if not any(metal1.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()
-                   for point in spots):
-            faults.append(f"{name}: storage node {node} has no label on Metal1")
-
-    # pins on track crossings
-    crossings = [db.Point(template.to_dbu(x), template.to_dbu(y))
-                 for x in template.pin_tracks_x(width_um) for y in template.pin_tracks_y()]
-    for port in cell.signal_ports:
-        if port.name not in labels:
-            faults.append(f"{name}: port {port.name} has no label")
-            continue
-        for metal, point in labels[port.name]:
-            net = _region(layout, top, f"{metal}.drawing").interacting(
-                db.Region(db.Box(point, point).enlarged(1, 1)))
-            if not any(_covers(net, db.Region(db.Box(c, c).enlarged(1, 1))) for c in crossings):
-                faults.append(f"{name}: pin {port.name} covers no Metal2 track crossing")
-            elif metal == "Metal1" and not _via_access(layout, top, net, width_um):
-                faults.append(f"{name}: pin {port.name} has no Via1 landing on a Metal2 track "
-                              f"clear of the cell's Metal2")
+        faults += _implants_and_taps(region, name, width_um, nwell)
     return faults
 
 
-def _via_access(layout: db.Layout, top: db.Cell, pin: db.Region, width_um: float) -> bool:
+def _via_access(layout: db.Layout, top: db.Cell, pin: db.Region, width_um: float,
+                height_um: float) -> bool:
     """A Via1 can sit on the pin on a Metal2 track line, with the cell's Metal2 clear of it."""
     cut = rules.rule("V1_a") / 2
     side, end = cut + rules.rule("V1_c"), cut + rules.rule("V1_c1")
@@ -157,19 +189,18 @@ def _via_access(layout: db.Layout, top: db.Cell, pin: db.Region, width_um: float
     for half_x, half_y in ((side, end), (end, side)):
         centres += pin.sized(1 - template.to_dbu(half_x), 1 - template.to_dbu(half_y), 2)
     tracks = db.Region()
-    height = template.to_dbu(template.CELL_HEIGHT)
+    height = template.to_dbu(height_um)
     for x in template.pin_tracks_x(width_um):
         tracks.insert(db.Box(template.to_dbu(x), 0, template.to_dbu(x) + 1, height))
-    for y in template.pin_tracks_y():
+    for y in template.pin_tracks_y(height_um):
         tracks.insert(db.Box(0, template.to_dbu(y), template.to_dbu(width_um), template.to_dbu(y) + 1))
     return not ((centres & tracks) - blocked).is_empty()
 
 
-def _implants_and_taps(layout: db.Layout, top: db.Cell, name: str, width_um: float,
-                       nwell: db.Region, outline: db.Box) -> list[str]:
+def _implants_and_taps(region, name: str, width_um: float, nwell: db.Region) -> list[str]:
     faults = []
-    psd = _region(layout, top, "pSD.drawing")
-    activ = _region(layout, top, "Activ.drawing")
+    psd = region("pSD.drawing")
+    activ = region("Activ.drawing")
     if not _covers(psd, _box(0, 0, width_um, template.PSD_TAP_TOP)):
         faults.append(f"{name}: pSD does not cover the p-tap row up to {template.PSD_TAP_TOP} um")
 
@@ -198,6 +229,6 @@ def _implants_and_taps(layout: db.Layout, top: db.Cell, name: str, width_um: flo
     for label, tap in (("p-tap row under VSS", ptap), ("n-tap row under VDD", ntap)):
         reach = template.to_dbu(template.TAP_INSET)
         box = tap.bbox()
-        if tap.is_empty() or box.left > reach or box.right < outline.right - reach:
+        if tap.is_empty() or box.left > reach or box.right < template.to_dbu(width_um) - reach:
             faults.append(f"{name}: {label} does not reach within {template.TAP_INSET} um of both side edges")
     return faults

@@ -151,7 +151,8 @@ def abstract(path: Path, cell: catalog.Cell) -> str:
         name=cell.name,
         class_="CORE WELLTAP" if cell.well_tap else "CORE SPACER" if cell.filler else "CORE",
         width=outline.width(), height=outline.height(),
-        symmetry=template.CELL_SYMMETRY, site=template.SITE_NAME,
+        symmetry=template.CELL_SYMMETRY if cell.rows == 1 else template.STACK_SYMMETRY,
+        site=template.SITE_NAME,
         pins=pins, obstructions=obstructions, um=_um,
     )
 

@@ -188,3 +188,12 @@ def add_box(path: Path, out: Path, metal: str, left: float, bottom: float, right
     cell.shapes(index(layout, f"{metal}.drawing")).insert(db.Box(um(left), um(bottom), um(right), um(top)))
     layout.write(str(out))
     return out
+
+
+def cut_box(path: Path, out: Path, name: str, left: float, bottom: float, right: float, top: float) -> Path:
+    """Take a box out of one layer."""
+    layout, cell = load(path)
+    shapes = regions(layout, cell, name) - db.Region(db.Box(um(left), um(bottom), um(right), um(top)))
+    replace(cell, index(layout, name), shapes)
+    layout.write(str(out))
+    return out

@@ -10,7 +10,9 @@ after extraction with the kit's sg13g2_dfrbp_1.
 The library so far holds INV_X1, the well-tie cell TAP, the filler FILL, the
 Muller C-element MULLERC2_X1 and the reference flip-flop DFF_X1, each
 characterised at the typical, slow and fast corners by the project's own
-ngspice benches on the extracted netlists. GQFF_X1 exists as a schematic.
+ngspice benches on the extracted netlists. GQFF_X1 is drawn two rows high
+and passes the drawn checks of the sign-off and the write bench, and its
+Liberty comes with the next stage.
 The cells still to come, and every figure of the specification not met yet,
 are listed in signoff/pending.
 
