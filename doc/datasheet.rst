@@ -17,7 +17,7 @@ TAP          well ties                           2      4.84         0        c4
 FILL         filler                              1      2.42         0        c4m-flexcell
 MULLERC2_X1  static Muller C-element of A, B     11     26.61        12       bulqa generator
 DFF_X1       rising-edge D flip-flop             42     101.61       32       bulqa generator
-GQFF_X1      guarded Quatro D flip-flop          76     367.72       80       bulqa generator,
+GQFF_X1      guarded Quatro D flip-flop          68     329.01       80       bulqa generator,
                                                                               two rows
 ===========  ==================================  =====  ===========  =======  ================
 
@@ -147,8 +147,8 @@ output inverter                 1.32 / 1.32  the drive of INV_X1, until the outp
 ==============================  ===========  ==========================================
 
 On the write bench (rows transfer and transfer_q) of the sign-off run of
-commit 46c9290, with 5 fF on each slave node, the master nodes of the
-extracted GQFF_X1 moved by at most 5.94 % of VDD (fs, 1.32 V, -40 C) and Q
+the commit that folded the latches, with 5 fF on each slave node, the master nodes of the
+extracted GQFF_X1 moved by at most 8.09 % of VDD (fs, 1.32 V, -40 C) and Q
 took both values at all five slow and skewed corners. The NMOS pass devices
 are therefore kept.
 
@@ -156,48 +156,63 @@ are therefore kept.
 ----------
 
 GQFF_X1 is drawn two rows high, with VSS at both edges and VDD in the middle
-(doc/template.rst section 6.1). The lower band holds the data inverter and
-the four master node groups, each with its writer, its pass device, its two
-guard columns and the slave writer that it feeds. The upper band, mirrored,
-holds the four clock pairs, the four slave node groups and the C-element
-with the output inverter. The cell is cut into two slices, nodes A and B
-then C and D, with a tap stripe between them in each band, so a stripe lies
-between each same-state pair. In each slice four GatPoly jumpers under the
-middle rail carry the slice's two master clocks down and its two slave
-writer outputs up. Every storage node and every clock node is labelled on
-its Metal1.
+(doc/template.rst section 6.1). Each latch is folded across the middle rail
+into two columns, as listed below, so that every edge of its ring A, B, C,
+D is short. A and B are neighbours along the lower band, D and C along the
+upper band, and A with D and B with C are joined by GatPoly jumpers under
+the middle rail. A tap stripe stands between the two columns of each latch
+in both bands, so each same-state pair lies diagonally, in different bands
+and on either side of a stripe.
+
+======  ==============================  ==============================
+column  lower band                      upper band
+======  ==============================  ==============================
+1       data inverter, MA               MD
+2       MB, clock pair B                MC, clock pair C
+3       SB                              SC, C-element and output
+4       clock pair A, SA                clock pair D, SD
+======  ==============================  ==============================
+
+Each master node group holds its writer, its pass device, its two guard
+columns and the slave writer that it feeds (MA feeds SB, MB SA, MC SD and
+MD SC), so no writer output crosses the middle rail. Eleven jumpers in four
+zones carry MA, MD, D and DN, then MB and MC, then SB, SC and CLK, then SA
+and SD. Every storage node and every clock node is labelled on its Metal1.
 
 The figures below were measured with ``bulqa cells nodes GQFF_X1`` on the
-GDS that ``make cells`` drew at commit 46c9290 and on the netlist that
+GDS that ``make cells`` drew at the commit that folded the latches and on the netlist that
 ``signoff extract`` wrote from it. The least edge-to-edge distance between
-the drain diffusions of each same-state pair is listed below.
+the drain diffusions of each same-state pair is listed below. The report
+takes NMOS and PMOS drains of a node together.
 
 =====  =============
 pair   spacing (um)
 =====  =============
-MA/MC  13.823
-MB/MD  12.794
-SA/SC  13.823
-SB/SD  14.854
+MA/MC  7.769
+MB/MD  8.834
+SA/SC  7.769
+SB/SD  9.502
 =====  =============
 
 The wiring capacitance that extraction adds to each storage node is listed
-below. Seven of the eight nodes carry more than the 6 fF budget (design
-review rows 29 and 48), which stays open in signoff/pending until the upset
-bench judges recovery on the extracted cell.
+below. Four of the eight nodes carry more than the 6 fF budget (design
+review rows 29, 48 and 50), which stays open in signoff/pending until the
+upset bench judges recovery on the extracted cell.
 
 =====  ===========  =====  ===========
 node   wiring (fF)  node   wiring (fF)
 =====  ===========  =====  ===========
-MA     6.123        SA     6.678
-MB     9.178        SB     7.852
-MC     7.974        SC     8.498
-MD     6.216        SD     5.999
+MA     7.474        SA     5.461
+MB     6.321        SB     6.120
+MC     5.714        SC     5.319
+MD     8.169        SD     5.992
 =====  ===========  =====  ===========
 
-The cell is 76 sites wide, 367.72 um2, which is 6.99 times the 52.62 um2 of
-sg13g2_dfrbp_1 (goal gqff_area_ratio) against the 3.0 times of row
-gqff_area. The clock nets carry 27.6 fF of wiring in all.
+The cell is 68 sites wide, 329.01 um2 inside its outline and 335.26 um2 in
+the bounding box that row gqff_area reads, with the NWell's overhang past
+the side edges. Its outline is 6.25 times the 52.62 um2 of sg13g2_dfrbp_1
+(goal gqff_area_ratio), against the 3.0 times of row gqff_area. The clock
+nets carry 30.5 fF of wiring in all.
 
 6 Comparison with sg13g2_dfrbp_1
 ================================

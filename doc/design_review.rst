@@ -36,7 +36,10 @@ are not kept in the repository. That change was not taken. Rows 41 to 44 come
 from the review of a fourth proposal, GQFF_X1 drawn two rows high with GatPoly
 jumpers under the middle rail, made by five DRC runs of drawn cases, seven
 OpenROAD placement runs of two-row stand-ins and one ngspice run, none kept in
-the repository. Rows 45 to 48 were found while that cell was drawn.
+the repository. Rows 45 to 48 were found while that cell was drawn. Row 49 is
+the folded floorplan of GQFF_X1, and rows 50 to 54 come from the review of it,
+made by seven schematic-level and extracted ngspice runs and by arithmetic,
+none kept in the repository. Rows 55 and 56 were found while it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -590,10 +593,93 @@ the repository. Rows 45 to 48 were found while that cell was drawn.
        6 fF budget. At schematic level, recovery at the slow corner took
        2.17 ns with 8 fF added.
      - major
-     - None yet. The node groups are 5 to 7 um wide at a spread of 3, and
-       each storage node reaches the guard gates of two other groups.
+     - Each latch is folded across the middle rail (row 49), which brings
+       the worst node to 8.17 fF, with four nodes over the budget.
      - ``brief:case:gqff_node_wiring``, and ``seu_gqff_recovery`` on the
        extracted cell with the upset bench.
+   * - 49
+     - In one row per latch, the ring A, B, C, D always has one edge across
+       the whole band, here B to C, so MB and MC ran 41 and 33 um in the
+       76-site layout and carried 9.18 and 7.97 fF.
+     - major
+     - Each latch is folded into two columns across the middle rail (A and
+       B below, D and C above), with A to D and B to C on jumpers and a tap
+       stripe between the columns, so same-state pairs lie diagonally. The
+       cell routes at 68 sites (329.01 um2) with storage wiring of 5.32 to
+       8.17 fF and drain spacing of 7.77 to 9.50 um, against 12.79 to
+       14.85 um before. Eight other folded orders and spreads were tried in
+       scratch runs. One of them routed, with 7.69 fF on its worst node but
+       a write bench it failed (row 56).
+     - ``bulqa cells nodes GQFF_X1`` (datasheet section 5.1),
+       ``tests/test_generator.py`` (a stripe between the columns of each
+       same-state pair).
+   * - 50
+     - With the first folded layout's wiring added to the schematic, MD
+       struck at 100 fC in state 1 recovered in 2.005 ns at ss, 1.08 V,
+       125 C, against the 2.0 ns of seu_gqff_recovery, MA in 1.912 ns and
+       SB in 1.889 ns. With 6.3 fF on MD it took 1.87 ns. A jumper of
+       200 ohm and 0.3 fF on MA and MD moved recovery by 0.06 ps.
+     - major
+     - None yet beyond the fold. The layout taken carries 8.17 fF on MD,
+       more than the trial (row 56).
+     - ``brief:case:gqff_node_wiring``, and ``seu_gqff_recovery`` on the
+       extracted cell with the upset bench.
+   * - 51
+     - The 76-site layout, extracted and run on the stimulus of
+       compare_dff.sp, put SB 26.5 and 27.2 ps from SD at typ and 43.1 and
+       44.7 ps at slow, against 5 and 10 ps. Each fF on a clock pair's
+       nets moved the skew by 2 to 10 ps.
+     - major
+     - None yet. The loads of clock pairs B and D, which clock SB and SD,
+       must be matched, and the skew bench reports gqff_skew for the layout
+       taken.
+     - ``cells:spec:gqff_skew_typ``, ``cells:spec:gqff_skew_slow``.
+   * - 52
+     - On the same runs, clock-to-Q at 20 fF was 3.14 times sg13g2_dfrbp_1's
+       at typ and 3.41 times at slow, and energy per cycle 2.73 times at
+       typ, against 2.0. With 4 fF more on CLKP_A and CLKP_D they rose to
+       3.26, 3.53 and 2.91.
+     - major
+     - None yet. The gap is too large for the floorplan alone to close.
+     - ``cells:spec:gqff_clk_to_q``, ``cells:spec:gqff_energy``.
+   * - 53
+     - Row gqff_area reads the bounding box, 373.97 um2 for the 76-site
+       layout, not the 367.72 um2 inside its outline, because the NWell
+       overhangs the side edges.
+     - minor
+     - The pending row and the datasheet give both figures.
+     - ``cells:spec:gqff_area``.
+   * - 54
+     - The fold cuts the drain spacing of same-state pairs by 39 to 41 %,
+       and the n-tap rows under the middle rail are cut at each jumper zone,
+       among them the zone between the diagonal pairs of the master. With
+       100 fC on MA at fs, 1.08 V, 125 C, the latch held with 20 fC shared
+       onto MC and flipped with 40 fC.
+     - minor
+     - None. The tap stripes between the columns stay whole in both bands,
+       and the spacing is measured on the layout taken.
+     - ``bulqa cells nodes GQFF_X1`` (datasheet section 5.1), and
+       ``brief:stretch:seu_pairs``.
+   * - 55
+     - In a folded trial the notch fill joined two via pads of one net, a
+       column and two rows apart, by a neck 0.03 um wide, which failed M2.a.
+     - minor
+     - Vias of one net a column apart and up to two rows apart on the finer
+       rows count as too close, and the net routes again without one of the
+       two sites.
+     - ``tests/test_generator.py`` (vias a column and two rows apart), the
+       drc check on GQFF_X1.
+   * - 56
+     - In the folded trial with the C-element at the end of the upper band,
+       MB coupled 0.55 and 0.52 fF to CLKN_B and CLKN_C, and on the write
+       bench it moved by 11.26 % of VDD at fs, 1.32 V, -40 C and 10.42 % at
+       slow, against 10 %. A node with less wire of its own moves further
+       for the same coupling.
+     - major
+     - The order taken puts the C-element beside SC, before the stripe. Its
+       master nodes move by at most 8.09 % of VDD on the write bench (fs,
+       1.32 V, -40 C).
+     - Spec row transfer.
 
 2 Checked and found sound
 =========================

@@ -271,10 +271,19 @@ def test_gqff_recipe_is_the_schematic():
 
 
 def test_gqff_recipe_keeps_a_stripe_between_same_state_pairs():
-    for order, latch in ((recipes.GQFF_LOWER, "M"), (recipes.GQFF_UPPER, "S")):
+    # The first zone lines up the master's stripes, and the third zone ends
+    # both slave columns 3 on the same x, so a group's slice is the count of
+    # stripes before it in its band. bulqa cells nodes measures the spacing.
+    def slice_of(node):
+        for order in (recipes.GQFF_LOWER, recipes.GQFF_UPPER):
+            if node in order:
+                return order[:order.index(node)].count("|")
+    for latch in "MS":
         for first, second in (("A", "C"), ("B", "D")):
-            low, high = sorted((order.index(latch + first), order.index(latch + second)))
-            assert "|" in order[low:high], (latch, first, second)
+            assert slice_of(latch + first) != slice_of(latch + second), (latch, first, second)
+    for order in (recipes.GQFF_LOWER, recipes.GQFF_UPPER):
+        assert order[order.index("|") - 1] == "J:MA+MD+D+DN"
+        assert order.count("|") == 2
 
 
 def test_no_via_returns_to_its_landing(fine):
@@ -288,6 +297,15 @@ def test_no_via_returns_to_its_landing(fine):
     assert len(set(path)) == len(path), path
     vias = [a[:2] for a, b in zip(path, path[1:]) if a[2] != b[2]]
     assert len(set(vias)) == len(vias), path
+
+
+@pytest.mark.parametrize("second, close", [((11, 2), True), ((11, 3), False), ((10, 2), False),
+                                           ((12, 2), False), ((11, 1), True)])
+def test_vias_of_one_net_a_column_and_two_rows_apart(fine, second, close):
+    router = generator.Router(fine.placed, 3)
+    router.paths["net"] = [[(10, 0, 1), (10, 0, 2)], [(*second, 1), (*second, 2)]]
+    assert bool(router.conflicts()) == close
+    assert bool(router.tight.get("net")) == close
 
 
 # ------------------------------------------------------------------------------

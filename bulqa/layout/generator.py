@@ -687,8 +687,11 @@ class Router:
         for net, paths in self.paths.items():
             vias = [(a[0], a[1], min(a[2], b[2])) for path in paths for a, b in zip(path, path[1:])
                     if a[2] != b[2]]
+            # On the finer rows, two pads a column and two rows apart leave a
+            # neck under Mn.a where the notch fill joins their corners.
             for (i, j, lower), (a, b, other) in itertools.combinations(vias, 2):
-                if lower == other and max(abs(i - a), abs(j - b)) <= 1:
+                near = max(abs(i - a), abs(j - b)) <= 1 or (abs(i - a) == 1 and abs(j - b) <= self.pad_rows)
+                if lower == other and near:
                     self.tight.setdefault(net, set()).add((i, j, lower))
                     bad.add((i, j, -lower))
         return bad

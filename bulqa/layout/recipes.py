@@ -96,20 +96,17 @@ def _group(tag: str) -> tuple[list, list]:
 
 def gqff(order: tuple[str, ...], spread: int) -> Recipe:
     """Node groups in order; '|' puts a tap stripe between two groups, and
-    'J' followed by nodes a zone of a two-row cell's jumpers, which carry
-    those nodes' master clocks and slave writer outputs."""
+    'J:' with nets joined by '+' a zone of a two-row cell's jumpers."""
     stations, gates = [], []
     joints = []
     for tag in order:
         if tag == "|":
             joints.append(STRIPE)
             continue
-        if tag.startswith("J"):
-            joints.append(Jumpers(tuple(f"{net}{node}" for node in tag[1:] for net in ("CLKN_", "WS"))))
+        if tag.startswith("J:"):
+            joints.append(Jumpers(tuple(tag[2:].split("+"))))
             continue
         group_stations, group_gates = _group(tag)
-        if not stations and joints:
-            stations.append((None, None))
         if stations and not joints and stations[-1] == group_stations[0]:
             group_stations = group_stations[1:]
         elif stations:
@@ -133,14 +130,17 @@ def gqff_stack(lower: tuple[str, ...], upper: tuple[str, ...], spread: int) -> S
 GQFF_LABELS = tuple(f"{latch}{node}" for latch in "MS" for node in "ABCD") \
     + tuple(f"{clock}_{node}" for clock in ("CLKN", "CLKP") for node in "ABCD")
 
-# Two rows, the master below and the clock pairs with the slave above, in
-# slices of nodes A and B then C and D. Each slice's jumper zone carries its
-# master clocks up and its slave writer outputs down, and a tap stripe
-# stands between the slices, so between each same-state pair.
-GQFF_LOWER = ("DN", "MB", "JAB", "MA", "|", "MD", "JCD", "MC")
-GQFF_UPPER = ("SB", "KB", "JAB", "KA", "SA", "|", "SD", "KD", "JCD", "KC", "SC", "CE")
+# Each latch is folded across the middle rail, A and B below, D and C above,
+# so every edge of its ring is short: A to B and D to C along a band, A to D
+# and B to C on jumpers. Same-state pairs lie diagonally, with a tap stripe
+# between their columns. The slave writers stay in the master groups, and
+# each clock pair stands beside the nodes it serves where it can.
+GQFF_LOWER = ("DN", "MA", "J:MA+MD+D+DN", "|", "MB", "J:MB+MC", "KB", "SB", "J:SB+SC+CLK", "|",
+              "KA", "SA", "J:SA+SD")
+GQFF_UPPER = ("MD", "J:MA+MD+D+DN", "|", "MC", "J:MB+MC", "KC", "SC", "J:SB+SC+CLK", "CE", "|",
+              "KD", "SD", "J:SA+SD")
 
-GQFF_X1 = gqff_stack(GQFF_LOWER, GQFF_UPPER, 3)
+GQFF_X1 = gqff_stack(GQFF_LOWER, GQFF_UPPER, 2)
 
 RECIPES = {
     "MULLERC2_X1": MULLERC2_X1,
