@@ -147,7 +147,7 @@ output inverter                 1.32 / 1.32  the drive of INV_X1, until the outp
 ==============================  ===========  ==========================================
 
 On the write bench (rows transfer and transfer_q) of the sign-off run of
-the commit that folded the latches, with 5 fF on each slave node, the master nodes of the
+commit b5c9b88, with 5 fF on each slave node, the master nodes of the
 extracted GQFF_X1 moved by at most 8.09 % of VDD (fs, 1.32 V, -40 C) and Q
 took both values at all five slow and skewed corners. The NMOS pass devices
 are therefore kept.
@@ -180,7 +180,7 @@ zones carry MA, MD, D and DN, then MB and MC, then SB, SC and CLK, then SA
 and SD. Every storage node and every clock node is labelled on its Metal1.
 
 The figures below were measured with ``bulqa cells nodes GQFF_X1`` on the
-GDS that ``make cells`` drew at the commit that folded the latches and on the netlist that
+GDS that ``make cells`` drew at commit b5c9b88 and on the netlist that
 ``signoff extract`` wrote from it. The least edge-to-edge distance between
 the drain diffusions of each same-state pair is listed below. The report
 takes NMOS and PMOS drains of a node together.
