@@ -393,7 +393,8 @@ def test_two_rows_judged_band_by_band(two_rows, tmp_path):
     short = variants.cut_box(two_rows, tmp_path / "short.gds", "Metal1.drawing",
                              0, top - template.RAIL_WIDTH, 0.5, top - template.RAIL_WIDTH + 0.01)
     assert check_gds(short, STACKED) == [
-        f"STACKED: upper band: VSS rail does not cover {template.RAIL_WIDTH} um from the edge over the full width"]
+        f"STACKED: upper band, mirrored: VSS rail does not cover {template.RAIL_WIDTH} um from the edge "
+        f"over the full width"]
 
     # Metal2 beside the middle rail's lower edge, just inside its Mn.b
     reach = template.RAIL_WIDTH + rules.rule("Mn_b")

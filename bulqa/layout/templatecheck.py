@@ -83,14 +83,14 @@ def check_gds(path: Path, cell: catalog.Cell) -> list[str]:
     if not outside.is_empty():
         faults.append(f"{name}: Metal1 beyond the top or bottom edge at {outside.bbox()}")
 
+    # Places in the upper band are given in its mirrored frame.
     for band in range(cell.rows):
-        where = f"{name}: {('lower', 'upper')[band]} band:" if cell.rows > 1 else f"{name}:"
+        where = f"{name}: {('lower band', 'upper band, mirrored')[band]}:" if cell.rows > 1 else f"{name}:"
         faults += [fault.replace(f"{name}:", where, 1)
                    for fault in _band_faults(_band(layout, top, band, cell.rows), cell, width_um)]
 
     # storage nodes labelled on their Metal1
     labels = lefview._labels(layout, top)
-    metal1 = _region(layout, top, "Metal1.drawing")
     for node in cell.storage_nodes:
         spots = [point for metal, point in labels.get(node, []) if metal == "Metal1"]
         if not any(metal1.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()
