@@ -60,9 +60,10 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn.
        clocked pass device, fed from the previous stage's node of the
        opposite state (SA from MB, SB from MA, SC from MD, SD from MC), in
        every flip-flop. The rule is part of each flip-flop's catalog entry.
-     - Spec row ``transfer`` (write bench at the slow corner, 5 fF on every
-       slave node, both polarities). Not built yet:
-       ``cells:spec:transfer``.
+     - Spec rows ``transfer`` and ``transfer_q`` (``benches/transfer.sp``,
+       5 fF on every slave node, both polarities) on the extracted DFF_X1 and
+       GQFF_X1 at the slow and skewed corners, and
+       ``tests/test_transfer_bench.py``.
    * - 2
      - A 100 fC strike with the specification's pulse holds a slave node that
        drives Q through one inverter past VDD/2 for 250 to 450 ps, so DICE and
@@ -116,8 +117,10 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn.
      - major
      - Generators label every storage node on its Metal1 in the top cell.
        The LEF writer takes pins from the catalog's ports only.
-     - ``tests/test_lef.py`` (an inner label never becomes a pin); the N6
-       fault run end to end comes with GQFF_X1 (``brief:fault:delete_n6``).
+     - ``tests/test_lef.py`` (an inner label never becomes a pin),
+       ``tests/test_template.py`` (GQFF_X1 labels every storage and clock
+       node on its Metal1); the N6 fault run end to end comes with the upset
+       bench (``brief:fault:delete_n6``).
    * - 7
      - A layout fault with no build command leaves the copy's extracted
        netlist unpatched, so the fault reads as not caught; with the whole
@@ -207,7 +210,8 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn.
        seven corners, and ``transfer`` holds at the slow and skewed corners.
      - ``benches/review/quatro_latch`` (``corner_plan_width_a0.csv``,
        ``corner_guarded.csv``), ``benches/review/clock_guarded``. The
-       corners in signoff/cells.limits.toml.
+       corners in signoff/cells.limits.toml, and spec row ``transfer`` on
+       the extracted GQFF_X1 at sf and fs.
    * - 14
      - GQFF_X1 with guarded latches and a clock pair per node has about 90
        devices (45 pairs): 34 in the writers and pass gates, 32 in the two
