@@ -76,11 +76,14 @@ class Stack:
     """
     lower:  Recipe
     upper:  Recipe
-    labels: tuple[str, ...] = ()
 
     @property
     def metals(self) -> int:
         return self.lower.metals
+
+    @property
+    def labels(self) -> tuple[str, ...]:
+        return tuple(dict.fromkeys(self.lower.labels + self.upper.labels))
 
 
 # ------------------------------------------------------------------------------

@@ -124,7 +124,7 @@ def gqff(order: tuple[str, ...], spread: int) -> Recipe:
 
 
 def gqff_stack(lower: tuple[str, ...], upper: tuple[str, ...], spread: int) -> Stack:
-    return Stack(gqff(lower, spread), gqff(upper, spread), labels=GQFF_LABELS)
+    return Stack(gqff(lower, spread), gqff(upper, spread))
 
 
 GQFF_LABELS = tuple(f"{latch}{node}" for latch in "MS" for node in "ABCD") \
