@@ -180,19 +180,22 @@ zones carry MA, MD, D and DN, then MB and MC, then SB, SC and CLK, then SA
 and SD. Every storage node and every clock node is labelled on its Metal1.
 
 The figures below were measured with ``bulqa cells nodes GQFF_X1`` on the
-GDS that ``make cells`` drew at commit b5c9b88 and on the netlist that
-``signoff extract`` wrote from it. The least edge-to-edge distance between
-the drain diffusions of each same-state pair is listed below. The report
-takes NMOS and PMOS drains of a node together.
+GDS that ``make cells`` drew at commit ff85027, in the ``.ci/run`` of a clean
+clone of that commit, and on the netlist that ``signoff extract`` wrote from
+it. The table lists the least edge-to-edge distance between the drain
+diffusions of each same-state pair: between the NMOS drains of the two nodes
+(outside NWell), between their PMOS drains (inside NWell), and between any
+drains of the two. The least of any drains falls between an NMOS drain of
+one node and a PMOS drain of the other in every pair.
 
-=====  =============
-pair   spacing (um)
-=====  =============
-MA/MC  7.769
-MB/MD  8.834
-SA/SC  7.769
-SB/SD  9.502
-=====  =============
+=====  ===========  ===========  ==========
+pair   NMOS (um)    PMOS (um)    any (um)
+=====  ===========  ===========  ==========
+MA/MC  10.139       8.129        7.769
+MB/MD  11.124       9.371        8.834
+SA/SC  10.139       8.129        7.769
+SB/SD  11.745       10.124       9.502
+=====  ===========  ===========  ==========
 
 The wiring capacitance that extraction adds to each storage node is listed
 below. Four of the eight nodes carry more than the 6 fF budget (design

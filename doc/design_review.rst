@@ -39,7 +39,8 @@ OpenROAD placement runs of two-row stand-ins and one ngspice run, none kept in
 the repository. Rows 45 to 48 were found while that cell was drawn. Row 49 is
 the folded floorplan of GQFF_X1, and rows 50 to 54 come from the review of it,
 made by seven schematic-level and extracted ngspice runs and by arithmetic,
-none kept in the repository. Rows 55 and 56 were found while it was drawn.
+none kept in the repository. Rows 55 and 56 were found while it was drawn,
+and rows 57 and 58 in the drain spacing report after it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +88,10 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn.
        ``alter`` and ``alterparam`` so the models load once; constraints on a
        3 x 3 subset with at most six runs per point; the budget kept as
        counts and measured seconds.
-     - The CI budget, measured on 2 cores before the second flip-flop is
-       characterised. Not built yet: ``brief:view:liberty``.
+     - The CI budget tables of doc/characterisation.rst section 4, measured
+       on 2 cores with DFF_X1 characterised at three corners. The second
+       flip-flop's counts come with its Liberty:
+       ``cells:liberty:GQFF_X1/*``.
    * - 4
      - A guard-gated Quatro latch struck on A in state 0 is left with A
        floating high when N2 is as strong as P2. The C-element holds Q, so a
@@ -135,8 +138,10 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn.
        hold timing rests on it.
      - major
      - All three corners are characterised and signed off.
-     - Three ``[[corner]]`` entries in signoff/cells.limits.toml. Liberty is
-       not built yet: ``cells:liberty``.
+     - Three ``[[corner]]`` entries in signoff/cells.limits.toml and the
+       liberty item of ``signoff run signoff/cells.toml`` on the Liberty of
+       all three. GQFF_X1's Liberty is not built yet:
+       ``cells:liberty:GQFF_X1/*``.
    * - 9
      - sg13g2_io rails join only through abutting corner and filler cells,
        so a lab ring without them leaves sides isolated and LVS reports
@@ -470,7 +475,8 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn.
      - The group order is chosen by the fewest nets crossing a column, with a
        tap stripe between each same-state pair. The drain spacing of each
        pair is reported by ``bulqa cells nodes`` once the cell is drawn.
-     - ``brief:study:spacing`` in signoff/pending.
+     - ``bulqa cells nodes GQFF_X1`` (datasheet section 5.1) and
+       tests/test_nodes.py.
    * - 36
      - The plan's template table places TAP every 40 sites, while the
        project's template and block place it every 100 um. A GQFF_X1 of 62 to
@@ -684,6 +690,25 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn.
        master nodes move by at most 8.09 % of VDD on the write bench (fs,
        1.32 V, -40 C).
      - Spec row transfer.
+   * - 57
+     - The drain spacing report took the NMOS and PMOS drains of a node
+       together, so each pair's figure was the distance from an NMOS drain
+       of one node to a PMOS drain of the other, across the NWell edge: 7.77
+       um for MA/MC, where the NMOS drains lie 10.14 um and the PMOS drains
+       8.13 um apart.
+     - minor
+     - The report gives the least distance between NMOS drains, between
+       PMOS drains and between any drains of each pair.
+     - ``tests/test_nodes.py`` (drains of each kind nearer in turn, and an
+       NMOS drain below a PMOS drain of the other node); datasheet section
+       5.1.
+   * - 58
+     - A storage-node label written in another case, ``ma`` for MA, was not
+       found, so the spacing report failed on a cell whose netlist, read as
+       SPICE, names the node without regard to case.
+     - minor
+     - Labels are matched without regard to case.
+     - ``tests/test_nodes.py`` (labels ``ma`` and ``Mc``).
 
 2 Checked and found sound
 =========================

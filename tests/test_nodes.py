@@ -17,10 +17,15 @@ PAIR = ("MA", "MC")
 NANOMETRE = 1e-3
 
 
-def pair_distance(path, nodes=PAIR):
+def pair_row(path, nodes=PAIR):
     rows = spacing.pair_spacing(path, CELL, nodes)
-    assert [pair for pair, _ in rows] == ["MA/MC"]
-    return rows[0][1]
+    assert [row[0] for row in rows] == ["MA/MC"]
+    return rows[0][1:]
+
+
+def pair_distance(path, nodes=PAIR):
+    """Least distance between any drains of the pair."""
+    return pair_row(path, nodes)[2]
 
 
 # ------------------------------------------------------------------------------
@@ -44,6 +49,37 @@ def test_nearest_of_two_pieces(tmp_path, gaps):
     assert pair_distance(path) == pytest.approx(1.10, abs=NANOMETRE)
 
 
+@pytest.mark.parametrize("gaps", [(1.10, 2.00), (2.00, 1.10)], ids=["nmos-nearer", "pmos-nearer"])
+def test_nmos_and_pmos_drains_apart(tmp_path, gaps):
+    path = node_cases.typed(CELL, gaps).write(tmp_path)
+    nmos, pmos, least = pair_row(path)
+    assert nmos == pytest.approx(gaps[0], abs=NANOMETRE)
+    assert pmos == pytest.approx(gaps[1], abs=NANOMETRE)
+    assert least == pytest.approx(1.10, abs=NANOMETRE)
+
+
+def test_nmos_drain_below_other_pmos_drain_counts_in_any(tmp_path):
+    # MC's NMOS drain 2.00 um right of MA's; its PMOS drain over MA's NMOS drain, 1.20 um up.
+    path = node_cases.crossed(CELL, 2.00, node_cases.WIDTH + 1.20).write(tmp_path)
+    nmos, pmos, least = pair_row(path)
+    assert nmos == pytest.approx(2.00, abs=NANOMETRE)
+    assert pmos is None
+    assert least == pytest.approx(1.20, abs=NANOMETRE)
+
+
+def test_pair_without_pmos_drains_has_none(tmp_path):
+    path = node_cases.facing(CELL, 3.17).write(tmp_path)
+    nmos, pmos, least = pair_row(path)
+    assert (nmos, pmos) == (pytest.approx(3.17, abs=NANOMETRE), None)
+    table = spacing.spacing_table([("MA/MC", nmos, pmos, least)], CELL)
+    assert "   * - MA/MC\n     - 3.170\n     - none\n     - 3.170\n" in table
+
+
+def test_label_matches_without_case(tmp_path):
+    path = node_cases.facing(CELL, 3.17, labels=("ma", "Mc")).write(tmp_path)
+    assert pair_distance(path) == pytest.approx(3.17, abs=NANOMETRE)
+
+
 @pytest.mark.parametrize("upper", ["Metal2", "Metal3"])
 def test_label_reaches_drain_through_upper_metal(tmp_path, upper):
     path = node_cases.lifted(CELL, 2.40, upper).write(tmp_path)
@@ -53,11 +89,12 @@ def test_label_reaches_drain_through_upper_metal(tmp_path, upper):
 def test_every_quatro_pair_is_reported(tmp_path):
     path = node_cases.quatro(gap=1.25).write(tmp_path)
     rows = spacing.pair_spacing(path, "GQFF_X1")
-    assert [pair for pair, _ in rows] == ["MA/MC", "MB/MD", "SA/SC", "SB/SD"]
-    assert all(distance == pytest.approx(1.25, abs=NANOMETRE) for _, distance in rows)
+    assert [row[0] for row in rows] == ["MA/MC", "MB/MD", "SA/SC", "SB/SD"]
+    assert all(row[1] == pytest.approx(1.25, abs=NANOMETRE) and row[3] == row[1] for row in rows)
     table = spacing.spacing_table(rows, "GQFF_X1")
     assert table.startswith(".. list-table:: ")
-    assert "   * - SB/SD\n     - 1.250\n" in table
+    assert "   * - pair\n     - NMOS\n     - PMOS\n     - any\n" in table
+    assert "   * - SB/SD\n     - 1.250\n     - none\n     - 1.250\n" in table
 
 
 def test_missing_label_fails(tmp_path):
@@ -185,7 +222,7 @@ def run_nodes(tmp_path, loads):
 def test_command_prints_both_tables(tmp_path):
     result = run_nodes(tmp_path, {"MA": 5.999})
     assert result.exit_code == 0, result.output
-    assert "Drain spacing of same-state pairs, GQFF_X1" in result.output
+    assert "Drain spacing of same-state pairs in um, GQFF_X1" in result.output
     assert "Wiring capacitance of storage nodes, GQFF_X1" in result.output
 
 

@@ -15,6 +15,8 @@ PARTNERS = (("A", "C"), ("B", "D"))
 CONDUCTORS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing",
               "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing")
 LABELS     = "Metal1.text"
+WELL       = "NWell.drawing"
+KINDS      = ("NMOS", "PMOS", "any")
 
 
 class SpacingError(ValueError):
@@ -44,8 +46,11 @@ def read_cell(path: Path, cell: str) -> tuple[db.Layout, db.Cell]:
 # Connectivity
 # ------------------------------------------------------------------------------
 
-def drains(layout: db.Layout, top: db.Cell, nodes: list[str]) -> dict[str, db.Region]:
-    """Source/drain pieces on the net of each labelled node."""
+def drains(layout: db.Layout, top: db.Cell, nodes: list[str]) -> dict[str, tuple[db.Region, db.Region]]:
+    """Source/drain pieces on the net of each labelled node, outside and inside NWell.
+
+    Labels are matched without regard to case, as SPICE and LVS match names.
+    """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     active, poly, contact, metal1, via1, metal2, via2, metal3 = (
         extractor.make_layer(layout.layer(*kit.layer(name)), name) for name in CONDUCTORS)
@@ -61,9 +66,10 @@ def drains(layout: db.Layout, top: db.Cell, nodes: list[str]) -> dict[str, db.Re
     extractor.extract_netlist()
 
     labels = db.Texts(top.begin_shapes_rec(layout.layer(*kit.layer(LABELS))))
+    well = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(WELL))))
     found = {}
     for node in nodes:
-        points = [text.trans.disp.to_p() for text in labels.each() if text.string == node]
+        points = [text.trans.disp.to_p() for text in labels.each() if text.string.upper() == node.upper()]
         if not points:
             raise SpacingError(f"{top.name}: no {LABELS} label for storage node {node}")
         pieces = db.Region()
@@ -75,7 +81,7 @@ def drains(layout: db.Layout, top: db.Cell, nodes: list[str]) -> dict[str, db.Re
             pieces += extractor.shapes_of_net(net, diffusion, True)
         if pieces.is_empty():
             raise SpacingError(f"{top.name}: the net of storage node {node} reaches no diffusion")
-        found[node] = pieces
+        found[node] = (pieces - well, pieces & well)
     return found
 
 
@@ -83,8 +89,8 @@ def drains(layout: db.Layout, top: db.Cell, nodes: list[str]) -> dict[str, db.Re
 # Distances
 # ------------------------------------------------------------------------------
 
-def least_distance(first: db.Region, second: db.Region, unit: float) -> float:
-    """Least Euclidean distance between the edges of two regions, in um."""
+def least_distance(first: db.Region, second: db.Region, unit: float) -> float | None:
+    """Least Euclidean distance between the edges of two regions, in um; None if either is empty."""
     best = None
     for near in first.edges().each():
         near = near.to_dtype(unit)
@@ -98,8 +104,14 @@ def least_distance(first: db.Region, second: db.Region, unit: float) -> float:
     return best
 
 
-def pair_spacing(path: Path, cell: str, nodes: tuple[str, ...] | None = None) -> list[tuple[str, float]]:
-    """Rows (pair, um) of each same-state pair of the cell's storage nodes."""
+def pair_spacing(path: Path, cell: str,
+                 nodes: tuple[str, ...] | None = None) -> list[tuple[str, float | None, float | None, float]]:
+    """Rows (pair, NMOS um, PMOS um, any um) of each same-state pair of the cell's storage nodes.
+
+    NMOS drains lie outside NWell and PMOS drains inside it; the last figure
+    is the least distance between any drains of the two nodes. A kind of
+    drain that one node of the pair lacks gives None.
+    """
     layout, top = read_cell(path, cell)
     if nodes is None:
         try:
@@ -108,16 +120,23 @@ def pair_spacing(path: Path, cell: str, nodes: tuple[str, ...] | None = None) ->
             raise SpacingError(str(error).strip("'\"")) from None
     pairs = same_state_pairs(cell, nodes)
     pieces = drains(layout, top, sorted({node for pair in pairs for node in pair}))
-    return [(f"{first}/{second}", least_distance(pieces[first], pieces[second], layout.dbu))
-            for first, second in pairs]
+    rows = []
+    for first, second in pairs:
+        (first_n, first_p), (second_n, second_p) = pieces[first], pieces[second]
+        rows.append((f"{first}/{second}",
+                     least_distance(first_n, second_n, layout.dbu),
+                     least_distance(first_p, second_p, layout.dbu),
+                     least_distance(first_n + first_p, second_n + second_p, layout.dbu)))
+    return rows
 
 
-def spacing_table(rows: list[tuple[str, float]], cell: str) -> str:
-    lines = [f".. list-table:: Drain spacing of same-state pairs, {cell}",
+def spacing_table(rows: list[tuple[str, float | None, float | None, float]], cell: str) -> str:
+    lines = [f".. list-table:: Drain spacing of same-state pairs in um, {cell}",
              "   :header-rows: 1",
              "",
              "   * - pair",
-             "     - spacing (um)"]
-    for pair, distance in rows:
-        lines += [f"   * - {pair}", f"     - {distance:.3f}"]
+             *(f"     - {kind}" for kind in KINDS)]
+    for pair, *distances in rows:
+        lines.append(f"   * - {pair}")
+        lines += [f"     - {'none' if distance is None else f'{distance:.3f}'}" for distance in distances]
     return "\n".join(lines) + "\n"

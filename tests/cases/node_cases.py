@@ -116,6 +116,39 @@ def lifted(cell: str, gap: float, upper: str) -> Drawing:
     return drawing
 
 
+def typed(cell: str, gaps: tuple[float, float], rise: float = 3.0) -> Drawing:
+    """MA and MC each with an NMOS drain and, rise above it in NWell, a PMOS drain; gaps (NMOS, PMOS) apart."""
+    drawing = Drawing(cell)
+    for kind, gap in enumerate(gaps):
+        for left, gate in ((0.0, "left"), (DRAIN + gap, "right")):
+            drawing.device(left, kind * rise, gate)
+    drawing.box("NWell.drawing", -2.0, rise - 0.5, DRAIN + max(gaps) + 2.0, rise + WIDTH + 0.5)
+    low, high, middle = WIDTH / 2, rise + WIDTH / 2, rise / 2
+    ma = DRAIN / 2
+    mc_low, mc_high = DRAIN + gaps[0] + DRAIN / 2, DRAIN + gaps[1] + DRAIN / 2
+    drawing.box("Metal1.drawing", ma - 0.08, low, ma + 0.08, high)
+    drawing.box("Metal1.drawing", mc_low - 0.08, low, mc_low + 0.08, middle + 0.08)
+    drawing.box("Metal1.drawing", min(mc_low, mc_high) - 0.08, middle - 0.08, max(mc_low, mc_high) + 0.08, middle + 0.08)
+    drawing.box("Metal1.drawing", mc_high - 0.08, middle - 0.08, mc_high + 0.08, high)
+    drawing.label("MA", ma, low)
+    drawing.label("MC", mc_low, low)
+    return drawing
+
+
+def crossed(cell: str, gap: float, rise: float) -> Drawing:
+    """MA's NMOS drain; MC's NMOS drain gap to its right and MC's PMOS drain, in NWell, rise above it."""
+    drawing = Drawing(cell)
+    ma_x, low = drawing.device(0.0, 0.0, "left")
+    mc_x, _ = drawing.device(DRAIN + gap, 0.0, "right")
+    _, high = drawing.device(0.0, rise, "left")
+    drawing.box("NWell.drawing", -2.0, rise - 0.3, DRAIN + 2.0, rise + WIDTH + 0.5)
+    drawing.box("Metal1.drawing", ma_x - 0.15, high - 0.08, mc_x + 0.08, high + 0.08)
+    drawing.box("Metal1.drawing", mc_x - 0.08, low, mc_x + 0.08, high + 0.08)
+    drawing.label("MA", ma_x, low)
+    drawing.label("MC", mc_x, low)
+    return drawing
+
+
 def quatro(cell: str = "GQFF_X1", gap: float = 1.0) -> Drawing:
     """Every same-state pair of a Quatro flip-flop, one pair a row, 2 um apart."""
     drawing = Drawing(cell)
