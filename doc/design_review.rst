@@ -693,9 +693,9 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
    * - 57
      - The drain spacing report took the NMOS and PMOS drains of a node
        together, so each pair's figure was the distance from an NMOS drain
-       of one node to a PMOS drain of the other, across the NWell edge: 7.77
-       um for MA/MC, where the NMOS drains lie 10.14 um and the PMOS drains
-       8.13 um apart.
+       of one node to a PMOS drain of the other, across the NWell edge. It
+       gave 7.77 um for MA/MC, whose NMOS drains lie 10.14 um and PMOS
+       drains 8.13 um apart.
      - minor
      - The report gives the least distance between NMOS drains, between
        PMOS drains and between any drains of each pair.

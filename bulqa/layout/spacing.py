@@ -49,7 +49,7 @@ def read_cell(path: Path, cell: str) -> tuple[db.Layout, db.Cell]:
 def drains(layout: db.Layout, top: db.Cell, nodes: list[str]) -> dict[str, tuple[db.Region, db.Region]]:
     """Source/drain pieces on the net of each labelled node, outside and inside NWell.
 
-    Labels are matched without regard to case, as SPICE and LVS match names.
+    Labels are matched without regard to case, as SPICE names are.
     """
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     active, poly, contact, metal1, via1, metal2, via2, metal3 = (
@@ -90,7 +90,7 @@ def drains(layout: db.Layout, top: db.Cell, nodes: list[str]) -> dict[str, tuple
 # ------------------------------------------------------------------------------
 
 def least_distance(first: db.Region, second: db.Region, unit: float) -> float | None:
-    """Least Euclidean distance between the edges of two regions, in um; None if either is empty."""
+    """Least Euclidean distance between the edges of two regions in um, or None if either is empty."""
     best = None
     for near in first.edges().each():
         near = near.to_dtype(unit)

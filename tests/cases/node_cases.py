@@ -117,7 +117,7 @@ def lifted(cell: str, gap: float, upper: str) -> Drawing:
 
 
 def typed(cell: str, gaps: tuple[float, float], rise: float = 3.0) -> Drawing:
-    """MA and MC each with an NMOS drain and, rise above it in NWell, a PMOS drain; gaps (NMOS, PMOS) apart."""
+    """MA and MC with NMOS drains gaps[0] apart and, rise above them in NWell, PMOS drains gaps[1] apart."""
     drawing = Drawing(cell)
     for kind, gap in enumerate(gaps):
         for left, gate in ((0.0, "left"), (DRAIN + gap, "right")):
@@ -128,7 +128,8 @@ def typed(cell: str, gaps: tuple[float, float], rise: float = 3.0) -> Drawing:
     mc_low, mc_high = DRAIN + gaps[0] + DRAIN / 2, DRAIN + gaps[1] + DRAIN / 2
     drawing.box("Metal1.drawing", ma - 0.08, low, ma + 0.08, high)
     drawing.box("Metal1.drawing", mc_low - 0.08, low, mc_low + 0.08, middle + 0.08)
-    drawing.box("Metal1.drawing", min(mc_low, mc_high) - 0.08, middle - 0.08, max(mc_low, mc_high) + 0.08, middle + 0.08)
+    drawing.box("Metal1.drawing", min(mc_low, mc_high) - 0.08, middle - 0.08,
+                max(mc_low, mc_high) + 0.08, middle + 0.08)
     drawing.box("Metal1.drawing", mc_high - 0.08, middle - 0.08, mc_high + 0.08, high)
     drawing.label("MA", ma, low)
     drawing.label("MC", mc_low, low)
