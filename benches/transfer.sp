@@ -24,12 +24,14 @@ vd d 0 pwl(0 {vdd} 9n {vdd} 9.05n 0 19n 0 19.05n {vdd})
 tran 2p 30n
 meas tran supply find v(vdd) at=1n
 
-* greatest move of a master node from its level at each edge; the
-* measures are cleared for each node, so one that fails leaves an error
-* and not the last node's value
-let dff_moves = vector(8)
+* greatest move of a master node from its level at each edge, kept
+* for each flip-flop; the measures are cleared for each node, so one
+* that fails leaves an error and not the last node's value. The first
+* two nodes are DFF_X1's.
+let dff_worst = 0
+let gq_worst = 0
 let k = 0
-foreach node xdff.m xdff.mn
+foreach node xdff.m xdff.mn xgq.ma xgq.mb xgq.mc xgq.md
   unlet fall_at fall_high fall_low rise_at rise_high rise_low
   meas tran fall_at find v($node) at=15n
   meas tran fall_high max v($node) from=15n to=18n
@@ -37,28 +39,22 @@ foreach node xdff.m xdff.mn
   meas tran rise_at find v($node) at=25n
   meas tran rise_high max v($node) from=25n to=28n
   meas tran rise_low min v($node) from=25n to=28n
-  let dff_moves[k] = abs(fall_high - fall_at)
-  let dff_moves[k + 1] = abs(fall_low - fall_at)
-  let dff_moves[k + 2] = abs(rise_high - rise_at)
-  let dff_moves[k + 3] = abs(rise_low - rise_at)
-  let k = k + 4
-end
-
-let gq_moves = vector(16)
-let k = 0
-foreach node xgq.ma xgq.mb xgq.mc xgq.md
-  unlet fall_at fall_high fall_low rise_at rise_high rise_low
-  meas tran fall_at find v($node) at=15n
-  meas tran fall_high max v($node) from=15n to=18n
-  meas tran fall_low min v($node) from=15n to=18n
-  meas tran rise_at find v($node) at=25n
-  meas tran rise_high max v($node) from=25n to=28n
-  meas tran rise_low min v($node) from=25n to=28n
-  let gq_moves[k] = abs(fall_high - fall_at)
-  let gq_moves[k + 1] = abs(fall_low - fall_at)
-  let gq_moves[k + 2] = abs(rise_high - rise_at)
-  let gq_moves[k + 3] = abs(rise_low - rise_at)
-  let k = k + 4
+  let moves = vector(4)
+  let moves[0] = abs(fall_high - fall_at)
+  let moves[1] = abs(fall_low - fall_at)
+  let moves[2] = abs(rise_high - rise_at)
+  let moves[3] = abs(rise_low - rise_at)
+  let worst = vecmax(moves)
+  if k < 2
+    if worst > dff_worst
+      let dff_worst = worst
+    end
+  else
+    if worst > gq_worst
+      let gq_worst = worst
+    end
+  end
+  let k = k + 1
 end
 
 meas tran dff_q_fall find v(q_dff) at=19.9n
@@ -67,8 +63,8 @@ meas tran gq_q_fall find v(q_gq) at=19.9n
 meas tran gq_q_rise find v(q_gq) at=29.9n
 
 * each flip-flop's figures, then each under the row's name
-let dff_excursion = 100 * vecmax(dff_moves) / supply
-let gq_excursion = 100 * vecmax(gq_moves) / supply
+let dff_excursion = 100 * dff_worst / supply
+let gq_excursion = 100 * gq_worst / supply
 let dff_follows = (dff_q_fall lt 0.1 * supply) * (dff_q_rise gt 0.9 * supply)
 let gq_follows = (gq_q_fall lt 0.1 * supply) * (gq_q_rise gt 0.9 * supply)
 echo "dff_excursion_pct = $&dff_excursion"

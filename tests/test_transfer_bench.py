@@ -54,6 +54,7 @@ def test_greatest_dff_move_either_order(tmp_path, m_up, mn_dip):
     figures = run(tmp_path, m_step=VDD + m_up, mn_step=-mn_dip)
     assert figures["dff_excursion_pct"] == [pytest.approx(100 * 0.2 / VDD, rel=0.005)]
     assert figures["dff_q_follows"] == [1]
+    assert figures["gqff_excursion_pct"] == [pytest.approx(0.0, abs=0.01)]
 
 
 @pytest.mark.parametrize("mb_up, md_up", [(0.05, 0.15), (0.15, 0.05)])
@@ -61,6 +62,7 @@ def test_greatest_gqff_move_either_order(tmp_path, mb_up, md_up):
     figures = run(tmp_path, mb_step=mb_up, md_step=md_up)
     assert figures["gqff_excursion_pct"] == [pytest.approx(100 * 0.15 / VDD, rel=0.005)]
     assert figures["gqff_q_follows"] == [1]
+    assert figures["dff_excursion_pct"] == [pytest.approx(0.0, abs=0.01)]
 
 
 def test_both_flip_flops_judged_under_the_row_name(tmp_path):
