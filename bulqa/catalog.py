@@ -13,6 +13,18 @@ class Port:
 
 
 @dataclass(frozen=True)
+class StrikeNodes:
+    """Nets of a flip-flop struck by the upset benches, by kind."""
+    master:   tuple[str, ...]
+    slave:    tuple[str, ...]
+    polarity: tuple[str, ...]                      # storage nodes that hold Q's value
+    clock:    tuple[str, ...] = ()
+    writers:  tuple[tuple[str, str], ...] = ()     # node, latch it writes
+    output:   tuple[str, ...] = ()
+    stack:    tuple[tuple[str, str], ...] = ()     # node between series devices, its latch
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple[Port, ...]
@@ -27,6 +39,7 @@ class Cell:
     rules: tuple[str, ...] = field(default=())
     rows: int = 1                # template rows the cell spans
     liberty: bool = True         # characterised; False while its Liberty is still to come
+    strikes: StrikeNodes | None = None
 
     @property
     def signal_ports(self) -> tuple[Port, ...]:
@@ -87,6 +100,40 @@ GUARDED_QUATRO = {
 }
 
 # ------------------------------------------------------------------------------
+# Strike nodes
+# ------------------------------------------------------------------------------
+
+# Each storage node of DFF_X1 has its own writer and pass gate: M from WM
+# (= D), MN from WMN, S from WS (= M), SN from WSN. Q = S through an
+# inverter on SN.
+DFF_STRIKES = StrikeNodes(
+    master=("M", "MN"),
+    slave=("S", "SN"),
+    polarity=("M", "S"),
+    clock=("CLKN", "CLKP"),
+    writers=(("DN", "master"), ("WM", "master"), ("WMN", "master"),
+             ("WS", "slave"), ("WSN", "slave")),
+    output=("Q",),
+)
+
+# GQFF_X1: B and D of both latches carry D, and Q = SB through the
+# C-element CE and the output inverter. DN feeds the writers of MB and MD.
+# The C-element's own series nodes PCE and NCE belong to the output stage.
+LATCH_OF = {"M": "master", "S": "slave"}
+
+GQFF_STRIKES = StrikeNodes(
+    master=QUATRO_NODES[:4],
+    slave=QUATRO_NODES[4:],
+    polarity=("MB", "MD", "SB", "SD"),
+    clock=tuple(f"{clock}_{node}" for clock in ("CLKN", "CLKP") for node in "ABCD"),
+    writers=(("DN", "master"),) + tuple((f"W{node}", "master") for node in "ABCD")
+            + tuple((f"WS{node}", "slave") for node in "ABCD"),
+    output=("CE", "PCE", "NCE", "Q"),
+    stack=tuple((f"{side}{latch}{node}", LATCH_OF[latch])
+                for latch in "MS" for side in "PN" for node in "ABCD"),
+)
+
+# ------------------------------------------------------------------------------
 # Cells, in the order they are built
 # ------------------------------------------------------------------------------
 
@@ -98,13 +145,13 @@ CELLS = (
          "12", built=True,
          description="Static two-input Muller C-element."),
     Cell("DFF_X1", FLOP, "IQ", "klayout", "32", built=True,
-         storage_nodes=("M", "MN", "S", "SN"),
+         storage_nodes=("M", "MN", "S", "SN"), strikes=DFF_STRIKES,
          description="Rising-edge D flip-flop, unhardened reference."),
     Cell("DICEFF_X1", FLOP, "IQ", "klayout", "about 28",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
          description="Master-slave DICE flip-flop, Q from one slave node."),
     Cell("GQFF_X1", FLOP, "IQ", "klayout", "80", built=True, rows=2, liberty=False,
-         storage_nodes=QUATRO_NODES, rules=HARDENED_RULES + (
+         storage_nodes=QUATRO_NODES, strikes=GQFF_STRIKES, rules=HARDENED_RULES + (
              "Every node of both latches is guarded as GUARDED_QUATRO lists: "
              "A and B carry series guards as C and D do, so recovery needs "
              "no PMOS-to-NMOS ratio. With guards on C and D alone, a strike "

@@ -16,7 +16,7 @@ from conftest import ROOT
 
 SCHEMATIC = ROOT / "cells" / "DFF_X1.spice"
 CAPACITOR = ROOT / "tests" / "cases" / "seu_capacitor.spice"
-CAP_HOLD = nodes.CellNodes(cell="CAP_HOLD", master=("Q",), slave=(), output=("Q",))
+CAP_HOLD = nodes.CellNodes(cell="CAP_HOLD", master=("Q",), slave=(), polarity=("Q",), output=("Q",))
 
 
 @pytest.fixture

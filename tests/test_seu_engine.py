@@ -9,7 +9,7 @@ from bulqa.seu import engine, nodes, plan, search, source
 from conftest import ROOT
 
 CAPACITANCE = 10e-15
-CAP_HOLD = nodes.CellNodes(cell="CAP_HOLD", master=("Q",), slave=(), writers=(("HELD", "master"),),
+CAP_HOLD = nodes.CellNodes(cell="CAP_HOLD", master=("Q",), slave=(), polarity=("Q",), writers=(("HELD", "master"),),
                            output=("Q",))
 
 

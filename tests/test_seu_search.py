@@ -125,16 +125,40 @@ def test_every_node_of_dff_x1_is_struck():
     assert {node.lower() for node in struck} == inner
 
 
+def test_every_net_of_gqff_x1_has_one_kind():
+    table = nodes.GQFF_X1
+    netlist = nodes.read(ROOT / "cells" / "GQFF_X1.spice", "GQFF_X1")
+    inner = {net for net in netlist.nets if net not in ("d", "clk", "q", "vdd", "vss")}
+    kinds = {"storage": table.storage, "clock": table.clock, "writer": tuple(dict(table.writers)),
+             "output": table.output, "stack": tuple(dict(table.stack))}
+    counted = [node.lower() for found in kinds.values() for node in found if node != "Q"]
+    assert sorted(counted) == sorted(inner)
+    assert {kind: len(found) for kind, found in kinds.items()} == {
+        "storage": 8, "clock": 8, "writer": 9, "output": 4, "stack": 16}
+    assert table.storage == catalog.get("GQFF_X1").storage_nodes
+
+
+def test_gqff_x1_state_follows_the_schematic():
+    # B and D carry D, and Q = SB through CE and the output inverter
+    table = nodes.GQFF_X1
+    assert [table.stored(node, 1) for node in table.storage] == [0, 1, 0, 1, 0, 1, 0, 1]
+    assert [table.stored(node, 0) for node in table.storage] == [1, 0, 1, 0, 1, 0, 1, 0]
+
+
 def test_conditions_by_kind():
     table = nodes.DFF_X1
     assert [(c.phase, c.data, c.latches) for c in plan.conditions(table, "M", 1)] == [("high", 1, ("master",))]
     assert [(c.phase, c.data, c.latches) for c in plan.conditions(table, "SN", 0)] == [("low", 0, ("slave",))]
-    assert [(c.phase, c.data) for c in plan.conditions(table, "CLKN", 1)] == [("high", 0), ("low", 0)]
-    assert [(c.phase, c.data) for c in plan.conditions(table, "WS", 1)] == [("low", 1), ("low", 0)]
+    assert [(c.phase, c.data, c.latches) for c in plan.conditions(table, "CLKN", 1)] == [
+        ("high", 0, ("master", "slave")), ("low", 0, ("slave",))]
+    assert [(c.phase, c.data, c.latches) for c in plan.conditions(table, "WS", 1)] == [
+        ("low", 1, ("master", "slave")), ("low", 0, ("slave",))]
+    assert [(c.phase, c.data, c.latches) for c in plan.conditions(table, "WM", 0)] == [
+        ("high", 0, ("master", "slave")), ("high", 1, ("master", "slave"))]
     assert [(c.phase, c.data) for c in plan.conditions(table, "Q", 0)] == [("low", 0)]
     condition = plan.conditions(table, "M", 1)[0]
     assert condition.time - condition.start == pytest.approx(1e-9)
-    assert condition.end - condition.start == pytest.approx(5e-9 - plan.RAMP / 2)
+    assert condition.end - condition.start == pytest.approx(5e-9)
 
 
 def test_pairs_of_dff_x1():

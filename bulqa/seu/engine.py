@@ -12,12 +12,11 @@ from bulqa.char import spice
 from bulqa.char.corners import Corner
 from bulqa.seu import source
 from bulqa.seu.nodes import CLOCK, DATA, GROUND, OUTPUT, POWER, CellNodes, Netlist
-from bulqa.seu.plan import DATA_LEAD, EDGE, PERIOD, PHASE_START, RAMP, STRIKE_DELAY, Condition, Strike
+from bulqa.seu.plan import CLOCK_LEVEL, DATA_LEAD, RAMP, STRIKE_DELAY, Condition, Strike
 
 BAND     = 0.1       # share of VDD around a rail
 HOLD     = 0.5e-9    # s a run goes on once every watched node is settled
 STEP     = 5e-12     # s, largest time step
-DATA_END = PHASE_START["low"] + PERIOD / 2 - source.CHARGE_IN
 
 # The settle timer charges 1 pF at 1 mA, 1 V/ns, while every node is settled
 # and is emptied within a few ps when one is not. It starts only once 99 %
@@ -79,18 +78,23 @@ def deck(netlist: Netlist, nodes: CellNodes, header: list[str],
     names = [spice_node(nodes, netlist, node) for node in nodes.strikable]
     watched = [spice_node(nodes, netlist, node) for node in nodes.storage + (OUTPUT,)]
     per_node = " ".join(f"charge_{i}=0 sense_{i}=1 struck_{i}=0 level_{i}=0" for i in range(len(names)))
-    high = PERIOD / 2 - RAMP
+    held = " ".join(f"v({spice_node(nodes, netlist, node)})="
+                    + ("{state*vdd}" if nodes.stored(node, 1) else "{(1-state)*vdd}")
+                    for node in nodes.storage)
 
+    # The operating point holds the storage nodes at the stored state and
+    # solves the rest of the cell around them; the transient then frees them.
     lines = header + [
-        f".param ts={PHASE_START['high'] + STRIKE_DELAY:.6g} state=0 data=0 lead={DATA_LEAD:.6g} "
+        f".param ts={STRIKE_DELAY:.6g} state=0 data=0 clock=1 lead={DATA_LEAD:.6g} "
         f"tau_a={source.TAU_A:.6g} tau_b={source.TAU_B:.6g}",
         f".param {per_node}",
         f".include {netlist.path}",
         f"xdut {' '.join(_port_net(nodes, port) for port in netlist.ports)} {netlist.cell}",
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
-        f"vclk clk 0 pulse(0 {{vdd}} {EDGE:.6g} {RAMP:.6g} {RAMP:.6g} {high:.6g} {PERIOD:.6g})",
+        "vclk clk 0 {clock*vdd}",
         f"vd d 0 pwl(0 {{state*vdd}} {{ts-lead}} {{state*vdd}} {{ts-lead+{RAMP:.6g}}} {{data*vdd}})",
+        f".ic {held}",
     ]
     lines += [strike_line(i, name) for i, name in enumerate(names)]
 
@@ -115,8 +119,9 @@ def deck(netlist: Netlist, nodes: CellNodes, header: list[str],
 class Engine:
     """One ngspice process for every strike of a cell at a corner.
 
-    Each run changes node, state, charge and sense with alterparam, resets
-    and runs a transient. The transient stops once every storage node, Q and
+    Each run changes node, state, clock level, charge and sense with
+    alterparam, resets and runs a transient from the held state. The
+    transient stops once every storage node, Q and
     each struck node have been settled for HOLD, counted from CHARGE_IN
     after the strike, or else at the end of the phase. The sense of a struck
     node is read from a run without strike, at the strike time.
@@ -197,6 +202,7 @@ class Engine:
 
     def _base(self, condition: Condition) -> dict[str, str]:
         values = {"ts": f"{condition.time:.9g}", "state": str(condition.state), "data": str(condition.data),
+                  "clock": str(CLOCK_LEVEL[condition.phase]),
                   "tau_a": f"{source.TAU_A:.6g}", "tau_b": f"{source.TAU_B:.6g}"}
         for i in self.index.values():
             values |= {f"charge_{i}": "0", f"sense_{i}": "1", f"struck_{i}": "0", f"level_{i}": "0"}
@@ -204,10 +210,11 @@ class Engine:
 
     def levels(self, condition: Condition) -> dict[str, float]:
         """Every node's voltage at the strike time, from a run without strike."""
-        key = (condition.state, condition.data, None if condition.data == condition.state else condition.data_time)
+        changes = condition.data != condition.state
+        key = (condition.phase, condition.state, condition.data, condition.data_time if changes else None)
         cached = self.quiet_runs.get(key)
         if cached is None or cached[0][-1] < condition.time * (1 - 1e-9):
-            stop = max(condition.time, DATA_END) if key[2] is None else condition.time
+            stop = condition.time
             time, waves, _ = self._transient(self._base(condition), stop, settle=False)
             if time[-1] < stop * (1 - 1e-6):
                 raise SeuError(f"{self.label}: the run without strike ended at {time[-1] * 1e9:.4g} ns, "

@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from bulqa import catalog
 from bulqa.char import spice
 
 KINDS   = ("storage", "clock", "writer", "output", "stack")
@@ -27,6 +28,7 @@ class CellNodes:
     cell:      str
     master:    tuple[str, ...]
     slave:     tuple[str, ...]
+    polarity:  tuple[str, ...] = ()                 # storage nodes that hold Q's value
     clock:     tuple[str, ...] = ()
     writers:   tuple[tuple[str, str], ...] = ()     # node, latch it writes
     output:    tuple[str, ...] = ()
@@ -71,27 +73,27 @@ class CellNodes:
     def of_kind(self, kind: str) -> tuple[str, ...]:
         return tuple(node for node in self.strikable if self.kind(node) == kind)
 
+    def stored(self, node: str, state: int) -> int:
+        """The level of a storage node while Q holds state."""
+        return state if node in self.polarity else 1 - state
+
 
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
 
-# Each storage node of DFF_X1 has its own writer and pass gate: M from WM
-# (= D), MN from WMN, S from WS (= M), SN from WSN. Q = S through an
-# inverter on SN.
-DFF_X1 = CellNodes(
-    cell="DFF_X1",
-    master=("M", "MN"),
-    slave=("S", "SN"),
-    clock=("CLKN", "CLKP"),
-    writers=(("DN", "master"), ("WM", "master"), ("WMN", "master"),
-             ("WS", "slave"), ("WSN", "slave")),
-    output=("Q",),
-)
+def from_catalog(cell: catalog.Cell) -> CellNodes:
+    found = cell.strikes
+    return CellNodes(cell=cell.name, master=found.master, slave=found.slave, polarity=found.polarity,
+                     clock=found.clock, writers=found.writers, output=found.output, stack=found.stack)
+
+
+DFF_X1 = from_catalog(catalog.get("DFF_X1"))
+GQFF_X1 = from_catalog(catalog.get("GQFF_X1"))
 
 # The kit's flip-flop, read from its schematic in sg13g2_stdcell.spice:
 # net6 takes Db (= !D with RESET_B high) through the gate open while CLK is
-# low, and net4 = !net6 holds it with the clocked inverter back onto net6.
+# low, and net4 = !net6 (= D) holds it with the clocked inverter back onto net6.
 # The slave net5 takes net4 while CLK is high, net2 = !net5 is its NAND
 # with RESET_B, and Q = net5 through net1. The stack nodes sit between the
 # series devices of the clocked inverters and of the input NAND.
@@ -99,6 +101,7 @@ SG13G2_DFRBP_1 = CellNodes(
     cell="sg13g2_dfrbp_1",
     master=("net6", "net4"),
     slave=("net5", "net2"),
+    polarity=("net4", "net5"),
     clock=("clkneg", "clkpos"),
     writers=(("db", "master"),),
     output=("net1", "Q", "Q_N"),
@@ -108,7 +111,7 @@ SG13G2_DFRBP_1 = CellNodes(
     reference=True,
 )
 
-TABLE = {nodes.cell: nodes for nodes in (DFF_X1, SG13G2_DFRBP_1)}
+TABLE = {nodes.cell: nodes for nodes in (DFF_X1, GQFF_X1, SG13G2_DFRBP_1)}
 
 
 def get(cell: str) -> CellNodes:
@@ -165,6 +168,14 @@ def read(path: Path, cell: str) -> Netlist:
     if not nets:
         raise NodeError(f"{path}: .subckt {cell} holds no device")
     return Netlist(cell, path.resolve(), ports, frozenset(nets | {port.lower() for port in ports}))
+
+
+def check_kinds(netlist: Netlist, nodes: CellNodes) -> None:
+    """Every net inside the cell is a node of some kind, so no net escapes the strikes."""
+    known = {node.lower() for node in nodes.strikable} | {port.lower() for port in netlist.ports}
+    unknown = sorted(net for net in netlist.nets if net not in known)
+    if unknown:
+        raise NodeError(f"{netlist.path}: {nodes.cell} has nets of no known kind: {' '.join(unknown[:8])}")
 
 
 def check(netlist: Netlist, nodes: CellNodes, chosen: tuple[str, ...] = ()) -> None:

@@ -10,15 +10,14 @@ from dataclasses import dataclass
 from bulqa.seu.nodes import HOLD_PHASE, LATCHES, CellNodes
 from bulqa.seu.source import CHARGE_IN
 
-# Clock of 10 ns, low at the start so that the operating point writes D into
-# the master. Its first rise starts at EDGE.
-EDGE         = 0.5e-9
-RAMP         = 50e-12
-PERIOD       = 10e-9
-STRIKE_DELAY = 1e-9      # strike after the edge that opens the phase
+# Each run starts inside the phase in which its latch holds, from the held
+# state, with CLK steady at the phase's level. No clock edge is simulated.
+PHASE        = 5e-9      # s, half of a 10 ns clock period
+RAMP         = 50e-12    # s, edge of D
+STRIKE_DELAY = 1e-9      # strike after the phase opens
 DATA_LEAD    = 0.5e-9    # D takes its new value this long before the strike
 
-PHASE_START = {"high": EDGE + RAMP / 2, "low": EDGE + PERIOD / 2 + RAMP / 2}
+CLOCK_LEVEL = {"high": 1, "low": 0}
 
 
 @dataclass(frozen=True)
@@ -31,16 +30,16 @@ class Condition:
 
     @property
     def start(self) -> float:
-        return PHASE_START[self.phase]
+        return 0.0
 
     @property
     def end(self) -> float:
-        """The start of the edge that closes the phase."""
-        return self.start - RAMP / 2 + PERIOD / 2
+        """Where the closing clock edge would start."""
+        return PHASE
 
     @property
     def time(self) -> float:
-        return self.strike or self.start + STRIKE_DELAY
+        return self.strike or STRIKE_DELAY
 
     @property
     def data_time(self) -> float:
@@ -64,6 +63,18 @@ class Strike:
         return f"{self.name} at {self.condition.label()}"
 
 
+def judged(phase: str, state: int, data: int) -> tuple[str, ...]:
+    """The latches judged after a strike outside the storage nodes.
+
+    A master open while D takes the opposite value is being written, not
+    holding, and at the slow corner an NMOS pass device may still be
+    pulling it up when the strike falls.
+    """
+    if data != state and phase != HOLD_PHASE["master"]:
+        return tuple(latch for latch in LATCHES if latch != "master")
+    return LATCHES
+
+
 def conditions(nodes: CellNodes, node: str, state: int) -> list[Condition]:
     """The conditions in which one node is struck.
 
@@ -71,7 +82,7 @@ def conditions(nodes: CellNodes, node: str, state: int) -> list[Condition]:
     judged. Clock nodes are struck in both phases with D opposite to the
     stored value, writers in the phase in which their latch holds with D
     equal and opposite, the output stage while the slave holds. These runs
-    judge both latches.
+    judge both latches, except a master that is open while D changes.
     """
     kind = nodes.kind(node)
     both = LATCHES
@@ -80,10 +91,10 @@ def conditions(nodes: CellNodes, node: str, state: int) -> list[Condition]:
         latch = nodes.latch_of(node)
         return [Condition(HOLD_PHASE[latch], state, state, (latch,))]
     if kind == "clock":
-        return [Condition(phase, state, other, both) for phase in ("high", "low")]
+        return [Condition(phase, state, other, judged(phase, state, other)) for phase in ("high", "low")]
     if kind == "writer":
         phase = HOLD_PHASE[nodes.latch_of(node)]
-        return [Condition(phase, state, data, both) for data in (state, other)]
+        return [Condition(phase, state, data, judged(phase, state, data)) for data in (state, other)]
     if kind == "stack":
         return [Condition(HOLD_PHASE[nodes.latch_of(node)], state, state, both)]
     return [Condition("low", state, state, both)]
