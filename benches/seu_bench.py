@@ -10,7 +10,7 @@ from pathlib import Path
 from bulqa import kit
 from bulqa.char.corners import Corner
 from bulqa.char.spice import SimulationError
-from bulqa.seu import bench, nodes
+from bulqa.seu import bench, nodes, plan
 from bulqa.seu.engine import SeuError
 
 
@@ -25,6 +25,7 @@ def main() -> int:
     parser.add_argument("--kinds", default="storage", help="comma-separated kinds of node to strike")
     parser.add_argument("--glitches", action="store_true",
                         help="count a glitch of Q as an upset, for a cell whose output masks its latches")
+    parser.add_argument("--pairs", action="store_true", help="strike the pairs of storage nodes instead")
     arguments = parser.parse_args()
     name = f"seu_bench {arguments.cell}"
 
@@ -42,9 +43,12 @@ def main() -> int:
         netlist = nodes.read(netlist_path, arguments.cell)
         nodes.check(netlist, table)
         nodes.check_kinds(netlist, table)
-        kinds = tuple(kind.strip() for kind in arguments.kinds.split(","))
-        title = f"* strikes on {arguments.cell} at {corner.name}"
-        outcomes = bench.sweep(netlist, table, corner, folder, kinds, header=[title, f".include {header}"])
+        title = [f"* strikes on {arguments.cell} at {corner.name}", f".include {header}"]
+        if arguments.pairs:
+            outcomes = bench.strike_all(netlist, table, corner, folder, plan.pairs(table, (0, 1)), title)
+        else:
+            kinds = tuple(kind.strip() for kind in arguments.kinds.split(","))
+            outcomes = bench.sweep(netlist, table, corner, folder, kinds, header=title)
     except (kit.SetupError, SimulationError, SeuError, ValueError) as error:
         print(f"{name} at {os.environ['SIGNOFF_CORNER']}: {str(error).splitlines()[0]}", file=sys.stderr)
         return 1

@@ -58,13 +58,16 @@ in state 0).
 2 Runs
 ======
 
-The clock has a period of 10 ns and starts low, so that the operating point
-writes D into the master. Its first rise starts at 0.5 ns and its edges
-take 50 ps. A phase opens at the middle of its edge and ends where the
-closing edge starts, so the master holds from 0.525 to 5.5 ns (CLK high) and
-the slave from 5.525 to 10.5 ns (CLK low). D holds the state from the start.
-The strike falls 1 ns into its phase. Where D is to be opposite to the
-stored value, it changes 0.5 ns before the strike.
+Each run starts inside the phase in which the struck latch holds, with CLK
+steady at that phase's level (high while the master holds, low while the
+slave holds) and D at the stored value. The operating point holds every
+storage node at its level in the stored state through ``.ic`` and solves the
+rest of the cell around it. The transient then frees those nodes, so no
+clock edge and no capture is simulated before the strike. The strike falls
+1 ns into the run, and the phase lasts 5 ns, half of a 10 ns clock period.
+Where D is to be opposite to the stored value, it changes 0.5 ns before the
+strike with a 50 ps edge. The storage nodes that hold Q's value in a state
+are listed in ``bulqa.catalog`` with the other nodes of the cell (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +84,11 @@ stored value, it changes 0.5 ns before the strike.
    * - internal clock node
      - high and low
      - opposite
-     - both
+     - both, the slave alone with CLK low
    * - writer output
      - its latch holds
      - equal and opposite
-     - both
+     - both, the slave alone with CLK low and D opposite
    * - output stage
      - low
      - the state
@@ -98,6 +101,11 @@ stored value, it changes 0.5 ns before the strike.
      - the hold phase of each latch
      - the state
      - its latch, or both across the latches
+
+With CLK low the master is open, and a D opposite to the stored value is
+being written into it when the strike falls. At the slow corner an NMOS pass
+device of GQFF_X1 still pulls its node up 0.5 ns after D changes, so the
+master is not judged in those runs.
 
 Each run gives three outcomes.
 
@@ -125,7 +133,7 @@ counted from 1 ns after the strike, when 99 % of the charge is in, because a
 node with little to restore it still drifts within its band before then. A
 latch settled at its rails keeps that state until the clock changes, so the
 state at the early end stands for the one at the end of the hold phase. A
-latch stuck between its rails runs to the end of the phase. In ngspice a
+latch stuck between its rails runs to the end of the phase, 5 ns. In ngspice a
 settle timer (1 pF charged at 1 mA while every such node is settled, and
 emptied when one is not) ends the transient through ``stop when``, and the
 engine checks the settling again on the samples. After each such stop
@@ -137,8 +145,8 @@ All strikes of one cell and corner share one ngspice process in pipe mode,
 which loads the models and the netlist once and steps node, state, charge
 and sense with ``alterparam`` and ``reset``. The process runs with one thread
 in its own empty folder, with the kit's ``.spiceinit``. The run without
-strike is made once for each state, D and time of its change. Where D does
-not change it runs to 9.5 ns and serves both phases.
+strike, which gives each node's level just before the strike, is made once
+for each phase, state, D and time of its change, and runs to the strike.
 
 The largest time step is 5 ps. It was set by the runs below on the schematic
 of DFF_X1 at the typical corner, node M in state 1, whose critical charge

@@ -167,6 +167,15 @@ def test_pairs_of_dff_x1():
     assert len(strikes) == 2 + 4 * 2
 
 
+def test_pairs_of_gqff_x1_stay_in_their_latch():
+    strikes = plan.pairs(nodes.GQFF_X1, (0, 1))
+    assert len({strike.nodes for strike in strikes}) == 12
+    assert len(strikes) == 12 * 2
+    for strike in strikes:
+        assert {node[0] for node in strike.nodes} in ({"M"}, {"S"})
+        assert strike.condition.latches == (nodes.GQFF_X1.latch_of(strike.nodes[0]),)
+
+
 def test_draws_repeat_with_their_seed():
     first = plan.draws(nodes.DFF_X1, 20, 7, search.LOW, search.HIGH)
     assert first == plan.draws(nodes.DFF_X1, 20, 7, search.LOW, search.HIGH)

@@ -113,14 +113,21 @@ def single(nodes: CellNodes, states: tuple[int, ...], chosen: tuple[str, ...] = 
 
 
 def pairs(nodes: CellNodes, states: tuple[int, ...], chosen: tuple[str, ...] = ()) -> list[Strike]:
-    """Every pair of storage nodes, struck at once with equal charge.
+    """Pairs of storage nodes, struck at once with equal charge.
 
-    A pair within one latch is struck while it holds. A pair across the
-    latches is struck in both phases, and both latches are judged.
+    A latch of four nodes is struck in its own six pairs. Where the latches
+    hold two nodes each, every pair of the four storage nodes is struck,
+    across the latches too. A pair within one latch is struck while it
+    holds; a pair across the latches in both phases, judging both.
     """
-    storage = [node for node in nodes.storage if not chosen or node in chosen]
+    if all(len(nodes.latch(latch)) >= 4 for latch in LATCHES):
+        candidates = [pair for latch in LATCHES for pair in itertools.combinations(nodes.latch(latch), 2)]
+    else:
+        candidates = list(itertools.combinations(nodes.storage, 2))
     strikes = []
-    for first, second in itertools.combinations(storage, 2):
+    for first, second in candidates:
+        if chosen and not (first in chosen and second in chosen):
+            continue
         latches = tuple(dict.fromkeys((nodes.latch_of(first), nodes.latch_of(second))))
         phases = [HOLD_PHASE[latch] for latch in latches]
         for state in states:
