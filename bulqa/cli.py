@@ -52,8 +52,10 @@ def cells() -> None:
               show_default=True)
 @click.option("--schematics", type=click.Path(path_type=Path), default=Path("cells"),
               show_default=True, help="Folder of the CELL.spice schematics.")
-def build(out: Path, schematics: Path) -> None:
-    """GDS, LEF and CDL for every cell built so far."""
+@click.option("--cells", "chosen", default="",
+              help="Comma-separated built cells to draw; default every built cell.")
+def build(out: Path, schematics: Path, chosen: str) -> None:
+    """GDS, LEF and CDL for every cell built so far, or for the chosen ones."""
     try:
         kit.root()
         kit.layers()
@@ -63,6 +65,12 @@ def build(out: Path, schematics: Path) -> None:
         fail(str(error).splitlines()[0])
 
     names = [cell.name for cell in catalog.built()]
+    if chosen:
+        wanted = [name.strip() for name in chosen.split(",")]
+        unknown = [name for name in wanted if name not in names]
+        if unknown:
+            fail(f"not a built cell: {', '.join(unknown)}")
+        names = [name for name in names if name in wanted]
     rows = [name for name in names if name in rowcells.RECIPES]
     drawn = [name for name in names if name in recipes.RECIPES]
     unknown = [name for name in names if name not in rows + drawn]
@@ -382,9 +390,11 @@ def node_report(cell_name: str, gds: Path | None, netlist: Path | None, limit: f
               help="typ, slow, fast or a corner of signoff/cells.limits.toml.")
 @click.option("--netlist", type=click.Path(path_type=Path),
               help="Netlist in place of build/extracted/CELL.spice, such as cells/CELL.spice.")
+@click.option("--step", type=float, default=5.0, show_default=True,
+              help="Largest time step in ps; the sign-off benches use 20.")
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build/seu"), show_default=True)
 def seu(cell_name: str, state: str | None, single: bool, pairs: bool, draw: int, seed: int,
-        chosen: tuple[str, ...], corner: str, netlist: Path | None, out: Path) -> None:
+        chosen: tuple[str, ...], corner: str, netlist: Path | None, step: float, out: Path) -> None:
     """Critical charges of a flip-flop's nodes under particle strikes.
 
     Every strike of a run shares one ngspice process. The charge that upsets
@@ -411,6 +421,8 @@ def seu(cell_name: str, state: str | None, single: bool, pairs: bool, draw: int,
 
     if draw < 0:
         fail("--draw takes a count of 0 or more")
+    if not 0.1 <= step <= 50:
+        fail("--step takes a time step from 0.1 to 50 ps")
     states = (int(state),) if state else (0, 1)
     planned = {}
     if single or not (pairs or draw):
@@ -432,7 +444,7 @@ def seu(cell_name: str, state: str | None, single: bool, pairs: bool, draw: int,
             def advance(strike) -> None:
                 progress.update(task, advance=1, description=strike.label())
 
-            with engine.Engine(circuit, table, where, work / "ngspice") as strikes:
+            with engine.Engine(circuit, table, where, work / "ngspice", step=step * 1e-12) as strikes:
                 for mode, chosen_strikes in planned.items():
                     if mode == "draw":
                         results[mode] = study.drawn(strikes, chosen_strikes, advance)
@@ -468,8 +480,8 @@ def seu(cell_name: str, state: str | None, single: bool, pairs: bool, draw: int,
         report.plot(lowest, judged, plot_path,
                     f"{cell_name} {where.name}: {lowest.strike.label()}, {lowest.charge * 1e15:.4g} fC")
         screen.print(f"{mode}: upset of least charge plotted in {plot_path}")
-    screen.print(f"{runs} runs in one ngspice process; pulse {source.TAU_A * 1e12:g} ps / "
-                 f"{source.TAU_B * 1e12:g} ps; CSV in {out}")
+    screen.print(f"{runs} runs in one ngspice process at a largest step of {step:g} ps; pulse "
+                 f"{source.TAU_A * 1e12:g} ps / {source.TAU_B * 1e12:g} ps; CSV in {out}")
 
 
 if __name__ == "__main__":

@@ -202,37 +202,51 @@ upsets is a score for reviews and gates nothing.
 4 Nodes
 =======
 
-The nodes of each cell are listed by kind in ``bulqa.seu.nodes``. Those of
-DFF_X1 cover every net inside it. Those of sg13g2_dfrbp_1 were named from
-its schematic in the kit's ``sg13g2_stdcell.spice`` and are the nets of its
+The nodes of the library's flip-flops are listed by kind in
+``bulqa.catalog``, and ``bulqa.seu.nodes`` reads them from there. Every net
+inside DFF_X1 and GQFF_X1 belongs to exactly one kind, which a test holds
+against each schematic, and a strike bench stops on an extracted netlist
+that holds a net of no kind. The nodes of sg13g2_dfrbp_1 were named from its
+schematic in the kit's ``sg13g2_stdcell.spice`` and are the nets of its
 extracted netlist. The kit cell is simulated with RESET_B tied to VDD, as a
 reference only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 22 38 24
 
    * - kind
      - DFF_X1
+     - GQFF_X1
      - sg13g2_dfrbp_1
    * - master storage
      - M, MN
+     - MA, MB, MC, MD
      - net6 (from Db through the gate open while CLK is low), net4
    * - slave storage
      - S, SN
+     - SA, SB, SC, SD
      - net5 (Q), net2
    * - internal clock
      - CLKN, CLKP
+     - CLKN_A to CLKN_D, CLKP_A to CLKP_D
      - clkneg, clkpos
    * - writer output
      - DN, WM, WMN (master), WS, WSN (slave)
+     - DN, WA to WD (master), WSA to WSD (slave)
      - db (master)
    * - output stage
      - Q
+     - CE, PCE, NCE (C-element), Q
      - net1, Q, Q_N
    * - stack
      -
+     - PMA to PMD, NMA to NMD (master), PSA to PSD, NSA to NSD (slave)
      - net7, net9, net8, net10 (master), net3, net11, net12 (slave)
+
+In a stored state Q holds the value of M and S in DFF_X1, of MB, MD, SB and
+SD in GQFF_X1, and of net4 and net5 in the kit cell. The other storage nodes
+hold its complement.
 
 5 Command
 =========
@@ -275,17 +289,88 @@ failed ngspice run gives one line and a non-zero exit, and nothing is
 written. The run folders lie in a temporary folder that is removed at the
 end.
 
-6 Bench seu_dff
-===============
+6 Sign-off benches
+==================
 
-``benches/seu_dff.py`` is the command bench of the row seu_dff_control. It
-strikes each storage node of DFF_X1 once at 100 fC in both states, in one
-ngspice process on ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and prints
-``upsets``, ``glitches`` and ``strikes``. A strike that does not land, or any
-failed run, gives a non-zero exit. It was run by ``signoff sim`` with
-``--schematic`` at every corner of ``signoff/cells.limits.toml``, from a
-configuration that adds DFF_X1 to the library, and gave 8 upsets and 8
-glitches in 8 strikes at each of the seven corners.
+Four command benches of ``signoff/cells.toml`` carry the strike rows of the
+specification. Each runs once for each corner of its rows, on
+``$SIGNOFF_HEADER`` and the netlists that ``signoff extract`` wrote, with one
+ngspice process for each cell and corner, and the largest time step at
+20 ps. The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 28 24
+
+   * - bench
+     - strikes
+     - figures
+     - rows
+   * - ``seu_dff``
+     - every storage node of DFF_X1 at 100 fC, both states
+     - ``upsets`` (state upsets), ``glitches``
+     - seu_dff_control
+   * - ``seu_gqff``
+     - every storage, clock and writer node of GQFF_X1 at 100 fC, both
+       states, in the conditions of section 2
+     - ``upsets``, ``clock_upsets``, ``writer_upsets`` (state upsets plus Q
+       glitches of each kind), ``recovery_ns``
+     - seu_gqff, seu_gqff_clock, seu_gqff_writer, seu_gqff_recovery
+   * - ``seu_pairs``
+     - the twelve pairs of GQFF_X1 within a latch at 100 fC each, both
+       states
+     - ``upsets`` (state upsets), ``glitches``
+     - seu_pairs
+   * - ``seu_output``
+     - bisection of the output stages of GQFF_X1 (CE, Q), DFF_X1 (Q) and
+       sg13g2_dfrbp_1 (net1, Q) for a glitch of Q, and of the kit cell's
+       slave nodes for an upset, both states
+     - ``glitch_fC`` of each flip-flop, and each node's least charge
+     - seu_output
+
+The first three are ``benches/seu_bench.py``. ``recovery_ns`` is the longest
+recovery of all strikes of the bench. An upset never recovers, so it counts
+as the time from its strike to the end of its run, which is above the limit
+of seu_gqff_recovery. The output-stage bench is ``benches/seu_output.py``,
+whose searches are those of section 3. A strike that does not land, a node
+of no known kind, a missing or garbled netlist and a failed ngspice run each
+stop a bench with a non-zero exit and one line naming the cell, the corner
+and the strike.
+
+The time step of 20 ps was set on the extracted GQFF_X1 at the slow corner,
+struck on MD in state 1 with CLK high, the strike with the longest recovery
+of ``seu_gqff``. A second deck, written apart from the engine in
+``tests/test_seu_recovery.py``, captures the state on a real clock edge,
+injects the strike as a behavioural current and runs at a 1 ps step with no
+stop rule. The recovery times of both are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - run
+     - largest step
+     - recovery (ns)
+   * - second deck
+     - 1 ps
+     - 2.0635
+   * - engine
+     - 5 ps
+     - 2.0675
+   * - engine
+     - 10 ps
+     - 2.065
+   * - engine (``seu_gqff``)
+     - 20 ps
+     - 2.080
+
+At 20 ps the recovery lies 0.8 % above that of the second deck, against the
+5 % allowed, and ``tests/test_seu_recovery.py`` holds it there. The engine's
+figures come from one-off runs of the bench's strikes on the netlist that
+``make cells`` extracted at commit 170c08b, which are not kept. In those runs
+all 84 strikes of ``seu_gqff`` at the slow corner gave the same outcome at
+10 ps and at 20 ps, and so did the first 76 at 5 ps, where the run was
+stopped.
 
 7 Critical charges
 ==================

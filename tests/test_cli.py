@@ -46,6 +46,22 @@ def test_build_writes_only_its_out_folder(tmp_path, monkeypatch):
     assert (out / "cdl" / "INV_X1.cdl").is_file()
 
 
+def test_build_draws_only_the_chosen_cells(tmp_path):
+    out = tmp_path / "lib"
+    result = run("cells", "build", "--out", str(out), "--schematics", str(ROOT / "cells"),
+                 "--cells", "INV_X1,TAP")
+    assert result.exit_code == 0, result.output
+    assert written(out / "gds") == ["INV_X1.gds", "TAP.gds"]
+    assert written(out / "lef") == ["INV_X1.lef", "TAP.lef", "site.lef"]
+
+
+def test_build_refuses_a_cell_not_built(tmp_path):
+    result = run("cells", "build", "--out", str(tmp_path / "lib"), "--cells", "INV_X1,DICEFF_X1")
+    assert result.exit_code != 0
+    assert "not a built cell: DICEFF_X1" in result.output
+    assert not (tmp_path / "lib").exists()
+
+
 def test_build_stops_on_faulty_schematic(tmp_path):
     schematics = tmp_path / "cells"
     schematics.mkdir()

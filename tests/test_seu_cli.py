@@ -93,6 +93,14 @@ def test_unknown_corner(scratch, tmp_path):
     refused(seu("DFF_X1", "--netlist", SCHEMATIC, "--corner", "hot", "--out", out), "unknown corner 'hot'", out)
 
 
+@pytest.mark.parametrize("step", ["0.05", "51", "fast"])
+def test_step_out_of_range(scratch, tmp_path, step):
+    out = tmp_path / "out"
+    result = seu("DFF_X1", "--netlist", SCHEMATIC, "--step", step, "--out", out)
+    assert result.exit_code != 0
+    assert not out.exists()
+
+
 def test_kit_that_does_not_exist(scratch, tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "KIT", "nokit")
     out = tmp_path / "out"
@@ -132,7 +140,7 @@ def test_capacitor_study(scratch, tmp_path, monkeypatch):
     monkeypatch.setitem(nodes.TABLE, "CAP_HOLD", CAP_HOLD)
     out = tmp_path / "out"
     result = seu("CAP_HOLD", "--netlist", CAPACITOR, "--state", "1", "--single", "--draw", 4, "--seed", 5,
-                 "--out", out)
+                 "--step", 20, "--out", out)
     assert result.exit_code == 0, result.output
 
     stem = out / "CAP_HOLD_typ_1p20V_25C"
@@ -148,3 +156,4 @@ def test_capacitor_study(scratch, tmp_path, monkeypatch):
     assert (out / f"{stem.name}_single.png").stat().st_size > 10000
     assert (out / f"{stem.name}_ngspice" / "commands.sp").is_file()
     assert "upsets:" in result.output
+    assert "largest step of 20 ps" in result.output

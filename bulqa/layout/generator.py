@@ -538,6 +538,7 @@ class Router:
         self.spacing = {1: rule("M1_b"), 2: rule("Mn_b"), 3: rule("Mn_b")}
         self.fixed = [(shape, net) for shape, net in placed.drawing.shapes.get("Metal1.drawing", [])]
         self.free_cache: dict = {}
+        self.near: dict[tuple, tuple] = {}         # keys within reach of each node
         self.paths: dict[str, list[list]] = {}
         self.users: dict[tuple, set] = {}          # (i, j, layer), or (i, j, -lower) for a via
         self.history: dict[tuple, float] = {}
@@ -598,22 +599,27 @@ class Router:
     def others(self, node: tuple, net: str) -> int:
         """Other nets too near this node: within one node on its layer (or its
         via level), and within a via pad's reach of the metals a pad covers."""
-        i, j, layer = node
+        keys = self.near.get(node)
+        if keys is None:
+            keys = self.near[node] = self._near_keys(node)
         found = set()
-        for di in (-1, 0, 1):
-            for dj in (-1, 0, 1):
-                found |= self.users.get((i + di, j + dj, layer), set())
-        if self.pad_rows > 1:
-            metals = (layer,) if layer > 0 else (-layer, 1 - layer)
-            keys = {key for metal in metals for key in (metal, -metal, 1 - metal) if key != 0}
-            for di in (-1, 0, 1):
-                for dj in range(-self.pad_rows, self.pad_rows + 1):
-                    for key in keys:
-                        if key > 0 and layer > 0:
-                            continue
-                        found |= self.users.get((i + di, j + dj, key), set())
+        users = self.users
+        for key in keys:
+            nets = users.get(key)
+            if nets:
+                found.update(nets)
         found.discard(net)
         return len(found)
+
+    def _near_keys(self, node: tuple) -> tuple:
+        i, j, layer = node
+        keys = [(i + di, j + dj, layer) for di in (-1, 0, 1) for dj in (-1, 0, 1)]
+        if self.pad_rows > 1:
+            metals = (layer,) if layer > 0 else (-layer, 1 - layer)
+            levels = {key for metal in metals for key in (metal, -metal, 1 - metal) if key != 0}
+            keys += [(i + di, j + dj, key) for di in (-1, 0, 1) for dj in range(-self.pad_rows, self.pad_rows + 1)
+                     for key in levels if not (key > 0 and layer > 0)]
+        return tuple(dict.fromkeys(keys))
 
     def occupy(self, net: str, path: list, sign: int) -> None:
         for a, b in zip(path, path[1:]):
