@@ -110,7 +110,7 @@ nodes as the catalog lists, so recovery after a strike rests on no
 PMOS-to-NMOS ratio. Each node is written by its own inverter through its own
 NMOS pass device, and each node k has its own clock pair (CLKN_k from CLK,
 CLKP_k from CLKN_k) for its master and slave pass devices. SB and SD drive a
-four-device C-element, whose output CE gives Q = !CE.
+four-device C-element, whose output CE gives Q = !CE through an inverter.
 
 The device count was fixed before layout as listed below.
 
@@ -141,9 +141,10 @@ latch, pull-ups and pull-downs  0.30 / 0.30  every node is guarded, so recovery 
                                              on no width ratio
 clock pairs                     0.30 / 0.45  each drives one master and one slave
                                              pass device
-C-element                       0.30 / 0.45  holds CE only while SB and SD disagree
-output inverter                 1.32 / 1.32  the drive of INV_X1, until the output
-                                             stage is sized from its glitch charge
+C-element                       0.30 / 0.45  holds CE only while SB and SD disagree;
+                                             0.80 / 1.20 meets the output stage's
+                                             target but is not drawn yet (section 5.3)
+output inverter                 1.32 / 1.32  the drive of INV_X1
 ==============================  ===========  ==========================================
 
 On the write bench (rows transfer and transfer_q) of the sign-off run of

@@ -63,3 +63,26 @@ def test_upset_runs_to_the_end_of_the_phase(capacitor):
     assert outcome.upset and not outcome.glitch and not outcome.stopped
     assert outcome.end == pytest.approx(struck.condition.end)
     assert outcome.recovery is None
+
+
+def test_run_cut_short_by_a_stale_pause_is_made_again(capacitor, monkeypatch):
+    # ngspice may keep the pause request of a stop condition met on the last
+    # step of a run and end the next transient at its first point.
+    real = capacitor.session.send
+    struck = []
+
+    def send(lines):
+        if not any(line.startswith("stop when") for line in lines):
+            return real(lines)
+        struck.append(list(lines))
+        if len(struck) == 1:
+            # ngspice takes the new values, and its transient stops at once
+            real(lines[:lines.index("reset")])
+            (capacitor.folder / engine.WAVES).write_text("time v(q)\n0 0\n")
+            return "doAnalyses: pause requested\ntran simulation interrupted\n"
+        return real(lines)
+
+    monkeypatch.setattr(capacitor.session, "send", send)
+    outcome = capacitor.run(strike("Q", 0), 0.5e-15)
+    assert len(struck) == 2 and struck[1][0] == "reset"
+    assert outcome.stopped and not outcome.upset

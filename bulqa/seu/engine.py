@@ -174,8 +174,22 @@ class Engine:
                   f"wrdata {WAVES} " + " ".join(f"v({name})" for name in columns)]
         (self.folder / WAVES).unlink(missing_ok=True)
         output = self.session.send(lines)
+
+        # Where a stop condition is met on the last step of a run, ngspice
+        # keeps its pause request and ends the next transient at its first
+        # point. That run is made once more.
+        if "pause requested" in output and self._rows() < 2:
+            (self.folder / WAVES).unlink(missing_ok=True)
+            output = self.session.send(lines[lines.index("reset"):])
         self.runs += 1
         return (*self._read(columns, stop), output)
+
+    def _rows(self) -> int:
+        path = self.folder / WAVES
+        if not path.is_file():
+            return 0
+        with path.open() as handle:
+            return sum(1 for _ in handle) - 1
 
     def _read(self, columns: list[str], stop: float) -> tuple[np.ndarray, dict[str, np.ndarray]]:
         path = self.folder / WAVES
