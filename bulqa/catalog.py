@@ -150,7 +150,7 @@ CELLS = (
     Cell("DICEFF_X1", FLOP, "IQ", "klayout", "about 28",
          storage_nodes=QUATRO_NODES, rules=HARDENED_RULES,
          description="Master-slave DICE flip-flop, Q from one slave node."),
-    Cell("GQFF_X1", FLOP, "IQ", "klayout", "80", built=True, rows=2, liberty=False,
+    Cell("GQFF_X1", FLOP, "IQ", "klayout", "80", built=True, rows=2, liberty=True,
          storage_nodes=QUATRO_NODES, strikes=GQFF_STRIKES, rules=HARDENED_RULES + (
              "Every node of both latches is guarded as GUARDED_QUATRO lists: "
              "A and B carry series guards as C and D do, so recovery needs "

@@ -59,7 +59,52 @@ def test_held_states_of_the_c_element_and_the_flop():
 
 def test_unknown_sequential_cell_refused():
     with pytest.raises(logic.LogicError, match="no flip-flop description"):
-        logic.kind(catalog.get("GQFF_X1"))
+        logic.kind(catalog.get("QUATROFF_X1"))
+
+
+# GQFF_X1 nodes MA MB MC MD SA SB SC SD in each held state D, CLK, Q. The
+# master follows D while CLK is low and holds Q while it is high.
+GQFF_HELD = {
+    (0, 0, 0): "1010 1010",
+    (1, 0, 0): "0101 1010",
+    (0, 1, 0): "1010 1010",
+    (1, 1, 0): "1010 1010",
+    (0, 0, 1): "1010 0101",
+    (1, 0, 1): "0101 0101",
+    (0, 1, 1): "0101 0101",
+    (1, 1, 1): "0101 0101",
+}
+
+
+def test_gqff_guesses_every_node_in_both_stored_values():
+    cell = catalog.get("GQFF_X1")
+    vdd = TYPICAL.vdd
+    assert sorted(sequential._guess_nodes(cell)) == sorted(f"xdut.{node}" for node in catalog.QUATRO_NODES)
+    states = logic.held_states(cell)
+    assert sorted((state["D"], state["CLK"], state["Q"]) for state in states) == sorted(GQFF_HELD)
+    for state in states:
+        levels = GQFF_HELD[(state["D"], state["CLK"], state["Q"])].replace(" ", "")
+        expected = {f"xdut.{node}": int(level) * vdd for node, level in zip(catalog.QUATRO_NODES, levels)}
+        assert sequential._guesses(cell, state, vdd) == expected, logic.when(state)
+
+
+def test_gqff_static_deck_sets_every_node():
+    deck = sequential.static_deck(schematic("GQFF_X1"), catalog.get("GQFF_X1"), TYPICAL, benches.KIT_GRID)
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert sorted(nodeset.split()[1:]) == sorted(
+        f"v(xdut.{node.lower()})={{ns_xdut_{node}}}" for node in catalog.QUATRO_NODES)
+    assert deck.splitlines().count("op") == len(GQFF_HELD)
+
+
+@pytest.mark.parametrize("master, slave, message", [
+    ((("MB", "MX"), ("MA", "MC")), (("SB", "SD"), ("SA", "SC")), "storage nodes MX are not in the catalog"),
+    ((("MB", "MD"), ()), (("SB", "SD"), ("SA", "SC")), "nodes of both polarities"),
+    ((("MB", "MD"), ("MA", "MC")), (("SB", "MD"), ("SA", "SC")), "listed twice"),
+])
+def test_flop_with_bad_nodes_refused(monkeypatch, master, slave, message):
+    monkeypatch.setitem(logic.FLOPS, "GQFF_X1", logic.Flop("D", "CLK", "Q", master, slave))
+    with pytest.raises(logic.LogicError, match=message):
+        logic.flop(catalog.get("GQFF_X1"))
 
 
 # ------------------------------------------------------------------------------

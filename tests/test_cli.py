@@ -274,7 +274,8 @@ def test_char_missing_netlist(built, tmp_path):
 
 
 def test_char_without_typical_writes_no_verilog(built, tmp_path):
-    out, arguments = char_arguments(built, tmp_path, "--corners", "fast")
+    # INV_X1 alone, because the benches of every cell took five minutes
+    out, arguments = char_arguments(built, tmp_path, "--corners", "fast", "--cells", "INV_X1")
     result = run(*arguments)
     assert result.exit_code == 0, result.output
     assert written(out) == ["gds", "lib"]

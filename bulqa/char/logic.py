@@ -163,9 +163,21 @@ class Flop:
     data:   str
     clock:  str
     output: str
-    master: tuple[str, str]     # node of D's polarity, then its complement
-    slave:  tuple[str, str]     # node of Q's polarity, then its complement
+    master: tuple[tuple[str, ...], tuple[str, ...]]   # nodes of D's polarity, then the complements
+    slave:  tuple[tuple[str, ...], tuple[str, ...]]   # nodes of Q's polarity, then the complements
     node:   str = "IQ"
+
+    @property
+    def nodes(self) -> tuple[str, ...]:
+        return tuple(node for latch in (self.master, self.slave) for side in latch for node in side)
+
+    def levels(self, master: int, slave: int) -> dict[str, int]:
+        """Level of every storage node with the master holding master and the slave slave."""
+        found = {}
+        for latch, value in ((self.master, master), (self.slave, slave)):
+            found.update({node: value for node in latch[0]})
+            found.update({node: 1 - value for node in latch[1]})
+        return found
 
 
 STATETABLES = {
@@ -173,7 +185,8 @@ STATETABLES = {
 }
 
 FLOPS = {
-    "DFF_X1": Flop("D", "CLK", "Q", ("M", "MN"), ("S", "SN")),
+    "DFF_X1":  Flop("D", "CLK", "Q", (("M",), ("MN",)), (("S",), ("SN",))),
+    "GQFF_X1": Flop("D", "CLK", "Q", (("MB", "MD"), ("MA", "MC")), (("SB", "SD"), ("SA", "SC"))),
 }
 
 
@@ -205,7 +218,12 @@ def flop(cell: catalog.Cell) -> Flop:
         raise LogicError(f"{cell.name}: no flip-flop description is known for it")
     if {found.data, found.clock} != set(inputs(cell)) or [found.output] != outputs(cell):
         raise LogicError(f"{cell.name}: flip-flop pins differ from the catalog's")
-    missing = [node for node in found.master + found.slave if node not in cell.storage_nodes]
+    for latch in (found.master, found.slave):
+        if len(latch) != 2 or not all(latch):
+            raise LogicError(f"{cell.name}: a latch needs nodes of both polarities")
+    if len(set(found.nodes)) != len(found.nodes):
+        raise LogicError(f"{cell.name}: a storage node is listed twice")
+    missing = [node for node in found.nodes if node not in cell.storage_nodes]
     if missing:
         raise LogicError(f"{cell.name}: storage nodes {', '.join(missing)} are not in the catalog")
     return found

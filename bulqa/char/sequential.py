@@ -149,8 +149,7 @@ def _pin_grid(grid: Grid) -> Grid:
 
 def _guess_nodes(cell: catalog.Cell) -> tuple[str, ...]:
     if logic.kind(cell) == "flop":
-        flop = logic.flop(cell)
-        return tuple(f"xdut.{node}" for node in flop.master + flop.slave)
+        return tuple(f"xdut.{node}" for node in logic.flop(cell).nodes)
     return (logic.statetable(cell).output,)
 
 
@@ -162,9 +161,7 @@ def _guesses(cell: catalog.Cell, state: dict[str, int], vdd: float) -> dict[str,
     flop = logic.flop(cell)
     stored = state[flop.output]
     master = state[flop.data] if state[flop.clock] == 0 else stored
-    levels = {flop.master[0]: master, flop.master[1]: 1 - master,
-              flop.slave[0]: stored, flop.slave[1]: 1 - stored}
-    return {f"xdut.{node}": level * vdd for node, level in levels.items()}
+    return {f"xdut.{node}": level * vdd for node, level in flop.levels(master, stored).items()}
 
 
 def static_sequence(cell: catalog.Cell) -> Sequence:
