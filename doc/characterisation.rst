@@ -54,43 +54,56 @@ edge   input            ramp          Y at the end of the wait
 4      A falls          table         0, measured
 =====  ===============  ============  =========================
 
-The clock-to-Q table of DFF_X1 is one process, with the sequence below.
+A flip-flop holds its state in storage nodes that the catalog names, and
+the benches group them by latch and by polarity as below. A netlist
+without these nets is refused before any run.
+
+========  ==================  ==============  ==================  ==============
+cell      master, level of D  master, other   slave, level of Q   slave, other
+========  ==================  ==============  ==================  ==============
+DFF_X1    M                   MN              S                   SN
+GQFF_X1   MB, MD              MA, MC          SB, SD              SA, SC
+========  ==================  ==============  ==================  ==============
+
+Every flip-flop run starts from the operating point of a held state, and
+not from a clock pulse that stores it. A held output has two solutions, so
+the operating point starts from a ``.nodeset`` of every storage node. The
+slave nodes are set to the stored Q, and the master nodes to D while CLK
+is low and to the stored Q while CLK is high. Q is checked within 2 % of
+VDD of the held level just before the first edge.
+
+The clock-to-Q table of each flip-flop is one process. Each point starts
+with Q = 0 held, D high and CLK low, and steps through the sequence below.
 
 =====  ===============  ============  =========================
 edge   input            ramp          Q at the end of the wait
 =====  ===============  ============  =========================
-1      CLK rises        0.0966 ns     not judged
-2      CLK falls        0.0966 ns     0
-3      D rises          0.0966 ns     0
-4      CLK rises        table         1, measured
-5      CLK falls        0.0966 ns     1
-6      D falls          0.0966 ns     1
-7      CLK rises        table         0, measured
+1      CLK rises        table         1, measured
+2      CLK falls        0.0966 ns     1
+3      D falls          0.0966 ns     1
+4      CLK rises        table         0, measured
 =====  ===============  ============  =========================
 
 A second process per sequential cell and corner takes the leakage of every
-held state by operating point. A held output has two solutions, so each
-operating point starts from a ``.nodeset`` of the output (MULLERC2_X1) or of
-the storage nodes that the catalog names (M, MN, S and SN of DFF_X1), and
-the output is checked afterwards. A netlist without those nets is refused
-before any run. For DFF_X1 the same process then steps the 7 input
+held state by operating point, from a ``.nodeset`` of the output
+(MULLERC2_X1) or of the storage nodes, and the output is checked
+afterwards. For a flip-flop the same process then steps the 7 input
 transitions, at 1 fF on Q, through every edge of D and CLK that leaves Q
-where it is.
+where it is. Each transition starts with Q = 0 held and D and CLK low.
 
 =====  ===============  =========================  ==================
 edge   input            state                      Q
 =====  ===============  =========================  ==================
-1, 2   CLK pulse        stores 0, not measured     0
-3      CLK rises        D and Q low                0
-4      D rises          CLK high                   0
-5      D falls          CLK high                   0
-6      CLK falls        D and Q low                0
-7      D rises          CLK low                    0
-8      CLK rises        not measured               1
-9      CLK falls        D and Q high               1
-10     CLK rises        D and Q high               1
-11     CLK falls        not measured               1
-12     D falls          CLK low                    1
+1      CLK rises        D and Q low                0
+2      D rises          CLK high                   0
+3      D falls          CLK high                   0
+4      CLK falls        D and Q low                0
+5      D rises          CLK low                    0
+6      CLK rises        not measured               1
+7      CLK falls        D and Q high               1
+8      CLK rises        D and Q high               1
+9      CLK falls        not measured               1
+10     D falls          CLK low                    1
 =====  ===============  =========================  ==================
 
 Setup, hold and pulse width take one process per table, six in all. Each
@@ -119,8 +132,8 @@ negative, where a slow input edge meets a light load.
    * - figure
      - definition
    * - cell_rise, cell_fall
-     - 50 % of the input edge to 50 % of the output edge, for DFF_X1 from
-       the rising CLK edge (``rising_edge``)
+     - 50 % of the input edge to 50 % of the output edge, for a flip-flop
+       from the rising CLK edge (``rising_edge``)
    * - rise_transition, fall_transition
      - 20 to 80 % time of the output edge
    * - rise_power, fall_power of an arc
@@ -129,7 +142,8 @@ negative, where a slow input edge meets a light load.
        the edge that charges it (pJ)
    * - rise_power, fall_power of an input pin
      - the same for an edge that leaves the output where it is, per input
-       transition at 1 fF, with the state as its ``when`` (DFF_X1 only)
+       transition at 1 fF, with the state as its ``when`` (flip-flops
+       only)
    * - leakage_power
      - power of every source in a static state, the input drivers
        included, because gate leakage is drawn from the driving cell's supply
@@ -139,7 +153,8 @@ negative, where a slow input edge meets a light load.
    * - rise_capacitance, fall_capacitance
      - charge drawn from the input driver over VDD, with the input ramped at
        0.0966 ns and the output loaded with 1 fF (pF); for MULLERC2_X1 on the
-       edges that move Y, for DFF_X1 on the edges with the other input low
+       edges that move Y, for a flip-flop on the edges with the other input
+       low
    * - capacitance
      - mean of the rise and fall values
    * - setup_rising
@@ -162,15 +177,17 @@ rise and fall energy of an arc is the energy of one full cycle.
 MULLERC2_X1 holds its state in a ``statetable`` with the internal node IQ,
 and Y is its ``state_function``. Its arcs A to Y and B to Y are
 ``positive_unate``, each with the side state that lets it switch, the other
-input already at the new level and the output at the old one. DFF_X1 has an
-``ff`` group with ``next_state : "D"`` and ``clocked_on : "CLK"``. Its
-constraint tables take the transitions 0.0186, 0.3294 and 2.5074 ns of D
-(index_1) and CLK (index_2), and its width tables those of CLK.
+input already at the new level and the output at the old one. DFF_X1 and
+GQFF_X1 each have an ``ff`` group with ``next_state : "D"`` and
+``clocked_on : "CLK"``. Their constraint tables take the transitions
+0.0186, 0.3294 and 2.5074 ns of D (index_1) and CLK (index_2), and their
+width tables those of CLK.
 
 The Verilog models take their function from the catalog and hold a state in
 a reg where the cell has one. Their specify delays come from the typical
 Liberty at input transition 0.3294 ns and load 0.0648 pF, and the
-``$setuphold`` and ``$width`` limits of DFF_X1 at transitions of 0.3294 ns.
+``$setuphold`` and ``$width`` limits of the flip-flops at transitions of
+0.3294 ns.
 
 TAP and FILL have no device and no logic. Their Liberty entries hold their
 area and their measured leakage of 0, and they are marked ``dont_use`` and
@@ -182,16 +199,27 @@ corner.
 3 Constraint searches
 =====================
 
-Every constraint run stores the old Q with a clock pulse, sets D, and
-applies the constrained edges with 1 fF on Q. A run passes when Q ends
-within 2 % of VDD of its new rail 2.04 ns after the last edge, and its
-clock-to-Q is at most 1.10 times the settled value. The settled value is
-measured in the same process for each CLK transition, with the D edge ending
-2 ns before the CLK ramp starts (setup), with no D edge after the clock
-(hold), or with a pulse as long as the CLK ramp plus 2.04 ns (widths). Each
-width pulse has both of its ramps in full, so a width is never less than the
-CLK ramp (the transition divided by 0.6), and a pass at that floor ends its
-search.
+Every constraint run starts from a held state with the old Q, as in
+section 1.2, and applies the constrained edges with 1 fF on Q. The held
+state of each run is given below.
+
+==============  ======  =========  ==============================================
+run             CLK     D          constrained edges
+==============  ======  =========  ==============================================
+setup           low     old level  D to the new level, then CLK rises
+hold            low     new level  CLK rises, then D back to the old level
+high pulse      low     new level  CLK rises and falls, Q moves on the rise
+low pulse       high    new level  CLK falls and rises, Q moves on the rise
+==============  ======  =========  ==============================================
+
+A run passes when Q ends within 2 % of VDD of its new rail 2.04 ns after
+the last edge, and its clock-to-Q is at most 1.10 times the settled value.
+The settled value is measured in the same process for each CLK transition,
+with the D edge ending 2 ns before the CLK ramp starts (setup), with no D
+edge after the clock (hold), or with a pulse as long as the CLK ramp plus
+2.04 ns (widths). Each width pulse has both of its ramps in full, so a
+width is never less than the CLK ramp (the transition divided by 0.6), and
+a pass at that floor ends its search.
 
 Each point is searched in at most six runs, fewer once the bracket is 1 ps
 wide or less, and its table value is the least passing value tried. The

@@ -136,7 +136,7 @@ def test_clock_to_q_against_a_plain_transient(tmp_path):
     slew, load = 0.3294, 0.0648
     grid = benches.Grid(slews=(slew,), loads=(load,))
     netlist = schematic("DFF_X1")
-    deck = sequence.deck(netlist, sequential.flop_table_sequence(FLOP), TYPICAL, grid, "CLK to Q")
+    deck = sequential.flop_table_deck(netlist, FLOP_CELL, TYPICAL, grid)
     output = spice.run(deck, tmp_path / "engine", "DFF_X1")
     tables = sequential.flop_table_results(output, FLOP, TYPICAL, grid, "DFF_X1").tables
 
@@ -274,6 +274,24 @@ def test_output_not_at_its_rail_fails():
         sequential.flop_table_results(line + "\n", FLOP, TYPICAL, grid, "DFF_X1")
 
 
+def test_output_not_held_before_the_first_edge_fails():
+    grid = benches.Grid(slews=(0.0966,), loads=(0.001,))
+    sequence_ = sequential.flop_table_sequence(FLOP)
+    values = {name: "1e-10" for name in sequence.record_names(sequence_)}
+    values.update({f"out_{k}": f"{edge.expect * 1.2}" for k, edge in enumerate(sequence_.edges)
+                   if edge.expect is not None})
+    values["out_start"] = "0.6"
+    line = "@point 0 0 " + " ".join(f"{name}={value}" for name, value in values.items())
+    with pytest.raises(spice.SimulationError, match="before the first edge, not held"):
+        sequential.flop_table_results(line + "\n", FLOP, TYPICAL, grid, "DFF_X1")
+
+
+def test_held_sequence_without_nodes_refused():
+    grid = benches.Grid(slews=(0.0966,), loads=(0.001,))
+    with pytest.raises(ValueError, match="needs its storage nodes"):
+        sequence.deck(schematic("DFF_X1"), sequential.flop_table_sequence(FLOP), TYPICAL, grid, "CLK to Q")
+
+
 def test_held_state_not_held_fails():
     lines = [f"@leak {k} vdd=-1e-10 d=0 clk=0 held={state['Q'] * 1.2}"
              for k, state in enumerate(logic.held_states(FLOP_CELL))]
@@ -288,6 +306,36 @@ def test_missing_leakage_state_fails():
     with pytest.raises(spice.SimulationError, match="leakage states"):
         sequential.static_results("\n".join(lines[:-1]) + "\n", MULLER, TYPICAL, benches.KIT_GRID,
                                   "MULLERC2_X1")
+
+
+# Held state each constraint run starts from: CLK, D, master and Q
+STARTS = {
+    "setup_rise": (0, 0, 0, 0),
+    "setup_fall": (0, 1, 1, 1),
+    "hold_rise":  (0, 0, 0, 1),
+    "hold_fall":  (0, 1, 1, 0),
+    "width_high": (0, 1, 1, 0),
+    "width_low":  (1, 1, 0, 0),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(STARTS))
+@pytest.mark.parametrize("value", [None, 0.1])
+def test_constraint_run_starts_held(kind, value):
+    plan = constraints.plan(kind, value, 0.3294, 0.3294, benches.KIT_GRID, 1)
+    assert (plan.clock_start, plan.data[0], plan.master, plan.old) == STARTS[kind]
+    begin, _ = plan.clock[plan.test]
+    rises = plan.clock_start if plan.test % 2 else 1 - plan.clock_start
+    assert rises == 1 and benches.START_NS <= begin < plan.stop
+
+
+@pytest.mark.parametrize("kind", ["setup_fall", "hold_rise", "width_low"])
+def test_reference_run_from_the_held_state(tmp_path, kind):
+    deck = constraints.deck(schematic("DFF_X1"), FLOP, TYPICAL, kind)
+    plan = constraints.plan(kind, None, 0.3294, 0.3294, benches.KIT_GRID, 1)
+    with spice.Session(deck, tmp_path / "run", "DFF_X1 at typ") as session:
+        found = constraints.run(session, FLOP, TYPICAL, plan, None, None)
+    assert found.correct and 0.1 < found.delay < 1.0
 
 
 def constraint_run(tmp_path, monkeypatch, run, settled=SETTLED_NS):

@@ -125,8 +125,7 @@ def sequential_jobs(cell: catalog.Cell, form: str, netlist: benches.Netlist, cor
         flop = logic.flop(cell)
         planned.append(Job(
             cell, corner, f"table {flop.clock}_{flop.output}", folder / f"{flop.clock}_{flop.output}",
-            sequence.deck(netlist, sequential.flop_table_sequence(flop), corner, grid,
-                          f"{flop.clock} to {flop.output}"),
+            sequential.flop_table_deck(netlist, cell, corner, grid),
             lambda output, label, corner=corner:
                 sequential.flop_table_results(output, flop, corner, grid, label),
             lambda entry, result: entry.arcs.append(result), first=True))

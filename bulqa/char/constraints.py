@@ -50,19 +50,22 @@ class ConstraintTable:
     tries:  dict[tuple[int, ...], list[search.Try]] = field(default_factory=dict)
 
 
-# The third clock edge moves Q in every plan.
-TEST_EDGE = 2
-
-
 @dataclass(frozen=True)
 class Plan:
-    """One run: clock edges, data edges, and the end of the last wait."""
-    clock:  tuple[tuple[float, float], ...]   # start and ramp (ns) of four edges, rising first
-    data:   tuple[int, int, int]              # D level at start, after its first and second edge
-    edges:  tuple[tuple[float, float], ...]   # start and ramp (ns) of D's two edges
-    stop:   float
-    old:    int
-    new:    int
+    """One run from a held state: clock edges, data edges, and the end of the last wait."""
+    clock_start: int                               # CLK level at the start
+    clock:       tuple[tuple[float, float], ...]   # start and ramp (ns) of two CLK edges
+    test:        int                               # the rising CLK edge that moves Q
+    data:        tuple[int, int, int]              # D level at start, after its first and second edge
+    edges:       tuple[tuple[float, float], ...]   # start and ramp (ns) of D's two edges
+    stop:        float
+    old:         int
+    new:         int
+
+    @property
+    def master(self) -> int:
+        """Level the master holds at the start, D while CLK is low, else the old Q."""
+        return self.data[0] if self.clock_start == 0 else self.old
 
 
 # ------------------------------------------------------------------------------
@@ -73,14 +76,15 @@ def plan(kind: str, value: float | None, data_slew: float, clock_slew: float, gr
          new: int | None = None) -> Plan:
     """The run of one try; value None gives the reference, with D far from the edge.
 
-    Setup and hold take the new Q from their D edge, widths from new.
+    Every run starts from the operating point of a held state with the old Q,
+    so no clock pulse is needed to store it. Setup and hold take the new Q
+    from their D edge, widths from new.
     """
     form, edge = KINDS[kind]
-    fixed = FIXED_SLEW / RAMP_SHARE
+    late = (1e3, FIXED_SLEW / RAMP_SHARE)
     data_ramp, clock_ramp = data_slew / RAMP_SHARE, clock_slew / RAMP_SHARE
     settle, quiet = grid.settle(LOAD), grid.settle_ns
-    start = benches.START_NS
-    late = 1e3
+    ready = benches.START_NS
 
     if form == "setup":
         new = edge
@@ -88,62 +92,50 @@ def plan(kind: str, value: float | None, data_slew: float, clock_slew: float, gr
         new = 1 - edge
     old = 1 - new
 
-    # Store the old value with a pulse, or for a low pulse with a rising edge
-    # that leaves the clock high.
-    first = (start, fixed)
-    if form == "low":
-        ready = start + fixed + settle
-    else:
-        second = (start + fixed + settle, fixed)
-        ready = second[0] + fixed + quiet
-
+    # Setup from D at the old level, hold with D already at the new one
     if form == "setup":
         margin = data_ramp / 2 + quiet + clock_ramp / 2 if value is None else value
         centre = ready + max(margin + data_ramp / 2, clock_ramp / 2)
         stop = max(centre + clock_ramp / 2, centre - margin + data_ramp / 2) + settle
-        edges = ((centre - margin - data_ramp / 2, data_ramp), (late, fixed))
-        clock = (first, second, (centre - clock_ramp / 2, clock_ramp), (late, fixed))
-        return Plan(clock, (old, new, new), edges, stop, old, new)
+        edges = ((centre - margin - data_ramp / 2, data_ramp), late)
+        clock = ((centre - clock_ramp / 2, clock_ramp), late)
+        return Plan(0, clock, 0, (old, new, new), edges, stop, old, new)
 
-    # Hold and widths set D to the new value first, with the clock low or high.
-    settled_data = (ready, fixed)
-    ready += fixed + quiet
     if form == "hold":
         if value is None:
             centre = ready + clock_ramp / 2
             stop = centre + clock_ramp / 2 + settle
-            edges = (settled_data, (late, fixed))
+            edges = (late, late)
         else:
             centre = ready + max(clock_ramp / 2, data_ramp / 2 - value)
             stop = max(centre + clock_ramp / 2, centre + value + data_ramp / 2) + settle
-            edges = (settled_data, (centre + value - data_ramp / 2, data_ramp))
-        clock = (first, second, (centre - clock_ramp / 2, clock_ramp), (late, fixed))
-        return Plan(clock, (old, new, old), edges, stop, old, new)
+            edges = ((centre + value - data_ramp / 2, data_ramp), late)
+        clock = ((centre - clock_ramp / 2, clock_ramp), late)
+        return Plan(0, clock, 0, (new, old, old), edges, stop, old, new)
 
+    # A high pulse from CLK low, a low pulse from CLK high, D at the new level
     width = clock_ramp + settle if value is None else value
     centre = ready + clock_ramp / 2
     stop = centre + width + clock_ramp / 2 + settle
     pulse = ((centre - clock_ramp / 2, clock_ramp), (centre + width - clock_ramp / 2, clock_ramp))
-    edges = (settled_data, (late, fixed))
     if form == "high":
-        return Plan((first, second) + pulse, (old, new, new), edges, stop, old, new)
-    return Plan((first,) + pulse + ((late, fixed),), (old, new, new), edges, stop, old, new)
+        return Plan(0, pulse, 0, (new, new, new), (late, late), stop, old, new)
+    return Plan(1, pulse, 1, (new, new, new), (late, late), stop, old, new)
 
 
 def deck(netlist: Netlist, flop: logic.Flop, corner: Corner, title: str) -> str:
     clock, data = flop.clock.lower(), flop.data.lower()
     lines = spice.header(corner, f"{netlist.cell} {title} at {corner.name}")
-    lines += [".param " + " ".join(f"c{k}={k + 1}n r{k}=0.1n" for k in range(4))
-              + " " + " ".join(f"t{k}={k + 5}n s{k}=0.1n" for k in range(2)) + " d0=0 d1=0 d2=0"]
+    guesses = " ".join(f"ns_{node.lower()}=0" for node in flop.nodes)
+    lines += [".param k0=0 " + " ".join(f"c{k}={k + 1}n r{k}=0.1n" for k in range(2))
+              + " " + " ".join(f"t{k}={k + 5}n s{k}=0.1n" for k in range(2)) + f" d0=0 d1=0 d2=0 {guesses}"]
     lines += benches._instance(netlist)
-    clock_points = ["0 0"]
-    for k in range(4):
-        before, after = ("0", "{vdd}") if k % 2 == 0 else ("{vdd}", "0")
-        clock_points += [f"{{c{k}}} {before}", f"{{c{k}+r{k}}} {after}"]
-    lines += [f"v{clock} {clock} 0 pwl({' '.join(clock_points)})"]
+    lines += [f"v{clock} {clock} 0 pwl(0 {{k0*vdd}} {{c0}} {{k0*vdd}} {{c0+r0}} {{(1-k0)*vdd}} "
+              f"{{c1}} {{(1-k0)*vdd}} {{c1+r1}} {{k0*vdd}})"]
     lines += [f"v{data} {data} 0 pwl(0 {{d0*vdd}} {{t0}} {{d0*vdd}} {{t0+s0}} {{d1*vdd}} "
               f"{{t1}} {{d1*vdd}} {{t1+s1}} {{d2*vdd}})"]
     lines += [f"cload {flop.output.lower()} 0 {LOAD}p"]
+    lines += [".nodeset " + " ".join(f"v(xdut.{node.lower()})={{ns_{node.lower()}}}" for node in flop.nodes)]
     return "\n".join(lines) + "\n"
 
 
@@ -152,16 +144,18 @@ def run(session: spice.Session, flop: logic.Flop, corner: Corner, plan_: Plan,
     """One transient of a plan, judged by the pass rule against the settled delay."""
     vdd = corner.vdd
     clock, out = flop.clock.lower(), flop.output.lower()
-    values = {}
+    values = {"k0": str(plan_.clock_start)}
     for k, (begin, ramp) in enumerate(plan_.clock):
         values[f"c{k}"], values[f"r{k}"] = f"{begin:.6g}n", f"{ramp:.6g}n"
     for k, (begin, ramp) in enumerate(plan_.edges):
         values[f"t{k}"], values[f"s{k}"] = f"{begin:.6g}n", f"{ramp:.6g}n"
     values.update({f"d{k}": str(level) for k, level in enumerate(plan_.data)})
-    ramps = [ramp for _, ramp in plan_.clock[:TEST_EDGE + 1]] + [ramp for _, ramp in plan_.edges]
+    levels = flop.levels(plan_.master, plan_.old)
+    values.update({f"ns_{node.lower()}": f"{level * vdd:g}" for node, level in levels.items()})
+    ramps = [ramp for _, ramp in plan_.clock[:plan_.test + 1]] + [ramp for _, ramp in plan_.edges]
     step = min(benches.MAX_STEP_PS, min(ramps) * 1000 / 5)
 
-    begin = plan_.clock[TEST_EDGE][0]
+    begin = plan_.clock[plan_.test][0]
     into = "rise" if plan_.new else "fall"
     half = DELAY_THRESHOLD * vdd
     output = session.send(benches._alter(values) + [

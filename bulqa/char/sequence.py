@@ -27,11 +27,15 @@ class Sequence:
     """Input edges, one after the other, each followed by a wait.
 
     The wait after an edge that may move the output is the grid's settle time
-    of the load; after any other edge it is the grid's settle_ns.
+    of the load; after any other edge it is the grid's settle_ns. A sequence
+    with a held output starts from the operating point of that state, reached
+    from a .nodeset of the storage nodes, and the output is checked just
+    before the first edge.
     """
     output: str
     start:  tuple[tuple[str, int], ...]
     edges:  tuple[Edge, ...]
+    held:   int | None = None   # output level at the start
 
     @property
     def measured(self) -> list[tuple[int, Edge]]:
@@ -52,7 +56,7 @@ def times(sequence: Sequence, grid: Grid, slew: float, load: float) -> list[floa
 
 
 def record_names(sequence: Sequence) -> tuple[str, ...]:
-    names = []
+    names = [] if sequence.held is None else ["out_start"]
     for _, edge in sequence.measured:
         if edge.moves:
             names += [f"{edge.name}_delay", f"{edge.name}_slew"]
@@ -134,6 +138,8 @@ def steps(sequence: Sequence, corner: Corner, grid: Grid) -> list[str]:
                     f"meas tran {edge.name}_leak find i(vvdd) at={end - 0.001}n",
                     f"meas tran {edge.name}_input integ i(v{pin}) from={begin}n to={end}n",
                 ]
+            if sequence.held is not None:
+                lines.append(f"meas tran out_start find v({out}) at={starts[0] - 0.001}n")
             for k, edge in enumerate(sequence.edges):
                 if edge.expect is not None:
                     lines.append(f"meas tran out_{k} find v({out}) at={starts[k + 1] - 0.001}n")
@@ -142,9 +148,20 @@ def steps(sequence: Sequence, corner: Corner, grid: Grid) -> list[str]:
     return lines
 
 
-def deck(netlist: Netlist, sequence: Sequence, corner: Corner, grid: Grid, title: str) -> str:
-    lines = head(netlist, sequence, corner, title)
-    lines += [".control", "set noaskquit"] + steps(sequence, corner, grid) + ["quit", ".endc", ".end"]
+def guess_lines(guesses: dict[str, float]) -> list[str]:
+    """Control lines that set the .nodeset of each node (V)."""
+    return [f"alterparam ns_{node.replace('.', '_')}={level:g}" for node, level in guesses.items()]
+
+
+def deck(netlist: Netlist, sequence: Sequence, corner: Corner, grid: Grid, title: str,
+         guesses: dict[str, float] | None = None) -> str:
+    """Deck of every grid point; guesses lead a sequence with a held output into its state."""
+    if sequence.held is not None and not guesses:
+        raise ValueError(f"{netlist.cell}: a sequence from a held state needs its storage nodes")
+    guesses = guesses or {}
+    lines = head(netlist, sequence, corner, title, tuple(guesses))
+    lines += [".control", "set noaskquit"] + guess_lines(guesses) + steps(sequence, corner, grid)
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -172,6 +189,10 @@ def results(output: str, sequence: Sequence, corner: Corner, grid: Grid,
     for (i, j), values in sorted(points.items()):
         slew, load = grid.slews[i], grid.loads[j]
         starts = times(sequence, grid, slew, load)
+        if sequence.held is not None and abs(values["out_start"] - sequence.held * vdd) > SETTLED * vdd:
+            raise spice.SimulationError(
+                f"{label}: output at {values['out_start']:.3f} V before the first edge, not held at "
+                f"{sequence.held * vdd:g} V (point {i} {j})")
         for k, edge in enumerate(sequence.edges):
             if edge.expect is not None and abs(values[f"out_{k}"] - edge.expect * vdd) > SETTLED * vdd:
                 raise spice.SimulationError(

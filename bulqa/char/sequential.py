@@ -89,18 +89,22 @@ def statetable_results(output: str, pin: str, sequence_: Sequence, corner: Corne
 # ------------------------------------------------------------------------------
 
 def flop_table_sequence(flop: logic.Flop) -> Sequence:
-    """A clock pulse that stores 0, then Q rising and Q falling on the clock's rising edge."""
+    """From 0 held with D high, Q rising and Q falling on the clock's rising edge."""
     clock, data = flop.clock, flop.data
     edges = (
-        Edge(clock, 1, moves=True),
-        Edge(clock, 0, expect=0),
-        Edge(data, 1, expect=0),
         Edge(clock, 1, table=True, name="rise", moves=True, expect=1),
         Edge(clock, 0, expect=1),
         Edge(data, 0, expect=1),
         Edge(clock, 1, table=True, name="fall", moves=True, expect=0),
     )
-    return Sequence(flop.output, ((data, 0), (clock, 0)), edges)
+    return Sequence(flop.output, ((data, 1), (clock, 0)), edges, held=0)
+
+
+def flop_table_deck(netlist: Netlist, cell: catalog.Cell, corner: Corner, grid: Grid) -> str:
+    flop = logic.flop(cell)
+    sequence_ = flop_table_sequence(flop)
+    return sequence.deck(netlist, sequence_, corner, grid, f"{flop.clock} to {flop.output}",
+                         start_guesses(cell, sequence_, corner.vdd))
 
 
 def flop_table_results(output: str, flop: logic.Flop, corner: Corner, grid: Grid, label: str) -> ArcTables:
@@ -124,11 +128,9 @@ PASSIVE = (
 
 
 def flop_pin_sequence(flop: logic.Flop) -> Sequence:
-    """Every edge of D and CLK that leaves Q where it is, in both clock phases and states."""
+    """From 0 held, every edge of D and CLK that leaves Q where it is, in both phases and states."""
     clock, data = flop.clock, flop.data
     edges = (
-        Edge(clock, 1, moves=True),
-        Edge(clock, 0, expect=0),
         Edge(clock, 1, table=True, name="clock_rise_low", expect=0),
         Edge(data, 1, table=True, name="d_rise_clock_high", expect=0),
         Edge(data, 0, table=True, name="d_fall_clock_high", expect=0),
@@ -140,7 +142,7 @@ def flop_pin_sequence(flop: logic.Flop) -> Sequence:
         Edge(clock, 0, expect=1),
         Edge(data, 0, table=True, name="d_fall_clock_low", expect=1),
     )
-    return Sequence(flop.output, ((data, 0), (clock, 0)), edges)
+    return Sequence(flop.output, ((data, 0), (clock, 0)), edges, held=0)
 
 
 def _pin_grid(grid: Grid) -> Grid:
@@ -162,6 +164,10 @@ def _guesses(cell: catalog.Cell, state: dict[str, int], vdd: float) -> dict[str,
     stored = state[flop.output]
     master = state[flop.data] if state[flop.clock] == 0 else stored
     return {f"xdut.{node}": level * vdd for node, level in flop.levels(master, stored).items()}
+
+
+def start_guesses(cell: catalog.Cell, sequence_: Sequence, vdd: float) -> dict[str, float]:
+    return _guesses(cell, {**dict(sequence_.start), sequence_.output: sequence_.held}, vdd)
 
 
 def static_sequence(cell: catalog.Cell) -> Sequence:
@@ -198,9 +204,7 @@ def static_deck(netlist: Netlist, cell: catalog.Cell, corner: Corner, grid: Grid
                   + " held=$&held\""]
 
     if sequence_.edges:
-        values = {f"ns_{node.replace('.', '_')}": f"{level:g}"
-                  for node, level in _guesses(cell, {**dict(sequence_.start), output: 0}, vdd).items()}
-        lines += [f"alterparam {name}={value}" for name, value in values.items()]
+        lines += sequence.guess_lines(start_guesses(cell, sequence_, vdd))
         lines += sequence.steps(sequence_, corner, _pin_grid(grid))
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
