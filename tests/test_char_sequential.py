@@ -59,7 +59,52 @@ def test_held_states_of_the_c_element_and_the_flop():
 
 def test_unknown_sequential_cell_refused():
     with pytest.raises(logic.LogicError, match="no flip-flop description"):
-        logic.kind(catalog.get("GQFF_X1"))
+        logic.kind(catalog.get("QUATROFF_X1"))
+
+
+# GQFF_X1 nodes MA MB MC MD SA SB SC SD in each held state D, CLK, Q. The
+# master follows D while CLK is low and holds Q while it is high.
+GQFF_HELD = {
+    (0, 0, 0): "1010 1010",
+    (1, 0, 0): "0101 1010",
+    (0, 1, 0): "1010 1010",
+    (1, 1, 0): "1010 1010",
+    (0, 0, 1): "1010 0101",
+    (1, 0, 1): "0101 0101",
+    (0, 1, 1): "0101 0101",
+    (1, 1, 1): "0101 0101",
+}
+
+
+def test_gqff_guesses_every_node_in_both_stored_values():
+    cell = catalog.get("GQFF_X1")
+    vdd = TYPICAL.vdd
+    assert sorted(sequential._guess_nodes(cell)) == sorted(f"xdut.{node}" for node in catalog.QUATRO_NODES)
+    states = logic.held_states(cell)
+    assert sorted((state["D"], state["CLK"], state["Q"]) for state in states) == sorted(GQFF_HELD)
+    for state in states:
+        levels = GQFF_HELD[(state["D"], state["CLK"], state["Q"])].replace(" ", "")
+        expected = {f"xdut.{node}": int(level) * vdd for node, level in zip(catalog.QUATRO_NODES, levels)}
+        assert sequential._guesses(cell, state, vdd) == expected, logic.when(state)
+
+
+def test_gqff_static_deck_sets_every_node():
+    deck = sequential.static_deck(schematic("GQFF_X1"), catalog.get("GQFF_X1"), TYPICAL, benches.KIT_GRID)
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert sorted(nodeset.split()[1:]) == sorted(
+        f"v(xdut.{node.lower()})={{ns_xdut_{node}}}" for node in catalog.QUATRO_NODES)
+    assert deck.splitlines().count("op") == len(GQFF_HELD)
+
+
+@pytest.mark.parametrize("master, slave, message", [
+    ((("MB", "MX"), ("MA", "MC")), (("SB", "SD"), ("SA", "SC")), "storage nodes MX are not in the catalog"),
+    ((("MB", "MD"), ()), (("SB", "SD"), ("SA", "SC")), "nodes of both polarities"),
+    ((("MB", "MD"), ("MA", "MC")), (("SB", "MD"), ("SA", "SC")), "listed twice"),
+])
+def test_flop_with_bad_nodes_refused(monkeypatch, master, slave, message):
+    monkeypatch.setitem(logic.FLOPS, "GQFF_X1", logic.Flop("D", "CLK", "Q", master, slave))
+    with pytest.raises(logic.LogicError, match=message):
+        logic.flop(catalog.get("GQFF_X1"))
 
 
 # ------------------------------------------------------------------------------
@@ -91,7 +136,7 @@ def test_clock_to_q_against_a_plain_transient(tmp_path):
     slew, load = 0.3294, 0.0648
     grid = benches.Grid(slews=(slew,), loads=(load,))
     netlist = schematic("DFF_X1")
-    deck = sequence.deck(netlist, sequential.flop_table_sequence(FLOP), TYPICAL, grid, "CLK to Q")
+    deck = sequential.flop_table_deck(netlist, FLOP_CELL, TYPICAL, grid)
     output = spice.run(deck, tmp_path / "engine", "DFF_X1")
     tables = sequential.flop_table_results(output, FLOP, TYPICAL, grid, "DFF_X1").tables
 
@@ -229,6 +274,24 @@ def test_output_not_at_its_rail_fails():
         sequential.flop_table_results(line + "\n", FLOP, TYPICAL, grid, "DFF_X1")
 
 
+def test_output_not_held_before_the_first_edge_fails():
+    grid = benches.Grid(slews=(0.0966,), loads=(0.001,))
+    sequence_ = sequential.flop_table_sequence(FLOP)
+    values = {name: "1e-10" for name in sequence.record_names(sequence_)}
+    values.update({f"out_{k}": f"{edge.expect * 1.2}" for k, edge in enumerate(sequence_.edges)
+                   if edge.expect is not None})
+    values["out_start"] = "0.6"
+    line = "@point 0 0 " + " ".join(f"{name}={value}" for name, value in values.items())
+    with pytest.raises(spice.SimulationError, match="before the first edge, not held"):
+        sequential.flop_table_results(line + "\n", FLOP, TYPICAL, grid, "DFF_X1")
+
+
+def test_held_sequence_without_nodes_refused():
+    grid = benches.Grid(slews=(0.0966,), loads=(0.001,))
+    with pytest.raises(ValueError, match="needs its storage nodes"):
+        sequence.deck(schematic("DFF_X1"), sequential.flop_table_sequence(FLOP), TYPICAL, grid, "CLK to Q")
+
+
 def test_held_state_not_held_fails():
     lines = [f"@leak {k} vdd=-1e-10 d=0 clk=0 held={state['Q'] * 1.2}"
              for k, state in enumerate(logic.held_states(FLOP_CELL))]
@@ -243,6 +306,36 @@ def test_missing_leakage_state_fails():
     with pytest.raises(spice.SimulationError, match="leakage states"):
         sequential.static_results("\n".join(lines[:-1]) + "\n", MULLER, TYPICAL, benches.KIT_GRID,
                                   "MULLERC2_X1")
+
+
+# Held state each constraint run starts from: CLK, D, master and Q
+STARTS = {
+    "setup_rise": (0, 0, 0, 0),
+    "setup_fall": (0, 1, 1, 1),
+    "hold_rise":  (0, 0, 0, 1),
+    "hold_fall":  (0, 1, 1, 0),
+    "width_high": (0, 1, 1, 0),
+    "width_low":  (1, 1, 0, 0),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(STARTS))
+@pytest.mark.parametrize("value", [None, 0.1])
+def test_constraint_run_starts_held(kind, value):
+    plan = constraints.plan(kind, value, 0.3294, 0.3294, benches.KIT_GRID, 1)
+    assert (plan.clock_start, plan.data[0], plan.master, plan.old) == STARTS[kind]
+    begin, _ = plan.clock[plan.test]
+    rises = plan.clock_start if plan.test % 2 else 1 - plan.clock_start
+    assert rises == 1 and benches.START_NS <= begin < plan.stop
+
+
+@pytest.mark.parametrize("kind", ["setup_fall", "hold_rise", "width_low"])
+def test_reference_run_from_the_held_state(tmp_path, kind):
+    deck = constraints.deck(schematic("DFF_X1"), FLOP, TYPICAL, kind)
+    plan = constraints.plan(kind, None, 0.3294, 0.3294, benches.KIT_GRID, 1)
+    with spice.Session(deck, tmp_path / "run", "DFF_X1 at typ") as session:
+        found = constraints.run(session, FLOP, TYPICAL, plan, None, None)
+    assert found.correct and 0.1 < found.delay < 1.0
 
 
 def constraint_run(tmp_path, monkeypatch, run, settled=SETTLED_NS):
