@@ -90,10 +90,10 @@ XNSC2 NSC SD VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XNSD1 SD SA NSD VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XNSD2 NSD SC VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 * C-element on SB and SD, and the output inverter
-XPCE1 CE SB PCE VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-XPCE2 PCE SD VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
-XNCE1 CE SB NCE VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XNCE2 NCE SD VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XPCE1 CE SB PCE VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+XPCE2 PCE SD VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 m=1
+XNCE1 CE SB NCE VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
+XNCE2 NCE SD VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1
 XNQ Q CE VSS VSS sg13_lv_nmos w=1.32u l=0.13u ng=1 m=1
 XPQ Q CE VDD VDD sg13_lv_pmos w=1.32u l=0.13u ng=1 m=1
 .ends GQFF_X1

@@ -70,7 +70,7 @@ def test_verilog_ties():
 
 def test_verilog_refuses_flip_flop():
     try:
-        verilog.module(catalog.get("GQFF_X1"))
+        verilog.module(catalog.get("DICEFF_X1"))
     except ValueError as error:
         assert "Liberty" in str(error)
     else:

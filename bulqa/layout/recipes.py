@@ -65,6 +65,7 @@ DFF_X1 = Recipe(
 LATCH = 0.30
 WRITE_N, WRITE_P = 0.30, 0.45
 PASS = 0.30
+CELEMENT_N, CELEMENT_P = 0.80, 1.20
 SLAVE_FROM = {"A": "B", "B": "A", "C": "D", "D": "C"}     # slave node from master node
 MASTER_INPUT = {"A": "D", "B": "DN", "C": "D", "D": "DN"}
 
@@ -79,7 +80,7 @@ def _group(tag: str) -> tuple[list, list]:
         return [both("DN"), SUPPLY], [Gate("D", WRITE_N, WRITE_P)]
     if tag == "CE":
         return ([both("CE"), ("NCE", "PCE"), SUPPLY, both("Q")],
-                [Gate("SB", WRITE_N, WRITE_P), Gate("SD", WRITE_N, WRITE_P), Gate("CE", OUT, OUT)])
+                [Gate("SB", CELEMENT_N, CELEMENT_P), Gate("SD", CELEMENT_N, CELEMENT_P), Gate("CE", OUT, OUT)])
     kind, node = tag[0], tag[1:]
     if kind == "K":
         return ([both(f"CLKN_{node}"), SUPPLY, both(f"CLKP_{node}")],
@@ -134,11 +135,12 @@ GQFF_LABELS = tuple(f"{latch}{node}" for latch in "MS" for node in "ABCD") \
 # so every edge of its ring is short: A to B and D to C along a band, A to D
 # and B to C on jumpers. Same-state pairs lie diagonally, with a tap stripe
 # between their columns. The slave writers stay in the master groups, and
-# each clock pair stands beside the nodes it serves where it can.
+# each clock pair stands beside the nodes it serves where it can. The
+# output stage ends the upper band, where its wider C-element routes.
 GQFF_LOWER = ("DN", "MA", "J:MA+MD+D+DN", "|", "MB", "J:MB+MC", "KB", "SB", "J:SB+SC+CLK", "|",
               "KA", "SA", "J:SA+SD")
-GQFF_UPPER = ("MD", "J:MA+MD+D+DN", "|", "MC", "J:MB+MC", "KC", "SC", "J:SB+SC+CLK", "CE", "|",
-              "KD", "SD", "J:SA+SD")
+GQFF_UPPER = ("MD", "J:MA+MD+D+DN", "|", "MC", "J:MB+MC", "KC", "SC", "J:SB+SC+CLK", "|",
+              "KD", "SD", "J:SA+SD", "CE")
 
 GQFF_X1 = gqff_stack(GQFF_LOWER, GQFF_UPPER, 2)
 
