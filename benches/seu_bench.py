@@ -14,9 +14,13 @@ from bulqa.seu import bench, nodes, plan
 from bulqa.seu.engine import SeuError
 
 
-def corner_from(environment: dict[str, str]) -> Corner:
-    return Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
-                  float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
+def signoff_settings() -> tuple[Corner, Path, Path, Path]:
+    """Corner, header, netlist and run folder that signoff gives a command."""
+    environment = os.environ
+    corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                    float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
+    return (corner, Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]),
+            Path(environment["SIGNOFF_DIR"]) / "seu")
 
 
 def main() -> int:
@@ -30,10 +34,7 @@ def main() -> int:
     name = f"seu_bench {arguments.cell}"
 
     try:
-        corner = corner_from(os.environ)
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "seu"
+        corner, header, netlist_path, folder = signoff_settings()
     except (KeyError, ValueError) as error:
         print(f"{name}: signoff setting missing or unreadable: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,6 @@
 # seu_output.py : output-stage glitch charges beside the kit's slave
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ from bulqa import kit
 from bulqa.char.spice import SimulationError
 from bulqa.seu import bench, nodes
 from bulqa.seu.engine import Engine, SeuError
-from seu_bench import corner_from
+from seu_bench import signoff_settings
 
 KIT = "sg13g2_dfrbp_1"
 KIT_NETLIST = Path("build/extracted/sg13g2_dfrbp_1.spice")
@@ -25,10 +24,7 @@ STAGES = {
 
 def main() -> int:
     try:
-        corner = corner_from(os.environ)
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "seu"
+        corner, header, netlist_path, folder = signoff_settings()
     except (KeyError, ValueError) as error:
         print(f"seu_output: signoff setting missing or unreadable: {error}", file=sys.stderr)
         return 1

@@ -170,8 +170,9 @@ column  lower band                      upper band
 ======  ==============================  ==============================
 1       data inverter, MA               MD
 2       MB, clock pair B                MC, clock pair C
-3       SB                              SC, C-element and output
-4       clock pair A, SA                clock pair D, SD
+3       SB                              SC
+4       clock pair A, SA                clock pair D, SD, C-element and
+                                        output
 ======  ==============================  ==============================
 
 Each master node group holds its writer, its pass device, its two guard
@@ -181,9 +182,8 @@ zones carry MA, MD, D and DN, then MB and MC, then SB, SC and CLK, then SA
 and SD. Every storage node and every clock node is labelled on its Metal1.
 
 The figures below were measured with ``bulqa cells nodes GQFF_X1`` on the
-GDS that ``make cells`` drew at commit ff85027, in the ``.ci/run`` of a clean
-clone of that commit, and on the netlist that ``signoff extract`` wrote from
-it. The table lists the least edge-to-edge distance between the drain
+GDS that the generator drew from the recipe of commit 1bcc2bb, and on the
+netlist that ``signoff extract`` wrote from it. The table lists the least edge-to-edge distance between the drain
 diffusions of each same-state pair: between the NMOS drains of the two nodes
 (outside NWell), between their PMOS drains (inside NWell), and between any
 drains of the two. The least of any drains falls between an NMOS drain of
@@ -195,28 +195,239 @@ pair   NMOS (um)    PMOS (um)    any (um)
 MA/MC  10.139       8.129        7.769
 MB/MD  11.124       9.371        8.834
 SA/SC  10.139       8.129        7.769
-SB/SD  11.745       10.124       9.502
+SB/SD  10.139       8.129        7.769
 =====  ===========  ===========  ==========
 
 The wiring capacitance that extraction adds to each storage node is listed
 below. Four of the eight nodes carry more than the 6 fF budget (design
-review rows 29, 48 and 50), which stays open in signoff/pending until the
-upset bench judges recovery on the extracted cell.
+review rows 29, 48 and 50). MD sets the longest recovery at every corner,
+2.02 ns at the slow corner against 2.0 ns (section 5.2).
 
 =====  ===========  =====  ===========
 node   wiring (fF)  node   wiring (fF)
 =====  ===========  =====  ===========
-MA     7.474        SA     5.461
-MB     6.321        SB     6.120
-MC     5.714        SC     5.319
-MD     8.169        SD     5.992
+MA     6.689        SA     5.274
+MB     6.228        SB     7.700
+MC     5.628        SC     5.212
+MD     7.651        SD     5.087
 =====  ===========  =====  ===========
 
 The cell is 68 sites wide, 329.01 um2 inside its outline and 335.26 um2 in
 the bounding box that row gqff_area reads, with the NWell's overhang past
 the side edges. Its outline is 6.25 times the 52.62 um2 of sg13g2_dfrbp_1
 (goal gqff_area_ratio), against the 3.0 times of row gqff_area. The clock
-nets carry 30.5 fF of wiring in all.
+nets carry 28.7 fF of wiring in all, and CE 1.52 fF.
+
+5.2 Strikes
+-----------
+
+The C-element masks a strike on any latch node at Q, and every node of both
+latches is guarded, so no single strike on a storage, clock or writer node
+upsets GQFF_X1. The bench ``seu_gqff`` strikes each of those nodes once at
+100 fC in both states, in the conditions of doc/seu.rst section 2, on the
+extracted cell. Its figures at the seven corners are listed below, from
+``signoff sim signoff/cells.toml seu_gqff`` on the netlist extracted from
+the layout of commit 1bcc2bb. An upset counts a state upset of the judged
+latches or a glitch of Q.
+
+=================  =======  ============  =============  ==============
+corner             storage  clock nodes   writer nodes   recovery (ns)
+                   upsets   upsets        upsets
+=================  =======  ============  =============  ==============
+typ_1p20V_25C      0 of 16  0 of 32       0 of 36        1.48
+slow_1p08V_125C    0 of 16  0 of 32       0 of 36        2.02
+fast_1p32V_m40C    0 of 16  0 of 32       0 of 36        1.12
+sf_1p08V_125C      0 of 16  0 of 32       0 of 36        1.60
+sf_1p32V_m40C      0 of 16  0 of 32       0 of 36        1.20
+fs_1p08V_125C      0 of 16  0 of 32       0 of 36        1.84
+fs_1p32V_m40C      0 of 16  0 of 32       0 of 36        1.34
+=================  =======  ============  =============  ==============
+
+Rows seu_gqff, seu_gqff_clock and seu_gqff_writer are met at every corner.
+The longest recovery follows MD struck with Q = 1 and CLK high at every
+corner, and at the slow corner it is 2.02 ns against the 2.0 ns of row
+seu_gqff_recovery. MD carries 7.65 fF of wiring, with SB the most of any
+storage node (section 5.1). SB and SD, which also carry the C-element's
+gates, recover in 1.76 and 1.69 ns there. With 6.3 fF on MD a schematic-level run recovered in
+1.87 ns (design review row 50). The row stays open in signoff/pending until
+the dense layout shortens MD.
+
+The stack nodes between series devices and the output stage were struck
+by ``bulqa seu GQFF_X1 --single --corner typ --step 20`` with their nodes
+named, on the same netlist. No stack node upsets the cell or glitches Q up
+to 1000 fC in either state, and each recovers from 100 fC within 1.16 ns.
+The output stage's least charges are listed below.
+
+=====  ======================  ======================
+node   glitch, Q = 0 (fC)      glitch, Q = 1 (fC)
+=====  ======================  ======================
+CE     19.33                   24.10
+PCE    51.31                   above 1000
+NCE    above 1000              56.42
+Q      167.6                   76.48
+=====  ======================  ======================
+
+A strike on the output stage never upsets a latch. Q itself holds 100 fC
+with Q = 0, where the struck node does not cross VDD/2.
+
+5.3 Output stage
+----------------
+
+The C-element masks strikes on the latch nodes only. A strike on its output
+CE or on Q glitches Q as in any cell, so the output stage is sized from the
+least charge that glitches Q from CE. It must be at least the charge that
+upsets the slave of sg13g2_dfrbp_1 on the same bench, taken as the greatest
+of the least charges of its slave nodes net5 and net2 in either state,
+because the hardened cell's output must be no weaker than the kit cell's
+own storage. SB and SD carry the C-element's gates and are among the
+slowest nodes to recover, so every fF on them costs recovery at the slow
+corner (design review row 59).
+
+The trials below were bisected on the netlist that ``make cells`` extracted
+at commit 170c08b (C-element 0.30 / 0.45 um, output inverter 1.32 um), with
+the named devices resized in the netlist and the wiring left as it was.
+They were one-off runs of ``bench.bisect`` at the bench's 20 ps step and
+are not kept. The first row is the bench ``seu_output`` itself, run by
+``signoff sim`` on that netlist, as is the kit cell's row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - output stage (C-element N / P, inverter, extra load on CE)
+     - CE, Q = 0, typ (fC)
+     - CE, Q = 1, typ (fC)
+     - CE, worse, slow (fC)
+     - SD recovery, slow (ns)
+     - target met
+   * - 0.30 / 0.45, 1.32 um
+     - 19.33
+     - 24.10
+     - 12.91
+     - 1.635
+     - no
+   * - 0.30 / 0.45, two fingers of 1.32 um
+     - 23.00
+     - 27.43
+     -
+     -
+     - no
+   * - 0.30 / 0.45, two fingers, MOS capacitors of 2.64 um on CE
+     - 29.84
+     - 33.62
+     -
+     -
+     - no
+   * - 0.30 / 0.90, 1.32 um
+     - 32.80
+     - 24.36
+     -
+     -
+     - no
+   * - 0.60 / 0.90, 1.32 um
+     - 33.02
+     - 44.33
+     - 21.52
+     -
+     - no
+   * - 0.60 / 0.90, two fingers
+     - 36.97
+     - 47.75
+     - 24.60
+     - 1.715
+     - yes
+   * - 0.80 / 1.20, 1.32 um
+     - 42.29
+     - 59.72
+     - 27.34
+     - 1.754
+     - yes
+   * - sg13g2_dfrbp_1 slave, greatest of net5 and net2
+     - 33.32
+     -
+     - 21.75
+     -
+     -
+
+The output inverter's second finger and MOS capacitors load CE alone, as
+the plan orders, but they fall short of the target without a wider
+C-element, and they add columns to a cell already over its area. The first
+generator did not route the two fingers with the C-element at
+0.60 / 0.90 um (4 crowded nodes left after 300 passes), nor either wider
+C-element in the place of the old one (7 and 8 left). The C-element at
+0.80 / 1.20 um routes at the end of the upper band, in the same 68 sites,
+and is drawn.
+
+The drawn output stage is listed below beside DFF_X1's and the kit cell's,
+from ``signoff sim signoff/cells.toml seu_output seu_pairs`` on the netlists
+extracted from the layout of commit 1bcc2bb. Each figure is the least
+charge on that node that glitches Q, in the worse state, and for the kit
+cell's slave the greatest of the least charges that upset it.
+
+===================================  ===========  ===========
+node                                 typ (fC)     slow (fC)
+===================================  ===========  ===========
+GQFF_X1 CE                           43.23        28.23
+GQFF_X1 Q                            74.44        44.63
+DFF_X1 Q                             76.05        46.22
+sg13g2_dfrbp_1 net1                  69.67        43.37
+sg13g2_dfrbp_1 Q                     62.61        36.81
+sg13g2_dfrbp_1 slave (upset)         33.32        21.75
+===================================  ===========  ===========
+
+CE now takes 1.30 times the kit slave's charge at both corners, against
+19.33 and 12.91 fC before. The wider C-element adds 1.25 um of gate to each
+of SB and SD, which recover in 1.76 and 1.69 ns at the slow corner
+(section 5.2), so the budget of SB and SD is their load as drawn, 7.70 and
+5.09 fF of wiring with the C-element's gates, with 0.24 ns of recovery in
+hand. The C-element's area cost is nil, because the cell keeps its 68 sites.
+
+5.4 Node pairs
+--------------
+
+A particle that deposits charge on two nodes at once can defeat a latch
+that survives any one strike. Each pair of the four nodes of a latch was
+struck at once with equal charge, by
+``bulqa seu GQFF_X1 --pairs --corner typ --step 20`` on the netlist that
+``make cells`` extracted at commit 170c08b, while its latch holds and D
+equals the stored value. The table lists the least charge on each node of
+the pair that leaves the latch upset at the end of its hold phase, and the
+least that glitches Q. At 100 fC on each node every pair leaves its latch
+upset until the latch is next written, so none returns to its state by its
+next open phase, and the glitch columns say whether Q moves.
+
+=====  ===============  ===============  ===============  ===============
+pair   upset, Q = 0     upset, Q = 1     glitch, Q = 0    glitch, Q = 1
+       (fC)             (fC)             (fC)             (fC)
+=====  ===============  ===============  ===============  ===============
+MA+MB  13.87            13.75            above 1000       above 1000
+MA+MC  23.36            35.81            23.36            35.81
+MA+MD  14.05            15.18            above 1000       above 1000
+MB+MC  13.11            12.34            above 1000       above 1000
+MB+MD  37.52            24.02            37.52            24.02
+MC+MD  13.28            13.82            above 1000       above 1000
+SA+SB  12.08            12.28            above 1000       above 1000
+SA+SC  20.52            32.49            20.52            32.49
+SA+SD  11.56            12.63            above 1000       above 1000
+SB+SC  12.33            11.76            above 1000       above 1000
+SB+SD  33.87            21.50            33.85            21.05
+SC+SD  11.59            11.89            above 1000       above 1000
+=====  ===============  ===============  ===============  ===============
+
+Every pair upsets its latch from 11.6 to 37.5 fC, about half the charge of
+a single node of the kit cell. A pair of opposite state (A with B or D, C
+with B or D) leaves the C-element's inputs apart, so Q holds at any charge
+up to 1000 fC. A same-state pair (A with C, B with D) flips the latch
+cleanly, and Q follows. The bench ``seu_pairs`` repeats the 24 strikes at
+100 fC at the typical and slow corners for row seu_pairs.
+
+The reference paper ("A low power and soft error resilience guard-gated
+Quatro-based flip-flop in 45 nm CMOS technology", Section 3.1 and Tables 2 to
+4) reports its GQFF immune to 50 % of the pairs in each state at Q, with
+charges of 2 fC and a 3 ps and 1 ps pulse at 45 nm, and guards on C and D
+only. That figure is a comparison only. Counted the same way, at Q,
+GQFF_X1 is immune to four of six pairs (67 %) in each state, both
+same-state pairs excepted, and to none at the latch.
 
 6 Comparison with sg13g2_dfrbp_1
 ================================

@@ -40,7 +40,9 @@ the repository. Rows 45 to 48 were found while that cell was drawn. Row 49 is
 the folded floorplan of GQFF_X1, and rows 50 to 54 come from the review of it,
 made by seven schematic-level and extracted ngspice runs and by arithmetic,
 none kept in the repository. Rows 55 and 56 were found while it was drawn,
-and rows 57 and 58 in the drain spacing report after it was drawn.
+and rows 57 and 58 in the drain spacing report after it was drawn. Rows 59
+to 61 are findings 19 to 21 of the design review of the architecture,
+section "Third round, after GQFF_X1 was first drawn".
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +78,11 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        glitches, DICEFF_X1 and TDICEFF_X1 on state upsets with glitches
        printed, QUATROFF_X1 is a stretch row, and both layout faults point at
        ``seu_gqff``.
-     - Spec rows ``seu_gqff``, ``seu_dice``, ``seu_tdice`` and
-       ``seu_quatro`` in signoff/cells.limits.toml. Not built yet:
-       ``cells:spec:seu_*``.
+     - Spec row ``seu_gqff`` (bench ``seu_gqff``: 0 upsets of 16 storage
+       strikes at each of the seven corners, with Q glitches counted), and
+       the faults ``delete_n6`` and ``bypass_celement``. Not built yet:
+       ``cells:spec:seu_dice``, ``cells:spec:seu_tdice``,
+       ``brief:stretch:seu_quatro``.
    * - 3
      - Separate ngspice runs for 7 x 7 tables, 4 x 4 constraint grids and
        11-step bisections come to about 13,000 runs for five flip-flops at
@@ -100,8 +104,11 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
      - Three outcomes per strike (state upset including a stuck half-flip,
        output glitch, recovery time) and a recovery limit of 2.0 ns.
      - The strike engine's outcomes, held by ``tests/test_seu_engine.py``
-       and ``tests/test_seu_dff.py`` on DFF_X1. Spec rows ``seu_gqff`` and
-       ``seu_gqff_recovery`` once GQFF_X1 is drawn.
+       and ``tests/test_seu_dff.py`` on DFF_X1; spec rows ``seu_gqff`` and
+       ``seu_gqff_recovery`` on the extracted GQFF_X1; the fault
+       ``delete_n6``, whose latch is left upset by strikes on MA and SA with
+       Q = 1 at typ and is caught as a state upset by
+       ``tests/test_strike_sweep.py``.
    * - 5
      - A strike of the wrong sense pushes a node towards its own rail, Q never
        moves and the node reads as immune up to 1000 fC.
@@ -109,10 +116,12 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
      - The sense is taken from the node's voltage before the strike, a run
        whose struck node does not cross VDD/2 at the specification's charge
        fails, and DFF_X1 is a control that must upset.
-     - Spec row ``seu_dff_control`` (bench ``seu_dff``), the capacitor
-       strike and sense tests in ``tests/test_seu_search.py`` and
-       ``tests/test_seu_engine.py``, and the planted fault ``halve_charge``,
-       which the integral test in ``tests/test_seu_source.py`` catches.
+     - Spec row ``seu_dff_control`` (bench ``seu_dff``), every strike of
+       the benches ``seu_gqff`` and ``seu_pairs``, which stop on a strike
+       that does not land, the capacitor strike and sense tests in
+       ``tests/test_seu_search.py`` and ``tests/test_seu_engine.py``, and the
+       planted fault ``halve_charge``, which the integral test in
+       ``tests/test_seu_source.py`` catches.
    * - 6
      - Under a layout fault a bench reaches only nets labelled in the top
        cell, so a probe of ``xdut.sa`` voids the run, and a crash is no
@@ -122,17 +131,20 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        The LEF writer takes pins from the catalog's ports only.
      - ``tests/test_lef.py`` (an inner label never becomes a pin),
        ``tests/test_template.py`` (GQFF_X1 labels every storage and clock
-       node on its Metal1); the N6 fault run end to end comes with the upset
-       bench (``brief:fault:delete_n6``).
+       node on its Metal1), and the faults ``delete_n6`` and
+       ``bypass_celement``, run end to end by ``signoff run``, whose benches
+       reach the storage nodes of the damaged layout.
    * - 7
      - A layout fault with no build command leaves the copy's extracted
        netlist unpatched, so the fault reads as not caught; with the whole
        build as its command each fault repeats characterisation.
      - major
-     - Each layout fault redraws GQFF_X1 and runs ``signoff extract`` on it
-       alone, with relative paths.
-     - The faults check. Not built yet: ``brief:fault:delete_n6``,
-       ``brief:fault:bypass_celement``.
+     - Each layout fault removes its gates from the copy's built GQFF_X1 in
+       seconds (``tests/faults/remove_gates.py``), where a redraw takes
+       8 minutes, and runs ``signoff extract`` on it alone, with relative
+       paths.
+     - The faults check of ``signoff run`` with ``delete_n6`` and
+       ``bypass_celement``.
    * - 8
      - The fast corner's Liberty was to ship unchecked although the die's
        hold timing rests on it.
@@ -140,8 +152,7 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
      - All three corners are characterised and signed off.
      - Three ``[[corner]]`` entries in signoff/cells.limits.toml and the
        liberty item of ``signoff run signoff/cells.toml`` on the Liberty of
-       all three. GQFF_X1's Liberty is not built yet:
-       ``cells:liberty:GQFF_X1/*``.
+       all three, GQFF_X1's included.
    * - 9
      - sg13g2_io rails join only through abutting corner and filler cells,
        so a lab ring without them leaves sides isolated and LVS reports
@@ -176,9 +187,9 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        within 1617 ps. Recovery then needs no width ratio. The rule is part of
        the GQFF_X1 catalog entry.
      - ``benches/review/quatro_latch`` (``tt_plan.csv``, ``tt_plan_width.csv``,
-       ``corner_guarded.csv``). Spec rows ``seu_gqff`` and
-       ``seu_gqff_recovery`` with their upset bench
-       (``cells:spec:seu_gqff``).
+       ``corner_guarded.csv``). Spec rows ``seu_gqff`` (met at all seven
+       corners on the extracted cell) and ``seu_gqff_recovery`` (2.08 ns at
+       slow, ``cells:spec:seu_gqff_recovery``).
    * - 12
      - CLK high, the flip-flop holds 0 and D is already 1. A 100 fC strike on
        the one internal CLKN (charged) or CLKP (discharged) stays past VDD/2
@@ -201,7 +212,9 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        flip-flop's catalog entry.
      - ``benches/review/clock_strike`` (shared and split clocks with the plan
        latch), ``benches/review/clock_guarded`` (split clock with the
-       guarded latch). Spec rows ``seu_*_clock``, not built yet.
+       guarded latch). Spec row ``seu_gqff_clock`` (bench ``seu_gqff``: 0
+       upsets of 32 clock strikes at each of the seven corners). Not built
+       yet: ``cells:spec:seu_dice_clock``, ``cells:spec:seu_tdice_clock``.
    * - 13
      - Plan latch with P1 and P2 at 0.8 um, the smallest width that recovers
        a strike on A in state 0 at tt. At fs (1.20 V 25 C and 1.32 V -40 C)
@@ -215,8 +228,9 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        seven corners, and ``transfer`` holds at the slow and skewed corners.
      - ``benches/review/quatro_latch`` (``corner_plan_width_a0.csv``,
        ``corner_guarded.csv``), ``benches/review/clock_guarded``. The
-       corners in signoff/cells.limits.toml, and spec row ``transfer`` on
-       the extracted GQFF_X1 at sf and fs.
+       corners in signoff/cells.limits.toml, spec row ``transfer`` on the
+       extracted GQFF_X1 at sf and fs, and bench ``seu_gqff`` at all four
+       skewed corners.
    * - 14
      - GQFF_X1 with guarded latches and a clock pair per node has about 90
        devices (45 pairs): 34 in the writers and pass gates, 32 in the two
@@ -246,10 +260,10 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        cell and corner, two hold phases in each 10 ns cycle, and the CI
        budget line is set from measured figures before the second hardened
        cell's strikes enter CI. No corner or row is dropped.
-     - The strikes of one cell and corner share one ngspice process, and
-       the bench ``seu_dff`` takes 58 s for all seven corners on two cores
-       (doc/seu.rst). ``brief:case:strike_budget`` holds the hardened
-       cells' share until they are drawn.
+     - The strikes of one cell and corner share one ngspice process, each
+       run starts from the held state (row 60), and the bench ``seu_gqff``
+       takes 6 min 39 s for its 588 strikes at seven corners on two cores
+       (doc/seu.rst section 8).
    * - 16
      - With 1.12 um rails inside each cell, 2.80 um are left between the
        rails, five Metal1 tracks (y = 1.68 to 3.36 um) and one contact band of
@@ -269,9 +283,11 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        near {1, 1, 0, 0}, with A and B floating at 1.22 to 1.69 V, at all
        seven corners, and Q never moves.
      - minor
-     - The fault is still caught, by the state-upset outcome of
-       ``seu_gqff``. Its description in signoff/pending says so.
-     - ``brief:fault:delete_n6``.
+     - The fault is still caught, by the state-upset outcome of a storage
+       sweep on the extracted cell.
+     - Fault ``delete_n6``: strikes on MA and SA with Q = 1 leave their
+       latch upset at typ, and ``tests/test_strike_sweep.py`` fails with
+       "state upset".
    * - 18
      - Both nodes of a pair struck with 100 fC each: all six pairs of the
        guarded latch upset, and after an opposite-state pair all four nodes
@@ -281,8 +297,9 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
      - None in the circuit, because ``seu_pairs`` is a stretch row. The
        datasheet and the node spacing report will state that every pair
        upsets, not only A with C and B with D.
-     - Stretch row ``seu_pairs`` (``brief:stretch:seu_pairs``), and the pair
-       strikes of ``bulqa seu``.
+     - Stretch row ``seu_pairs`` (bench ``seu_pairs``: all 24 pair strikes
+       upset at typ and slow, 8 glitch Q) and the pair table of the
+       datasheet, section 5.4.
    * - 19
      - The clock rows named neither the latch judged after a clock-node
        strike nor when D changes, and the TDICE latches' clocked feedback
@@ -306,9 +323,10 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
        reaches two storage nodes through off devices. Writer outputs are
        struck with D equal and opposite to the stored value. The rule is part
        of each hardened flip-flop's catalog entry.
-     - Spec rows ``seu_gqff_writer``, ``seu_dice_writer`` and
-       ``seu_tdice_writer``, not built yet (``cells:spec:seu_*_writer``), and
-       ``brief:case:shared_writer``.
+     - Spec row ``seu_gqff_writer`` (bench ``seu_gqff``: 0 upsets of 36
+       writer strikes, D equal and opposite, at each of the seven corners).
+       Not built yet: ``cells:spec:seu_dice_writer``,
+       ``cells:spec:seu_tdice_writer``.
    * - 21
      - State 0 with CLK high. A strike on the C-element output, held high
        through two series PMOS, takes it to -0.15 V at 20 fC at ss, 1.08 V,
@@ -318,8 +336,10 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
      - The output stage of every flip-flop is struck, its least glitch charge
        is printed by its own row, the GQFF_X1 output stage is sized from it,
        and the datasheet states which nodes the masking covers.
-     - Stretch row ``seu_output`` (``brief:stretch:seu_output``) and
-       ``brief:case:output_glitch``.
+     - Stretch row ``seu_output`` (bench ``seu_output``): with the C-element
+       of row 59, CE glitches Q from 43.23 fC at typ and 28.23 fC at slow,
+       against 33.32 and 21.75 fC for the kit cell's slave (19.33 and
+       12.91 fC before); datasheet section 5.3.
    * - 22
      - The CI budget lines added to exactly 50 minutes with no line for the
        whole-die DRC and LVS, and a measured strike run of 1.06 to 1.55 s with
@@ -668,8 +688,8 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
      - minor
      - None. The tap stripes between the columns stay whole in both bands,
        and the spacing is measured on the layout taken.
-     - ``bulqa cells nodes GQFF_X1`` (datasheet section 5.1), and
-       ``brief:stretch:seu_pairs``.
+     - ``bulqa cells nodes GQFF_X1`` (datasheet section 5.1), and stretch row
+       ``seu_pairs``.
    * - 55
      - In a folded trial the notch fill joined two via pads of one net, a
        column and two rows apart, by a neck 0.03 um wide, which failed M2.a.
@@ -709,6 +729,45 @@ and rows 57 and 58 in the drain spacing report after it was drawn.
      - minor
      - Labels are matched without regard to case.
      - ``tests/test_nodes.py`` (labels ``ma`` and ``Mc``).
+   * - 59
+     - Q = 1 (the latch's state 0), 100 fC on SB at ss, 1.08 V, 125 C, with
+       6 fF added: recovery 1.97 ns with the planned 0.30 / 0.45 um
+       C-element, 2.04 ns at 0.50 / 0.74 um, 2.07 ns at 0.60 / 0.90 um and
+       2.18 ns at 0.90 / 1.35 um, against 2.0 ns. SB and SD carry the
+       C-element's gates, and each fF or width step costs about 0.1 ns.
+     - major
+     - The output stage gains charge on CE's side first, and SB and SD are
+       budgeted from a slow-corner strike on the extracted cell. The output
+       inverter in two fingers and MOS capacitors on CE fell short, and the
+       two fingers did not route. The C-element at 0.80 / 1.20 um, drawn at
+       the end of the upper band, meets the kit slave's charge at typ and
+       slow, and SB and SD recover in 1.76 and 1.69 ns at slow.
+     - Bench ``seu_output`` and bench ``seu_gqff`` (SB and SD strikes, row
+       ``seu_gqff_recovery``) on the extracted cell; datasheet section 5.3.
+   * - 60
+     - The strike rows need 84 runs a corner for each hardened flip-flop
+       (16 storage, 32 clock, 36 writer strikes), at 0.65 to 1.55 s a run
+       10.5 to 25 minutes on 2 cores for five flip-flops against a
+       10-minute line.
+     - major
+     - Each run starts from the held state by initial conditions with CLK
+       steady, so no capture is simulated, and stops 0.5 ns after its latch
+       settles. The bench step of 20 ps was set against a 1 ps deck. The
+       strikes of a cell and corner share one ngspice process.
+     - ``tests/test_seu_budget.py`` (the runs counted from the catalog and
+       the benches, and the held-state start), ``tests/test_seu_recovery.py``
+       (the step), and the strike line of the CI budget, doc/seu.rst
+       section 8.
+   * - 61
+     - With TAP (two sites) every 40 sites, 38 sites lie free between taps
+       against 65 for a one-row GQFF_X1, and OpenROAD's tapcell spaces taps
+       at twice its -distance.
+     - major
+     - Taps stand at the row ends and at a pitch wider than the widest
+       cell, because every cell ties its own wells. The block uses
+       -distance 100.
+     - Not built yet: the block case that places GQFF_X1 between two
+       interior taps (``cells:routed:uses/GQFF_X1``).
 
 2 Checked and found sound
 =========================

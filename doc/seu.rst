@@ -353,23 +353,24 @@ stop rule. The recovery times of both are listed below.
      - recovery (ns)
    * - second deck
      - 1 ps
-     - 2.0635
+     - 2.0095
    * - engine
      - 5 ps
-     - 2.0675
+     - 2.0125
    * - engine
      - 10 ps
-     - 2.065
+     - 2.015
    * - engine (``seu_gqff``)
      - 20 ps
-     - 2.080
+     - 2.020
 
-At 20 ps the recovery lies 0.8 % above that of the second deck, against the
-5 % allowed, and ``tests/test_seu_recovery.py`` holds it there. The engine's
-figures come from one-off runs of the bench's strikes on the netlist that
-``make cells`` extracted at commit 170c08b, which are not kept. In those runs
-all 84 strikes of ``seu_gqff`` at the slow corner gave the same outcome at
-10 ps and at 20 ps, and so did the first 76 at 5 ps, where the run was
+The runs were made on the netlist extracted from the layout of commit
+1bcc2bb. At 20 ps the recovery lies 0.5 % above that of the second deck,
+against the 5 % allowed, and ``tests/test_seu_recovery.py`` holds it there.
+On the first layout (commit 170c08b) the same strike gave 2.0635 ns in the
+second deck and 2.080 ns at 20 ps, and one-off sweeps of all 84 strikes of
+``seu_gqff`` at the slow corner, which are not kept, gave the same outcome
+at 10 ps and at 20 ps, and so did the first 76 at 5 ps, where the run was
 stopped.
 
 7 Critical charges
@@ -434,41 +435,66 @@ seed 1, 5 strikes upset the cell.
 8 Budget
 ========
 
-The times below were measured on two cores of this machine, with each
-command started under ``taskset -c 0,1``. The two studies ran at the same
-time, one on each core.
+The strike benches of the sign-off make the runs below at each corner of
+their rows, counted from the catalog by ``tests/test_seu_budget.py``. Each
+run without strike reaches only the strike time, and each strike run ends
+0.5 ns after its latch settles, or at the end of its 5 ns phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 18 20
+
+   * - bench
+     - cell
+     - strikes a corner
+     - corners
+     - strikes in all
+   * - ``seu_dff``
+     - DFF_X1
+     - 8
+     - 7
+     - 56
+   * - ``seu_gqff``
+     - GQFF_X1
+     - 84
+     - 7
+     - 588
+   * - ``seu_pairs``
+     - GQFF_X1
+     - 24
+     - 2
+     - 48
+
+The times below were measured with ``signoff sim`` on two cores
+(``taskset -c 0,1``, ``-j 2``) or one core (``taskset -c 7``), on the
+netlists that ``make cells`` extracted at commit 170c08b. Each includes
+the extraction match that ``signoff sim`` makes before its benches.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 16 16 16
 
    * - run
-     - strikes
+     - cores
      - ngspice runs
      - seconds
-   * - ``bulqa seu DFF_X1 --single`` (schematic)
-     - 38
-     - 532
-     - 342
-   * - ``bulqa seu sg13g2_dfrbp_1 --single`` (extracted)
-     - 40
-     - 612
-     - 511
-   * - ``signoff sim`` of ``seu_dff`` on the schematic, seven corners, ``-j 2``
+   * - ``seu_gqff``, seven corners
+     - 2
+     - 644
+     - 399
+   * - ``seu_pairs``, typ and slow
+     - 2
      - 56
-     - 70
-     - 58
-   * - ``signoff run --only faults`` with the fault halve_charge
-     -
-     - 6
-     - 16
-   * - ``pytest tests/test_seu*.py`` (59 tests)
-     -
-     -
-     - 58
+     - 32
+   * - ``seu_output``, typ
+     - 1
+     - 230
+     - 169
+   * - ``seu_output``, slow
+     - 1
+     - 230
+     - 73
 
-A study takes 9.0 s a strike on the schematic of DFF_X1 and 12.8 s on the
-extracted kit cell, or 0.64 and 0.83 s a run. The bench makes ten runs a
-corner, two without strike and eight with. The row seu_dff_control and the
-fault halve_charge together add about 74 s to CI, against the 4 minutes
-allowed.
+A strike run of the extracted GQFF_X1 takes about 1.2 s at the 20 ps step,
+against about 5 s at the 5 ps of ``bulqa seu``. The whole CI budget is in
+doc/characterisation.rst section 4.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_seu_bench.py : the strike command bench as signoff starts it
+# test_seu_bench.py : the strike command benches and their figures
 # ------------------------------------------------------------------------------
 
 import os
@@ -7,7 +7,12 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 from bulqa import kit
+from bulqa.seu import bench, nodes, plan
+from bulqa.seu.engine import Outcome
+from bulqa.seu.search import Critical
 from conftest import ROOT
 
 BENCH = ROOT / "benches" / "seu_bench.py"
@@ -52,3 +57,74 @@ def test_bench_without_signoff(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_CORNER" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Figures of the benches
+# ------------------------------------------------------------------------------
+
+OUTPUT = ROOT / "benches" / "seu_output.py"
+STRIKES = plan.single(nodes.GQFF_X1, (0,), ("MA", "MB", "CLKN_A"))
+
+
+def outcome(strike, upset=False, glitch=False, recovery=0.0, end=2.5e-9):
+    return Outcome(strike, 1e-13, {}, {}, {}, upset, glitch, None if upset else recovery, end, not upset)
+
+
+def found(charge, bound="found"):
+    return bench.Found(STRIKES[0], "glitch", Critical(charge, None, bound))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest_in_either_order(order):
+    pair = [found(10e-15), found(20e-15)][::order]
+    assert bench.least(pair).critical.charge == 10e-15
+    assert bench.greatest(pair).critical.charge == 20e-15
+    bounded = [found(None, "above"), found(999e-15)][::order]
+    assert bench.greatest(bounded).critical.bound == "above"
+    assert bench.least(bounded).critical.charge == 999e-15
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.least([])
+    with pytest.raises(ValueError):
+        bench.greatest([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_recovery_in_either_order(order):
+    runs = [outcome(STRIKES[0], recovery=1.0e-9), outcome(STRIKES[1], recovery=2.0e-9)][::order]
+    worst = bench.worst_recovery(runs)
+    assert worst.recovery == 2.0e-9 and not worst.bound and worst.outcome.strike is STRIKES[1]
+
+
+def test_an_upset_is_the_longest_recovery():
+    # 4 ns unrecovered from the strike at 1 ns to the end of the phase, past
+    # any limit, even where another run recovered later than that.
+    runs = [outcome(STRIKES[0], recovery=4.5e-9), outcome(STRIKES[1], upset=True, end=5e-9)]
+    worst = bench.worst_recovery(runs)
+    assert worst.bound and worst.recovery == pytest.approx(4e-9)
+    assert bench.figures(runs, glitches=False)["recovery_ns"] == pytest.approx(4.0)
+
+
+def test_glitches_count_only_where_asked():
+    runs = [outcome(STRIKES[0], glitch=True), outcome(STRIKES[1]), outcome(STRIKES[2], upset=True)]
+    assert bench.figures(runs, glitches=True) | {"recovery_ns": 0} == {
+        "upsets": 1, "clock_upsets": 1, "glitches": 1, "recovery_ns": 0, "strikes": 3}
+    assert bench.figures(runs, glitches=False)["upsets"] == 0
+
+
+def test_output_bench_without_signoff(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(OUTPUT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_CORNER" in done.stderr
+
+
+def test_output_bench_stops_on_a_garbled_netlist(tmp_path):
+    environment = signoff_environment(tmp_path / "typ", ".subckt GQFF_X1 D CLK Q VDD VSS\nM1 Q\n.ends GQFF_X1\n")
+    done = subprocess.run([sys.executable, str(OUTPUT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "unreadable device line" in done.stderr

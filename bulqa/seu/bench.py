@@ -16,8 +16,8 @@ from bulqa.seu.search import Critical
 FIGURES = {"storage": "upsets", "clock": "clock_upsets", "writer": "writer_upsets", "pair": "upsets"}
 
 # Largest time step of the sign-off benches. On the extracted GQFF_X1 at the
-# slow corner (MD struck in state 1) it gave a recovery 0.8 % above that of
-# a 1 ps deck, and four times fewer steps than the 5 ps of bulqa seu.
+# slow corner (MD struck in state 1) it gave a recovery 0.5 % above that of
+# a 1 ps deck, with four times fewer steps than the 5 ps of bulqa seu.
 STEP = 20e-12
 
 

@@ -8,13 +8,12 @@ unhardened reference flip-flop stand beside it, and every one is compared
 after extraction with the kit's sg13g2_dfrbp_1.
 
 The library so far holds INV_X1, the well-tie cell TAP, the filler FILL, the
-Muller C-element MULLERC2_X1 and the reference flip-flop DFF_X1, each
-characterised at the typical, slow and fast corners by the project's own
-ngspice benches on the extracted netlists. GQFF_X1 is drawn two rows high
-and passes the drawn checks of the sign-off and the write bench, and its
-Liberty comes with the next stage.
-The cells still to come, and every figure of the specification not met yet,
-are listed in signoff/pending.
+Muller C-element MULLERC2_X1, the reference flip-flop DFF_X1 and GQFF_X1,
+each characterised at the typical, slow and fast corners by the project's
+own ngspice benches on the extracted netlists. GQFF_X1 is drawn two rows
+high, and its strike benches run on its extracted netlist at all seven
+corners of the specification. The cells still to come, and every figure of
+the specification not met yet, are listed in signoff/pending.
 
 ## 1 Requirements
 
@@ -54,11 +53,11 @@ specification and the routed block are judged only by the full run of
 `make test`. A cell that is not built yet is refused
 with its row of signoff/pending.
 
-`bulqa seu DFF_X1 --state 0 --single --pairs --corner typ` strikes every
+`bulqa seu GQFF_X1 --state 0 --single --pairs --corner typ` strikes every
 internal node of a flip-flop on its extracted netlist and bisects the
 critical charge of each node, for a state upset and for a glitch at Q. It
 writes a table, CSV and a plot of the lowest-charge upset under `build/seu`.
-doc/seu.rst gives the strike model and the figures.
+doc/seu.rst gives the strike model, and the datasheet the figures.
 
 ## 3 Sign-off
 
