@@ -128,7 +128,7 @@ def build(out: Path, schematics: Path, chosen: str) -> None:
 @click.option("--work", type=click.Path(path_type=Path), default=Path("build/char"),
               show_default=True, help="Run folders, one a ngspice process.")
 @click.option("--corners", default="typ,slow,fast", show_default=True)
-@click.option("--jobs", type=int, default=0, help="Workers; 0 takes the number of cores.")
+@click.option("--jobs", type=int, default=0, help="Workers; 0 takes the cores this process may run on.")
 @click.option("--cells", "names", default="",
               help="Comma-separated cells of the catalog; default the built ones that have Liberty.")
 @click.option("--no-layout", is_flag=True,

@@ -255,20 +255,20 @@ the dense layout shortens MD.
 The stack nodes between series devices and the output stage were struck
 by ``bulqa seu GQFF_X1 --single --corner typ --step 20`` with their nodes
 named, on the same netlist. No stack node upsets the cell or glitches Q up
-to 1000 fC in either state, and each recovers from 100 fC within 1.16 ns.
-The output stage's least charges are listed below.
+to 1000 fC in either state, and each recovers from 100 fC within 1.20 ns
+(PSB with Q = 1). The output stage's least charges are listed below.
 
 =====  ======================  ======================
 node   glitch, Q = 0 (fC)      glitch, Q = 1 (fC)
 =====  ======================  ======================
-CE     19.33                   24.10
-PCE    51.31                   above 1000
-NCE    above 1000              56.42
-Q      167.6                   76.48
+CE     43.23                   60.84
+PCE    106.3                   above 1000
+NCE    above 1000              117.6
+Q      159.4                   74.44
 =====  ======================  ======================
 
-A strike on the output stage never upsets a latch. Q itself holds 100 fC
-with Q = 0, where the struck node does not cross VDD/2.
+A strike on the output stage never upsets a latch. NCE with Q = 1 and Q
+with Q = 0 hold 100 fC without crossing VDD/2.
 
 5.3 Output stage
 ----------------
@@ -381,6 +381,11 @@ of SB and SD, which recover in 1.76 and 1.69 ns at the slow corner
 (section 5.2), so the budget of SB and SD is their load as drawn, 7.70 and
 5.09 fF of wiring with the C-element's gates, with 0.24 ns of recovery in
 hand. The C-element's area cost is nil, because the cell keeps its 68 sites.
+Its clock-to-Q cost is negative, because the wider C-element drives CE
+harder. At an input transition of 0.3294 ns the clock-to-Q of the committed
+Liberty lies 3 to 6 % below that of a one-off characterisation of the first
+layout (``bulqa cells char --cells GQFF_X1`` on the netlist of commit
+170c08b, not kept), over the whole load range at typ and slow.
 
 5.4 Node pairs
 --------------

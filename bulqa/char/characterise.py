@@ -173,7 +173,7 @@ def run_jobs(planned: list[Job], workers: int | None = None,
         advance()
         return result
 
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0)) or 1) as pool:
         started = {id(job): pool.submit(one, job) for job in sorted(planned, key=lambda job: not job.first)}
         futures = [started[id(job)] for job in planned]
         for done in as_completed(futures):
