@@ -393,8 +393,8 @@ layout (``bulqa cells char --cells GQFF_X1`` on the netlist of commit
 A particle that deposits charge on two nodes at once can defeat a latch
 that survives any one strike. Each pair of the four nodes of a latch was
 struck at once with equal charge, by
-``bulqa seu GQFF_X1 --pairs --corner typ --step 20`` on the netlist that
-``make cells`` extracted at commit 170c08b, while its latch holds and D
+``bulqa seu GQFF_X1 --pairs --corner typ --step 20`` on the netlist
+extracted from the layout of commit 1bcc2bb, while its latch holds and D
 equals the stored value. The table lists the least charge on each node of
 the pair that leaves the latch upset at the end of its hold phase, and the
 least that glitches Q. At 100 fC on each node every pair leaves its latch
@@ -405,22 +405,22 @@ next open phase, and the glitch columns say whether Q moves.
 pair   upset, Q = 0     upset, Q = 1     glitch, Q = 0    glitch, Q = 1
        (fC)             (fC)             (fC)             (fC)
 =====  ===============  ===============  ===============  ===============
-MA+MB  13.87            13.75            above 1000       above 1000
-MA+MC  23.36            35.81            23.36            35.81
-MA+MD  14.05            15.18            above 1000       above 1000
-MB+MC  13.11            12.34            above 1000       above 1000
-MB+MD  37.52            24.02            37.52            24.02
-MC+MD  13.28            13.82            above 1000       above 1000
-SA+SB  12.08            12.28            above 1000       above 1000
-SA+SC  20.52            32.49            20.52            32.49
-SA+SD  11.56            12.63            above 1000       above 1000
-SB+SC  12.33            11.76            above 1000       above 1000
-SB+SD  33.87            21.50            33.85            21.05
-SC+SD  11.59            11.89            above 1000       above 1000
+MA+MB  12.95            12.82            above 1000       above 1000
+MA+MC  22.35            33.64            22.35            33.64
+MA+MD  13.68            14.82            above 1000       above 1000
+MB+MC  13.02            12.22            above 1000       above 1000
+MB+MD  35.45            23.11            35.45            23.11
+MC+MD  13.03            13.46            above 1000       above 1000
+SA+SB  12.49            13.07            above 1000       above 1000
+SA+SC  20.58            32.40            20.58            32.40
+SA+SD  11.44            12.62            above 1000       above 1000
+SB+SC  13.58            13.50            above 1000       above 1000
+SB+SD  35.57            24.72            35.01            22.42
+SC+SD  11.64            12.05            above 1000       above 1000
 =====  ===============  ===============  ===============  ===============
 
-Every pair upsets its latch from 11.6 to 37.5 fC, about half the charge of
-a single node of the kit cell. A pair of opposite state (A with B or D, C
+Every pair upsets its latch from 11.4 to 35.6 fC, the least about half the
+charge that upsets one storage node of the kit cell. A pair of opposite state (A with B or D, C
 with B or D) leaves the C-element's inputs apart, so Q holds at any charge
 up to 1000 fC. A same-state pair (A with C, B with D) flips the latch
 cleanly, and Q follows. The bench ``seu_pairs`` repeats the 24 strikes at

@@ -42,7 +42,8 @@ made by seven schematic-level and extracted ngspice runs and by arithmetic,
 none kept in the repository. Rows 55 and 56 were found while it was drawn,
 and rows 57 and 58 in the drain spacing report after it was drawn. Rows 59
 to 61 are findings 19 to 21 of the design review of the architecture,
-section "Third round, after GQFF_X1 was first drawn".
+section "Third round, after GQFF_X1 was first drawn". Rows 62 and 63 were
+found while the strike benches of GQFF_X1 were run.
 
 .. list-table::
    :header-rows: 1
@@ -768,6 +769,26 @@ section "Third round, after GQFF_X1 was first drawn".
        -distance 100.
      - Not built yet: the block case that places GQFF_X1 between two
        interior taps (``cells:routed:uses/GQFF_X1``).
+   * - 62
+     - A clock strike with CLK low, Q = 1 and D at 0 from 0.5 ns before it
+       stopped the bench on the extracted GQFF_X1 at ss, 1.08 V, 125 C: MA
+       stood at 0.894 V when the strike fell, because its NMOS pass device
+       was still writing the open master, and the bench refused a latch not
+       at its rails.
+     - minor
+     - A master open while D takes the opposite value is being written, not
+       holding, so those runs judge the slave alone. Every other run judges
+       the latches it did.
+     - ``tests/test_seu_search.py`` (conditions by kind); doc/seu.rst
+       section 2.
+   * - 63
+     - A pair strike on the extracted GQFF_X1 at typ ended after its first
+       point, with "pause requested" and one row of waveforms, after a run
+       whose stop condition was met on its last step, and the study stopped.
+     - minor
+     - The engine makes such a run once more, from its reset. A second
+       short run still stops the study.
+     - ``tests/test_seu_engine.py`` (a run cut short by a stale pause).
 
 2 Checked and found sound
 =========================
