@@ -420,19 +420,31 @@ SC+SD  11.64            12.05            above 1000       above 1000
 =====  ===============  ===============  ===============  ===============
 
 Every pair upsets its latch from 11.4 to 35.6 fC, the least about half the
-charge that upsets one storage node of the kit cell. A pair of opposite state (A with B or D, C
-with B or D) leaves the C-element's inputs apart, so Q holds at any charge
-up to 1000 fC. A same-state pair (A with C, B with D) flips the latch
-cleanly, and Q follows. The bench ``seu_pairs`` repeats the 24 strikes at
+charge that upsets one storage node of the kit cell. A pair of opposite
+state (A with B or D, C with B or D) leaves the C-element's inputs apart, so
+Q holds at any charge up to 1000 fC. A same-state pair (A with C, B with
+D) flips the latch cleanly, and Q follows. The bench ``seu_pairs`` repeats the 24 strikes at
 100 fC at the typical and slow corners for row seu_pairs.
 
-The reference paper ("A low power and soft error resilience guard-gated
-Quatro-based flip-flop in 45 nm CMOS technology", Section 3.1 and Tables 2 to
-4) reports its GQFF immune to 50 % of the pairs in each state at Q, with
-charges of 2 fC and a 3 ps and 1 ps pulse at 45 nm, and guards on C and D
-only. That figure is a comparison only. Counted the same way, at Q,
-GQFF_X1 is immune to four of six pairs (67 %) in each state, both
-same-state pairs excepted, and to none at the latch.
+The share of the six pairs of a latch that a cell survives is listed below
+beside the DNU columns of Table 4 of "A low power and soft error resilience
+guard-gated Quatro-based flip-flop in 45 nm CMOS technology" (Section 3.1),
+whose GQFF guards C and D only and was struck with 2 fC and a 3 ps and 1 ps
+pulse at 45 nm. The paper's figures are a comparison only. For GQFF_X1 a
+pair counts as survived at Q when Q holds at 100 fC on each node, and at
+the latch when the latch is back at its state by the end of the hold
+phase.
+
+=====================================  ===============  ===============
+pairs survived                         state 0 (Q = 1)  state 1 (Q = 0)
+=====================================  ===============  ===============
+paper's GQFF, at Q (Table 4)           50 %             50 %
+GQFF_X1, at Q (this section)           67 %             67 %
+GQFF_X1, at the latch                  0 %              0 %
+=====================================  ===============  ===============
+
+The paper's state 0 is {A, B, C, D} = {0, 1, 0, 1} (Section 3), which is
+Q = 1 in GQFF_X1, because B and D carry Q.
 
 6 Comparison with sg13g2_dfrbp_1
 ================================
