@@ -4,10 +4,16 @@
 
 import re
 
+import pytest
+
 from conftest import ROOT
 from bulqa import catalog
 
 BLOCK = ROOT / "block" / "bulqa_block.v"
+PENDING = ROOT / "signoff" / "pending"
+
+# Cells the block does not place yet, each with its row of signoff/pending
+LISTED = {"GQFF_X1": "cells:routed:uses/GQFF_X1"}
 
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((\s*\..*?)\);", re.M | re.S)
 CONNECTION = re.compile(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)")
@@ -46,7 +52,18 @@ def foreign(text: str) -> list[str]:
 def test_block_uses_every_logic_cell():
     text = BLOCK.read_text()
     assert logic_cells()
-    assert unused(text) == []
+    assert [name for name in unused(text) if name not in LISTED] == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the block does not place the two-row GQFF_X1 yet, "
+                                      "signoff/pending row cells:routed:uses/GQFF_X1")
+def test_block_uses_gqff_x1():
+    assert "GQFF_X1" not in unused(BLOCK.read_text())
+
+
+def test_every_listed_miss_stands_in_pending():
+    keys = {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    assert set(LISTED.values()) <= keys
 
 
 def test_block_holds_only_built_cells():

@@ -254,7 +254,9 @@ def test_char_stops_on_failed_run(built, tmp_path, monkeypatch, script, message)
     (folder / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
     (folder / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
-    out, arguments = char_arguments(built, tmp_path)
+    # INV_X1 alone, so that its first job is the first to fail whatever the
+    # number of workers.
+    out, arguments = char_arguments(built, tmp_path, "--cells", "INV_X1")
     result = run(*arguments)
     assert result.exit_code != 0
     line = result.output.strip()
