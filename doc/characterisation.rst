@@ -65,9 +65,9 @@ DFF_X1    M                   MN              S                   SN
 GQFF_X1   MB, MD              MA, MC          SB, SD              SA, SC
 ========  ==================  ==============  ==================  ==============
 
-Every flip-flop run starts from the operating point of a held state, and
-not from a clock pulse that stores it. A held output has two solutions, so
-the operating point starts from a ``.nodeset`` of every storage node. The
+Every flip-flop run starts from the operating point of a held state, so no
+clock pulse is needed to store the state. A held output has two solutions,
+so the operating point starts from a ``.nodeset`` of every storage node. The
 slave nodes are set to the stored Q, and the master nodes to D while CLK
 is low and to the stored Q while CLK is high. Q is checked within 2 % of
 VDD of the held level just before the first edge.
@@ -89,7 +89,8 @@ held state by operating point, from a ``.nodeset`` of the output
 (MULLERC2_X1) or of the storage nodes, and the output is checked
 afterwards. For a flip-flop the same process then steps the 7 input
 transitions, at 1 fF on Q, through every edge of D and CLK that leaves Q
-where it is. Each transition starts with Q = 0 held and D and CLK low.
+where it is. The transient of each transition starts with Q = 0 held and D
+and CLK low.
 
 =====  ===============  =========================  ==================
 edge   input            state                      Q
@@ -259,23 +260,36 @@ line through the middle and the point across it.
      - 0.2 x the sum of those changes
 
 No first step is less than 0.02 ns. Widths are seeded by their excess over
-the floor, so the middle starts at its floor. In the run named in section 4
-the widest final bracket, from the least passing value down to the greatest
-failing one, was 35.5 ps (slow corner, D and CLK at 2.5074 ns), and half of
-the 120 brackets were at most 5.9 ps wide. The other 24 points were widths
-that passed at their floor.
+the floor, so the middle starts at its floor. The final brackets of the run
+named in section 4, from the least passing value down to the greatest
+failing one, are given below. The other points were widths that passed at
+their floor.
+
+=========  ========  ==============  ===========  ===============  ==========
+cell       brackets  median (ps)     widest (ps)  over 100 ps      floor
+=========  ========  ==============  ===========  ===============  ==========
+DFF_X1     120       8.4             62.2         0                24
+GQFF_X1    122       19.1            853.8        15               22
+=========  ========  ==============  ===========  ===============  ==========
+
+The setup of GQFF_X1 at the slow corner is near 1 ns, so its middle point
+takes five of its six runs to step from 0 ns past it (0, 0.1, 0.3, 0.7 and
+1.5 ns), and its points with Q rising end with brackets of up to 853.8 ps
+(D at 0.3294 ns, CLK at 2.5074 ns). Those table values are the least
+passing value tried and lie above the true setup by up to the width of
+their bracket.
 
 4 CI budget
 ===========
 
 The counts below are those of ``bulqa cells char`` for each cell and corner.
 A run is one transient or one operating point. A search may stop early, so
-its counts are bounds, and the last column gives those of the run named
-below at each of its corners.
+its counts are bounds, and the last column gives those of the run named at
+the end of this section at the typical, slow and fast corners.
 
-============  =======================  =========  ==========  ========
+============  =======================  =========  ==========  =============
 cell          process                  processes  runs, most  runs
-============  =======================  =========  ==========  ========
+============  =======================  =========  ==========  =============
 INV_X1        table A to Y             1          49          49
 INV_X1        leakage and pins         1          3           3
 TAP           leakage                  1          1           1
@@ -284,14 +298,44 @@ MULLERC2_X1   tables A to Y, B to Y    2          98          98
 MULLERC2_X1   leakage                  1          6           6
 DFF_X1        table CLK to Q           1          49          49
 DFF_X1        leakage and pins         1          15          15
-DFF_X1        setup and hold tables    4          228         228
+DFF_X1        setup and hold tables    4          228         228, 228, 227
 DFF_X1        width tables             2          84          44
-total                                  15         534         494
-============  =======================  =========  ==========  ========
+GQFF_X1       table CLK to Q           1          49          49
+GQFF_X1       leakage and pins         1          15          15
+GQFF_X1       setup and hold tables    4          228         227, 228, 228
+GQFF_X1       width tables             2          84          44, 54, 44
+total                                  23         910         829, 840, 829
+============  =======================  =========  ==========  =============
 
-Three corners take 45 processes and, in that run, 1482 runs. The minutes
-below were measured on two cores of this machine, with the virtual
-environment already installed.
+Three corners take 69 processes and, in that run, 2498 runs. Every transient
+steps at 5 ps at most, so the time of a process follows the time it
+simulates. On this machine a run of the extracted GQFF_X1 took about 0.5 s
+per simulated ns, and each run about 0.3 s more for the ``reset`` that loads
+its parameters.
+
+GQFF_X1 was characterised alone at three corners with 2 workers on two
+cores (``taskset -c 2,3 .venv/bin/bulqa cells char --cells GQFF_X1 --jobs
+2``), once with a clock pulse that stores the old state before every
+flip-flop run (commit 64ba7ad) and once with every run from a held state
+(commit 0ad4629). The table below gives the figures of the two runs. Both
+made the same runs, given as their range over the corners. The simulated
+time is that of the typical corner, and the process minutes are the sums
+over the three corners of each process's time from the start to the end of
+its run folder.
+
+=========================  ===========  ==============  ===============
+process                    runs         simulated (ns)  process minutes
+                                        pulse, held     pulse, held
+=========================  ===========  ==============  ===============
+table CLK to Q             49           1454, 936       33.7, 20.5
+leakage and pins           15           242, 211        6.2, 5.4
+setup and hold tables      227 to 228   2356, 1121      54.8, 34.7
+width tables               44 to 54     446, 206        10.6, 6.8
+total                      335 to 346   4497, 2474      105.3, 67.4
+=========================  ===========  ==============  ===============
+
+The minutes below were measured on two cores of this machine, with the
+virtual environment already installed.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +354,13 @@ environment already installed.
        on commit 753d3a3 with the sequential benches added to the working
        tree (27.5 minutes of processor time)
      - 13.8
+   * - characterisation of GQFF_X1 alone at three corners with 2 workers,
+       each run after a clock pulse, on commit 64ba7ad (103.7 minutes of
+       processor time)
+     - 52.7
+   * - the same with every run from a held state, on commit 0ad4629 (66.4
+       minutes of processor time)
+     - 34.1
 
 The routed block and the whole of CI were timed on all eight cores of this
 machine.
@@ -329,10 +380,12 @@ machine.
        corners, ``pytest`` (313 tests), ``make block`` and ``signoff run``
      - 11.9
 
-The last run was ``taskset -c 0,1 .venv/bin/bulqa cells char --cells
-INV_X1,TAP,FILL,MULLERC2_X1,DFF_X1 --no-layout --netlists build/charall/netlists
---out build/charall --work build/charall/runs --jobs 2``, with the extracted
-netlists of INV_X1, TAP and FILL and the schematics of MULLERC2_X1 and
-DFF_X1 in its netlist folder, and the GDS of the first three in
-``build/charall/gds`` for their areas. Its Liberty entries of INV_X1, TAP and
-FILL equal those in ``lib/``.
+The Liberty and Verilog in ``lib/`` and ``verilog/`` were written by
+``taskset -c 0,1,5,6,7 .venv/bin/bulqa cells char --out build/lib --jobs 5``
+on commit 1bcc2bb, on the extracted netlists of the six cells with the
+widened C-element of GQFF_X1, in 28.7 minutes on five cores (102.6 minutes
+of processor time). The counts and process minutes of GQFF_X1 above come
+from runs on commit 0ad4629, on the netlist of its first layout (C-element
+0.30 / 0.45 um). Their entries of INV_X1, TAP, FILL, MULLERC2_X1 and DFF_X1
+lie within 0.21 % of those written before by the clock-pulse benches, at
+every corner.
