@@ -262,27 +262,19 @@ def test_garbled_table_point_fails():
         sequential.flop_table_results(line + "\n", FLOP, TYPICAL, grid, "DFF_X1")
 
 
-def test_output_not_at_its_rail_fails():
+@pytest.mark.parametrize("record, level, message", [
+    ("out_3", "0.3", "not settled"),
+    ("out_start", "0.6", "before the first edge, not held"),
+])
+def test_output_off_its_level_fails(record, level, message):
     grid = benches.Grid(slews=(0.0966,), loads=(0.001,))
     sequence_ = sequential.flop_table_sequence(FLOP)
     values = {name: "1e-10" for name in sequence.record_names(sequence_)}
     values.update({f"out_{k}": f"{edge.expect * 1.2}" for k, edge in enumerate(sequence_.edges)
                    if edge.expect is not None})
-    values["out_3"] = "0.3"
+    values[record] = level
     line = "@point 0 0 " + " ".join(f"{name}={value}" for name, value in values.items())
-    with pytest.raises(spice.SimulationError, match="not settled"):
-        sequential.flop_table_results(line + "\n", FLOP, TYPICAL, grid, "DFF_X1")
-
-
-def test_output_not_held_before_the_first_edge_fails():
-    grid = benches.Grid(slews=(0.0966,), loads=(0.001,))
-    sequence_ = sequential.flop_table_sequence(FLOP)
-    values = {name: "1e-10" for name in sequence.record_names(sequence_)}
-    values.update({f"out_{k}": f"{edge.expect * 1.2}" for k, edge in enumerate(sequence_.edges)
-                   if edge.expect is not None})
-    values["out_start"] = "0.6"
-    line = "@point 0 0 " + " ".join(f"{name}={value}" for name, value in values.items())
-    with pytest.raises(spice.SimulationError, match="before the first edge, not held"):
+    with pytest.raises(spice.SimulationError, match=message):
         sequential.flop_table_results(line + "\n", FLOP, TYPICAL, grid, "DFF_X1")
 
 
