@@ -362,23 +362,51 @@ virtual environment already installed.
        minutes of processor time)
      - 34.1
 
-The routed block and the whole of CI were timed on all eight cores of this
-machine.
+The stages of ``.ci/run`` were timed on two cores and on six, from clean
+clones with an empty HOME, and are listed below. On two cores
+(``taskset -c 0,1``) the virtual environment and ``make cells`` ran in the
+CI run of commit 004e61d, and ``pytest``, ``make block`` and
+``signoff run signoff/cells.toml`` were then run in the same folder on
+commit ec253ac, whose cells, views and benches are those of 004e61d. On six
+cores (``taskset -c 2-7``) the whole ``.ci/run`` of commit f11dde6 ran at
+the same time, on the other cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 70 30
+   :widths: 60 20 20
 
    * - stage
-     - minutes
-   * - ``make block``: synthesis, placement and routing of 16 INV_X1, 2
-       MULLERC2_X1 and 4 DFF_X1 with TAP and FILL, on the working tree that
-       became commit 13e4747
-     - 0.77
-   * - ``.ci/run`` on a clean clone of commit 13e4747 with an empty HOME:
-       virtual environment, ``make cells`` for the five cells at three
-       corners, ``pytest`` (313 tests), ``make block`` and ``signoff run``
+     - 2 cores (min)
+     - 6 cores (min)
+   * - virtual environment, and ``bulqa cells build`` (GQFF_X1 routes in
+       about 9 minutes on one core)
+     - 13.1
      - 11.9
+   * - ``signoff extract`` and ``bulqa cells char`` of the six cells at
+       three corners
+     - 52.7
+     - 17.7
+   * - ``pytest`` (462 tests and one listed miss)
+     - 5.5
+     - 4.5
+   * - ``make block``
+     - 1.4
+     - 1.7
+   * - ``signoff run signoff/cells.toml``, with the strike benches and the
+       three faults
+     - 15.8
+     - 5.8
+   * - total
+     - 88.5
+     - 41.7
+
+CI on two cores takes 88.5 minutes against the 60 allowed, and the
+characterisation of GQFF_X1 alone takes about 35 of them. Its processes
+step at 5 ps at most on the extracted 80-device cell. A 10 ps step halved
+their time but moved the slews of DFF_X1 by 2 %, more than the 1 % by which
+a rebuilt Liberty may differ from the committed one. The budget stays open
+in signoff/pending (``brief:case:ci_budget``), and no corner, table or check
+was dropped to shorten it.
 
 The Liberty and Verilog in ``lib/`` and ``verilog/`` were written by
 ``taskset -c 0,1,5,6,7 .venv/bin/bulqa cells char --out build/lib --jobs 5``
