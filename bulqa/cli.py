@@ -2,9 +2,13 @@
 # cli.py : the bulqa command
 # ------------------------------------------------------------------------------
 
+import multiprocessing
+import os
 import subprocess
 import sys
+import tempfile
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import click
@@ -47,6 +51,33 @@ def cells() -> None:
 # cells build
 # ------------------------------------------------------------------------------
 
+def _draw(name: str, recipe) -> bytes:
+    """GDS of one cell drawn from its recipe; a worker's whole job."""
+    from bulqa.layout import generator
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{name}.gds"
+        generator.generate(name, recipe).write(str(path))
+        return path.read_bytes()
+
+
+def _draw_all(chosen: dict, workers: int) -> dict[str, bytes]:
+    """GDS of each cell of the recipes given, drawn in worker processes, the
+    most devices first.
+
+    The router of each cell draws from its own seeded generator, so a cell's
+    shapes do not depend on the workers or the order. The first error in the
+    order given stops the build, once the cells being drawn are done.
+    """
+    from bulqa.layout import recipes
+    order = sorted(chosen, key=lambda name: -recipes.devices(chosen[name]))
+    if workers <= 1 or len(order) <= 1:
+        return {name: _draw(name, chosen[name]) for name in order}
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=min(workers, len(order)), mp_context=context) as pool:
+        futures = {name: pool.submit(_draw, name, chosen[name]) for name in order}
+        return {name: futures[name].result() for name in chosen}
+
+
 @cells.command("build")
 @click.option("--out", type=click.Path(path_type=Path), default=Path("build/lib"),
               show_default=True)
@@ -54,7 +85,8 @@ def cells() -> None:
               show_default=True, help="Folder of the CELL.spice schematics.")
 @click.option("--cells", "chosen", default="",
               help="Comma-separated built cells to draw; default every built cell.")
-def build(out: Path, schematics: Path, chosen: str) -> None:
+@click.option("--jobs", type=int, default=0, help="Workers; 0 takes the cores this process may run on.")
+def build(out: Path, schematics: Path, chosen: str, jobs: int) -> None:
     """GDS, LEF and CDL for every cell built so far, or for the chosen ones."""
     try:
         kit.root()
@@ -88,13 +120,15 @@ def build(out: Path, schematics: Path, chosen: str) -> None:
         with Progress(console=console, transient=True) as progress:
             task = progress.add_task("layout", total=len(names) * 3 + 1)
             layouts = rowcells.generate(rows) if rows else {}
-            for name in drawn:
-                layouts[name] = generator.generate(name, recipes.RECIPES[name])
-            gds_files = []
+            drawings = _draw_all({name: recipes.RECIPES[name] for name in drawn},
+                                 jobs or len(os.sched_getaffinity(0)) or 1)
             (out / "gds").mkdir(parents=True, exist_ok=True)
-            for name in names:
-                gds_files.append(out / "gds" / f"{name}.gds")
-                layouts[name].write(str(gds_files[-1]))
+            gds_files = [out / "gds" / f"{name}.gds" for name in names]
+            for name, path in zip(names, gds_files):
+                if name in drawings:
+                    path.write_bytes(drawings[name])
+                else:
+                    layouts[name].write(str(path))
             progress.advance(task, len(names))
             lef.write_site(out / "lef")
             progress.advance(task)

@@ -26,10 +26,11 @@ process per cell and corner measures the leakage of every input state and
 the capacitance of every input pin.
 
 Each input edge is a straight ramp whose 20 to 80 % time equals the table's
-transition, so the full ramp lasts the transition divided by 0.6. The time
-step is at most 5 ps, and at most a fifth of the ramp. After each edge the
-bench waits 2 ns plus 40 ns per pF of load, and a point whose output is not
-within 2 % of VDD of its rail at the end of that wait stops the run.
+transition, so the full ramp lasts the transition divided by 0.6. After
+each edge the bench waits 2 ns plus 40 ns per pF of load, and a point whose
+output is not within 2 % of VDD of its rail at the end of that wait stops
+the run. Every transient integrates by Gear's rule and lets the
+truncation-error test set its step, up to 50 ps (section 1.4).
 
 1.2 Sequential cells
 --------------------
@@ -119,6 +120,60 @@ failed or aborted ngspice run, a missing, garbled or repeated record, an
 output off its rail, a held state that is not held, and a search that ends
 without a passing point, without a failing point, or with a failing point
 above a passing one.
+
+1.3 Integration and time step
+-----------------------------
+
+Every characterisation transient integrates by Gear's rule with ngspice's
+options ``reltol=3e-4 chgtol=1e-17 trtol=1``, from a first step of 1 ps,
+and its step may grow to 50 ps where nothing moves
+(``bulqa.char.spice.SOLVER``). The nodes of these cells hold a few fC, below
+ngspice's default ``chgtol`` of 10 fC, so with the defaults the
+truncation-error test hardly bounds the step on an edge; with a charge
+tolerance of 0.01 fC that test sets the step. Gear's rule replaced the
+trapezoidal rule, under which a capacitor's current rings from step to step,
+so that the supply current read at one time point at the end of each window,
+taken off the energy as leakage, read up to four orders above the leakage.
+The 50 ps bound keeps the slew of a slow edge, read between time points,
+within 0.1 %: the 1.39 ns slew of ``tests/cases/rc_fixture.spice`` came out
+0.08 % short at 50 ps and 1.1 % short at 200 ps.
+
+The table below compares these settings and the trapezoidal rule at a
+fixed 5 ps step (the settings of the Liberty of commit 1bcc2bb) with a run
+at a step of 0.5 ps or less, on decks that ``bulqa cells char`` wrote for
+the extracted cells of commit 1bcc2bb, run alone with ``ngspice -b`` with
+each transient line set to the method. The first row is seven points of
+GQFF_X1's clock-to-Q table at typ (transition index 0, 3 and 6 against load
+index 0, 3 and 6, less two), the others all 49 points of a table. The figure
+is the greatest difference over the points, and the time that of one core
+for the seven GQFF_X1 points, both methods run at the same time.
+
+===================  ==============  =================  =================
+deck                 figure          trapezoidal, 5 ps  Gear, up to 50 ps
+===================  ==============  =================  =================
+GQFF_X1 CLK_Q typ    delay           0.03 %             0.04 %
+GQFF_X1 CLK_Q typ    slew            1.30 %             0.72 %
+GQFF_X1 CLK_Q typ    input charge    1.03 %             0.07 %
+GQFF_X1 CLK_Q typ    time            65.5 s             33.6 s
+INV_X1 A_Y typ       delay           0.96 %             0.50 %
+INV_X1 A_Y typ       slew            7.59 %             1.07 %
+INV_X1 A_Y typ       leakage read    147 nA             51.4 pA
+INV_X1 A_Y fast      delay           1.63 %             0.64 %
+INV_X1 A_Y fast      slew            12.62 %            1.29 %
+MULLERC2_X1 A_Y fast delay           0.13 %             0.08 %
+MULLERC2_X1 A_Y fast slew            1.97 %             0.58 %
+DFF_X1 CLK_Q fast    delay           0.12 %             0.10 %
+DFF_X1 CLK_Q fast    slew            3.60 %             0.87 %
+===================  ==============  =================  =================
+
+The reference runs stepped at 0.5 ps (GQFF_X1, DFF_X1) and 0.25 ps
+(INV_X1, MULLERC2_X1) under the trapezoidal rule, and read 51.4 pA as INV_X1's leakage at typ. The
+greatest slew errors of the 5 ps step lie at the lightest load, where
+INV_X1's output moves in 6 to 7 ps at the fastest input edge.
+``tests/test_char.py`` holds the leakage read against an operating point
+and the energy of an RC fixture against its hand value, and
+``tests/test_char_sequential.py`` holds DFF_X1's clock-to-Q delays and slews
+against a plain transient at a 2.5 ps step, within 1 %.
 
 2 Figures
 =========

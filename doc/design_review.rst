@@ -790,6 +790,23 @@ found while the strike benches of GQFF_X1 were run.
        short run still stops the study.
      - ``tests/test_seu_engine.py`` (a run cut short by a stale pause).
 
+   * - 64
+     - The characterisation read each window's leakage from the supply
+       current at one time point, which under the trapezoidal rule at a
+       5 ps step rang to 147 nA where INV_X1 leaks 51.4 pA. The Liberty
+       written that way differs from that of the fix by up to 0.0015 pJ in
+       an energy (GQFF_X1 at fast) and by up to 138 % of an entry (INV_X1's
+       fall_power at slow). The same step read INV_X1's 6 ps output edges
+       up to 12.6 % slow at fast.
+     - major
+     - Every characterisation transient integrates by Gear's rule and lets
+       the truncation-error test set the step, up to 50 ps (doc/characterisation.rst
+       section 1.3), which also halved the processor time of the Liberty.
+     - ``tests/test_char.py`` (leakage read against an operating point,
+       energy of an RC fixture against its hand value);
+       ``tests/test_char_sequential.py`` (clock-to-Q delays and slews
+       against a 2.5 ps plain transient).
+
 2 Checked and found sound
 =========================
 

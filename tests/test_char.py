@@ -14,6 +14,7 @@ from conftest import ROOT, fake_ngspice
 CASES = ROOT / "tests" / "cases"
 TYPICAL = corners.TYPICAL
 RC_BUFFER = catalog.Cell("RCBUF", (catalog.A, catalog.Y) + catalog.SUPPLY, "A", "none", "0")
+RC_SUPPLY = catalog.Cell("RCSUP", (catalog.A, catalog.Y) + catalog.SUPPLY, "A", "none", "0")
 
 
 # ------------------------------------------------------------------------------
@@ -32,6 +33,58 @@ def test_rc_delay_and_slew(tmp_path):
     for edge in ("rise", "fall"):
         assert tables[f"cell_{edge}"][0, 0] == pytest.approx(math.log(2) * rc, rel=0.01)
         assert tables[f"{edge}_transition"][0, 0] == pytest.approx(math.log(4) * rc, rel=0.01)
+
+
+def test_rc_energy_less_leakage(tmp_path):
+    """Y rising empties the 10 fF to VDD back into the supply and Y falling fills
+    it, so the energy on the edges is -C2 VDD2 and +C2 VDD2, less the load's
+    C VDD2 on the rising one. The 1.2 uA through the 1 Mohm would add 14 fJ a
+    window if the leakage were not taken off, as much as C2 VDD2 itself."""
+    grid = benches.Grid(slews=(0.0186,), loads=(0.001,), settle_ns=10)
+    netlist = benches.read_netlist(CASES / "rc_supply_fixture.spice", "RCSUP")
+    arc = logic.arcs(RC_SUPPLY)[("A", "Y")][0]
+    deck = benches.table_deck(netlist, ["A"], arc, TYPICAL, grid)
+    output = spice.run(deck, tmp_path / "rc", "RCSUP")
+    tables = benches.table_results(output, arc, TYPICAL, grid, "RCSUP").tables
+
+    vdd2 = TYPICAL.vdd ** 2
+    coupled = 10e-15 * vdd2 * 1e12
+    load = 0.001e-12 * vdd2 * 1e12
+    assert tables["rise_power"][0, 0] == pytest.approx(-coupled - load, abs=0.01 * coupled)
+    assert tables["fall_power"][0, 0] == pytest.approx(coupled, abs=0.01 * coupled)
+
+
+HELD = """* INV_X1 held with A high, operating point
+.lib {models} mos_tt
+.temp 25
+.include {netlist}
+x1 a y vdd 0 INV_X1
+vvdd vdd 0 1.2
+va a 0 1.2
+.control
+op
+echo "@held leak=$&i(vvdd)"
+quit
+.endc
+.end
+"""
+
+
+def test_leakage_read_at_the_end_of_a_window(tmp_path):
+    """The supply current at the end of a window, taken off the energy as
+    leakage, is the held state's leakage that an operating point gives. Under
+    the trapezoidal rule at a 5 ps step it read 0.19 uA against 51 pA."""
+    grid = benches.Grid(slews=(0.0186,), loads=(0.001,))
+    netlist = benches.read_netlist(ROOT / "cells" / "INV_X1.spice", "INV_X1")
+    arc = logic.arcs(catalog.get("INV_X1"))[("A", "Y")][0]
+    deck = benches.table_deck(netlist, ["A"], arc, TYPICAL, grid)
+    window = spice.records(spice.run(deck, tmp_path / "table", "INV_X1"), "point",
+                           benches.TABLE_RECORD, "INV_X1")[(0, 0)]
+
+    models = spice.header(TYPICAL, "")[1].split()[1]
+    held = HELD.format(models=models, netlist=netlist.path)
+    leak = spice.records(spice.run(held, tmp_path / "held", "held"), "held", ("leak",), "held")[()]["leak"]
+    assert window["leak_in_rise"] == pytest.approx(leak, rel=0.05)
 
 
 # ------------------------------------------------------------------------------

@@ -125,15 +125,22 @@ set noaskquit
 tran 0.5p 45n 0 2.5p
 meas tran up trig v(clk) val=0.6 td=9n rise=1 targ v(q) val=0.6 td=9n rise=1
 meas tran down trig v(clk) val=0.6 td=29n rise=1 targ v(q) val=0.6 td=29n fall=1
-echo "@plain up=$&up down=$&down"
+meas tran up_slew trig v(q) val=0.24 td=9n rise=1 targ v(q) val=0.96 td=9n rise=1
+meas tran down_slew trig v(q) val=0.96 td=29n fall=1 targ v(q) val=0.24 td=29n fall=1
+echo "@plain up=$&up down=$&down up_slew=$&up_slew down_slew=$&down_slew"
 quit
 .endc
 .end
 """
 
 
-def test_clock_to_q_against_a_plain_transient(tmp_path):
-    slew, load = 0.3294, 0.0648
+# The engine's transients let the truncation-error test set the step
+# (bulqa.char.spice.SOLVER); the plain one steps at 2.5 ps at most. The light
+# load gives the fastest Q edge of the table's middle row, where a coarse step
+# errs most on the slew.
+@pytest.mark.parametrize("load", [0.0648, 0.001])
+def test_clock_to_q_against_a_plain_transient(tmp_path, load):
+    slew = 0.3294
     grid = benches.Grid(slews=(slew,), loads=(load,))
     netlist = schematic("DFF_X1")
     deck = sequential.flop_table_deck(netlist, FLOP_CELL, TYPICAL, grid)
@@ -144,9 +151,12 @@ def test_clock_to_q_against_a_plain_transient(tmp_path):
     models = spice.header(TYPICAL, "")[1].split()[1]
     plain = PLAIN.format(models=models, netlist=netlist.path, load=load,
                          rise_end=f"{10 + ramp:.6g}", fall_end=f"{30 + ramp:.6g}")
-    check = spice.records(spice.run(plain, tmp_path / "plain", "plain"), "plain", ("up", "down"), "plain")[()]
-    assert tables["cell_rise"][0, 0] == pytest.approx(check["up"] * 1e9, rel=0.02)
-    assert tables["cell_fall"][0, 0] == pytest.approx(check["down"] * 1e9, rel=0.02)
+    names = ("up", "down", "up_slew", "down_slew")
+    check = spice.records(spice.run(plain, tmp_path / "plain", "plain"), "plain", names, "plain")[()]
+    assert tables["cell_rise"][0, 0] == pytest.approx(check["up"] * 1e9, rel=0.01)
+    assert tables["cell_fall"][0, 0] == pytest.approx(check["down"] * 1e9, rel=0.01)
+    assert tables["rise_transition"][0, 0] == pytest.approx(check["up_slew"] * 1e9, rel=0.01)
+    assert tables["fall_transition"][0, 0] == pytest.approx(check["down_slew"] * 1e9, rel=0.01)
 
 
 # ------------------------------------------------------------------------------

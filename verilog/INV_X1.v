@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.307, 0.226);
+    (A => Y) = (0.307, 0.225);
   endspecify
 endmodule
 `endcelldefine

@@ -20,7 +20,6 @@ SLEW_HIGH       = 0.8
 RAMP_SHARE = SLEW_HIGH - SLEW_LOW
 
 START_NS     = 0.2
-MAX_STEP_PS  = 5.0
 SETTLED      = 0.02      # share of VDD from the rail at the end of a window
 PIN_CAP_SLEW = 0.0966    # ns, second index of the kit's grid
 PIN_CAP_LOAD = 0.001     # pF
@@ -133,7 +132,7 @@ def table_deck(netlist: Netlist, cell_inputs: list[str], arc: logic.Arc, corner:
     first, second = ("rise", "fall") if rising_out else ("fall", "rise")
     half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
 
-    lines = spice.header(corner, f"{netlist.cell} {arc.pin} to {arc.output} at {corner.name}")
+    lines = spice.char_header(corner, f"{netlist.cell} {arc.pin} to {arc.output} at {corner.name}")
     lines += [_ramp_params(cell_inputs)]
     lines += _instance(netlist)
     lines += [_source(name) for name in cell_inputs]
@@ -148,10 +147,9 @@ def table_deck(netlist: Netlist, cell_inputs: list[str], arc: logic.Arc, corner:
     for i, slew in enumerate(grid.slews):
         for j, load in enumerate(grid.loads):
             ramp, t1, t2, stop = _windows(grid, slew, load)
-            step = min(MAX_STEP_PS, ramp * 1000 / 5)
             lines += _alter({**fixed, "tramp": f"{ramp}n", "t1": f"{t1}n", "t2": f"{t2}n", "cload": f"{load}p"})
             lines += [
-                f"tran {step / 5:.4g}p {stop:.6g}n 0 {step:.4g}p",
+                spice.tran(stop),
                 f"meas tran delay_in_rise trig v({pin}) val={half} rise=1 targ v({out}) val={half} {first}=1",
                 f"meas tran delay_in_fall trig v({pin}) val={half} td={t2}n fall=1 "
                 f"targ v({out}) val={half} td={t2}n {second}=1",
@@ -237,7 +235,7 @@ def worst(results: list[ArcTables]) -> ArcTables:
 def static_deck(netlist: Netlist, cell, corner: Corner) -> str:
     vdd = corner.vdd
     cell_inputs = logic.inputs(cell)
-    lines = spice.header(corner, f"{netlist.cell} leakage and pin capacitance at {corner.name}")
+    lines = spice.char_header(corner, f"{netlist.cell} leakage and pin capacitance at {corner.name}")
     lines += [_ramp_params(cell_inputs)]
     lines += _instance(netlist)
     lines += [_source(name) for name in cell_inputs]
@@ -269,7 +267,7 @@ def static_deck(netlist: Netlist, cell, corner: Corner) -> str:
         lines += _alter({**levels, "tramp": f"{ramp}n", "t1": f"{t1}n", "t2": f"{t2}n",
                          "cload": f"{PIN_CAP_LOAD}p"})
         lines += [
-            f"tran 1p {stop:.6g}n 0 {MAX_STEP_PS}p",
+            spice.tran(stop),
             f"meas tran charge_rise integ i(v{pin.lower()}) from={t1}n to={t2}n",
             f"meas tran charge_fall integ i(v{pin.lower()}) from={t2}n to={stop}n",
             f"echo \"@pin {k} charge_rise=$&charge_rise charge_fall=$&charge_fall\"",

@@ -125,7 +125,7 @@ def plan(kind: str, value: float | None, data_slew: float, clock_slew: float, gr
 
 def deck(netlist: Netlist, flop: logic.Flop, corner: Corner, title: str) -> str:
     clock, data = flop.clock.lower(), flop.data.lower()
-    lines = spice.header(corner, f"{netlist.cell} {title} at {corner.name}")
+    lines = spice.char_header(corner, f"{netlist.cell} {title} at {corner.name}")
     guesses = " ".join(f"ns_{node.lower()}=0" for node in flop.nodes)
     lines += [".param k0=0 " + " ".join(f"c{k}={k + 1}n r{k}=0.1n" for k in range(2))
               + " " + " ".join(f"t{k}={k + 5}n s{k}=0.1n" for k in range(2)) + f" d0=0 d1=0 d2=0 {guesses}"]
@@ -152,14 +152,12 @@ def run(session: spice.Session, flop: logic.Flop, corner: Corner, plan_: Plan,
     values.update({f"d{k}": str(level) for k, level in enumerate(plan_.data)})
     levels = flop.levels(plan_.master, plan_.old)
     values.update({f"ns_{node.lower()}": f"{level * vdd:g}" for node, level in levels.items()})
-    ramps = [ramp for _, ramp in plan_.clock[:plan_.test + 1]] + [ramp for _, ramp in plan_.edges]
-    step = min(benches.MAX_STEP_PS, min(ramps) * 1000 / 5)
 
     begin = plan_.clock[plan_.test][0]
     into = "rise" if plan_.new else "fall"
     half = DELAY_THRESHOLD * vdd
     output = session.send(benches._alter(values) + [
-        f"tran {step / 5:.4g}p {plan_.stop:.6g}n 0 {step:.4g}p",
+        spice.tran(plan_.stop),
         f"meas tran before find v({out}) at={begin - 0.001:.6g}n",
         f"meas tran after find v({out}) at={plan_.stop - 0.001:.6g}n",
         "echo \"@run before=$&before after=$&after\"",

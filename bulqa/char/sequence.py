@@ -92,7 +92,7 @@ def head(netlist: Netlist, sequence: Sequence, corner: Corner, title: str,
     edge_params = " ".join(f"e{k}={10 * (k + 1)}n" for k in range(len(sequence.edges)))
     starts = " ".join(f"{pin}_start={level}" for pin, level in sequence.start)
     guesses = " ".join(f"ns_{node.replace('.', '_')}=0" for node in nodes)
-    lines = spice.header(corner, f"{netlist.cell} {title} at {corner.name}")
+    lines = spice.char_header(corner, f"{netlist.cell} {title} at {corner.name}")
     fixed = FIXED_SLEW / RAMP_SHARE
     lines += [f".param tramp=1n tfixed={fixed}n cload=0 {edge_params} {starts} {guesses}".rstrip()]
     lines += benches._instance(netlist)
@@ -114,12 +114,11 @@ def steps(sequence: Sequence, corner: Corner, grid: Grid) -> list[str]:
         for j, load in enumerate(grid.loads):
             starts = times(sequence, grid, slew, load)
             ramp = slew / RAMP_SHARE
-            step = min(benches.MAX_STEP_PS, ramp * 1000 / 5)
             values = {f"{pin}_start": str(level) for pin, level in sequence.start}
             values.update({"tramp": f"{ramp}n", "cload": f"{load}p"})
             values.update({f"e{k}": f"{start}n" for k, start in enumerate(starts[:-1])})
             lines += benches._alter(values)
-            lines += [f"tran {step / 5:.4g}p {starts[-1]:.6g}n 0 {step:.4g}p"]
+            lines += [spice.tran(starts[-1])]
             for k, edge in sequence.measured:
                 pin = edge.pin.lower()
                 begin, end = starts[k], starts[k + 1]

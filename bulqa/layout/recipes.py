@@ -149,3 +149,10 @@ RECIPES = {
     "DFF_X1":      DFF_X1,
     "GQFF_X1":     GQFF_X1,
 }
+
+
+def devices(recipe: Recipe | Stack) -> int:
+    """Gate columns of a recipe, both bands of a stack counted; a measure of its drawing time."""
+    if isinstance(recipe, Stack):
+        return devices(recipe.lower) + devices(recipe.upper)
+    return sum(1 for gate in recipe.gates if isinstance(gate, Gate))
