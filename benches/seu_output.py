@@ -35,8 +35,11 @@ def main() -> int:
             table = nodes.get(cell)
             netlist = nodes.read(KIT_NETLIST if cell == KIT else netlist_path, cell)
             nodes.check(netlist, table)
+            if cell != KIT:
+                nodes.check_kinds(netlist, table)
             title = f"* output-stage strikes on {cell} at {corner.name}"
-            with Engine(netlist, table, corner, folder / cell, header=[title, f".include {header}"],
+            included = without(header, KIT_NETLIST, folder) if cell == KIT else header
+            with Engine(netlist, table, corner, folder / cell, header=[title, f".include {included}"],
                         step=bench.STEP) as engine:
                 glitches[cell] = bench.bisect(engine, table, tuple(stage), "glitch")
                 if cell == KIT:
@@ -64,6 +67,20 @@ def main() -> int:
     if gqff.bound == target.bound == "found":
         print(f"gqff_ce_over_kit_slave = {gqff.charge / target.charge:.4g}")
     return 0
+
+
+def without(header: Path, netlist: Path, folder: Path) -> Path:
+    """A copy of signoff's header without its include of netlist, which the
+    engine includes itself; the copy is header_kit.spice in folder."""
+    if not header.is_file():
+        raise SeuError(f"no signoff header {header}")
+    kept = [line for line in header.read_text().splitlines()
+            if not (line.lower().startswith(".include")
+                    and Path(line.split(None, 1)[1].strip().strip('"')).resolve() == netlist.resolve())]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "header_kit.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path.resolve()
 
 
 def numbered(name: str, entry: bench.Found) -> str:

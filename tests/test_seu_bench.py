@@ -128,3 +128,29 @@ def test_output_bench_stops_on_a_garbled_netlist(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "unreadable device line" in done.stderr
+
+
+def test_output_bench_stops_on_a_net_of_no_kind(tmp_path):
+    text = (ROOT / "cells" / "GQFF_X1.spice").read_text()
+    extra = "XSTRAY CE STRAY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1\n.ends GQFF_X1"
+    environment = signoff_environment(tmp_path / "typ", text.replace(".ends GQFF_X1", extra, 1))
+    done = subprocess.run([sys.executable, str(OUTPUT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "nets of no known kind: stray" in done.stderr
+
+
+def test_kit_header_drops_only_the_kit_netlist(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import seu_output
+    finally:
+        sys.path.remove(str(ROOT / "benches"))
+    kit_netlist = tmp_path / "extracted" / "sg13g2_dfrbp_1.spice"
+    other = tmp_path / "extracted" / "other.spice"
+    header = tmp_path / "header.spice"
+    header.write_text(f"* typ\n.lib models.lib mos_tt\n.include \"{kit_netlist}\"\n.include {other}\n.temp 25\n")
+    written = seu_output.without(header, kit_netlist, tmp_path / "run").read_text().splitlines()
+    assert written == ["* typ", ".lib models.lib mos_tt", f".include {other}", ".temp 25"]
+    with pytest.raises(seu_output.SeuError):
+        seu_output.without(tmp_path / "missing.spice", kit_netlist, tmp_path / "run")
