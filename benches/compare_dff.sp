@@ -13,6 +13,10 @@ cload_kit q_kit 0 20f
 vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 vd d 0 pulse(0 {vdd} 6n 50p 50p 9.95n 20n)
 
+* Gear integration with a charge tolerance below the cells' node charges,
+* as in the characterisation, so the step follows the edges
+.options method=gear reltol=3e-4 chgtol=1e-17 trtol=1
+
 .control
 * leakage with CLK and D low; the values outlive the plot in variables
 op
@@ -23,7 +27,7 @@ set leakage = "$&leak_ours"
 set kit_leakage = "$&leak_kit"
 set half = "$&middle"
 
-tran 2p 54n
+tran 1p 54n 0 50p
 
 meas tran supply find v(vdd_ours) at=1n
 meas tran ours_rise trig v(clk) val=$half td=11n rise=1 targ v(q_ours) val=$half td=11n rise=1

@@ -20,8 +20,12 @@ cgq_q q_gq 0 5f
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vd d 0 pwl(0 {vdd} 9n {vdd} 9.05n 0 19n 0 19.05n {vdd})
 
+* Gear integration with a charge tolerance below the cells' node charges,
+* as in the characterisation, so the step follows the edges
+.options method=gear reltol=3e-4 chgtol=1e-17 trtol=1
+
 .control
-tran 2p 30n
+tran 1p 30n 0 50p
 meas tran supply find v(vdd) at=1n
 
 * greatest move of a master node from its level at each edge, kept

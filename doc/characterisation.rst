@@ -357,37 +357,39 @@ DFF_X1        setup and hold tables    4          228         228, 228, 227
 DFF_X1        width tables             2          84          44
 GQFF_X1       table CLK to Q           1          49          49
 GQFF_X1       leakage and pins         1          15          15
-GQFF_X1       setup and hold tables    4          228         227, 228, 228
+GQFF_X1       setup and hold tables    4          228         227, 228, 226
 GQFF_X1       width tables             2          84          44, 54, 44
-total                                  23         910         829, 840, 829
+total                                  23         910         829, 840, 827
 ============  =======================  =========  ==========  =============
 
-Three corners take 69 processes and, in that run, 2498 runs. Every transient
-steps at 5 ps at most, so the time of a process follows the time it
-simulates. On this machine a run of the extracted GQFF_X1 took about 0.5 s
-per simulated ns, and each run about 0.3 s more for the ``reset`` that loads
-its parameters.
+Three corners take 69 processes and, in that run, 2496 runs. The fast
+corner's searches of DFF_X1 and GQFF_X1 made one and two runs fewer than
+those of the Liberty before it, whose transients stepped at a fixed 5 ps
+(commit 0ad4629). A run of the extracted GQFF_X1 takes 3 to 4 ms of
+processor time per time point, and the truncation-error test places about
+300 points on each input edge of the clock-to-Q table.
 
 GQFF_X1 was characterised alone at three corners with 2 workers on two
-cores (``taskset -c 2,3 .venv/bin/bulqa cells char --cells GQFF_X1 --jobs
-2``), once with a clock pulse that stores the old state before every
-flip-flop run (commit 64ba7ad) and once with every run from a held state
-(commit 0ad4629). The table below gives the figures of the two runs. Both
-made the same runs, given as their range over the corners. The simulated
-time is that of the typical corner, and the process minutes are the sums
-over the three corners of each process's time from the start to the end of
-its run folder.
+cores, by ``taskset -c 2,3 .venv/bin/bulqa cells char --cells GQFF_X1
+--jobs 2``, three times: with a clock pulse that stores the old state
+before every flip-flop run and a fixed 5 ps step (commit 64ba7ad), with
+every run from a held state and the same step (commit 0ad4629), and with
+every run from a held state under the integration of section 1.3
+(commit 344c1b9). The table below gives the process minutes of the three
+runs, each the sum over the three corners of a process's time from the
+start to the end of its run folder, with the simulated time of the typical
+corner. The first run simulated 4497 ns at typ and the other two 2474 ns.
 
-=========================  ===========  ==============  ===============
-process                    runs         simulated (ns)  process minutes
-                                        pulse, held     pulse, held
-=========================  ===========  ==============  ===============
-table CLK to Q             49           1454, 936       33.7, 20.5
-leakage and pins           15           242, 211        6.2, 5.4
-setup and hold tables      227 to 228   2356, 1121      54.8, 34.7
-width tables               44 to 54     446, 206        10.6, 6.8
-total                      335 to 346   4497, 2474      105.3, 67.4
-=========================  ===========  ==============  ===============
+=========================  ==========  ===============  =====================
+process                    runs        simulated (ns)   process minutes
+                                                        pulse, held, Gear
+=========================  ==========  ===============  =====================
+table CLK to Q             49          936              33.7, 20.5, 10.6
+leakage and pins           15          211              6.2, 5.4, 2.6
+setup and hold tables      226 to 228  1121             54.8, 34.7, 19.4
+width tables               44 to 54    206              10.6, 6.8, 4.2
+total                      334 to 346  2474             105.3, 67.4, 36.8
+=========================  ==========  ===============  =====================
 
 The minutes below were measured on two cores of this machine, with the
 virtual environment already installed.
@@ -416,6 +418,9 @@ virtual environment already installed.
    * - the same with every run from a held state, on commit 0ad4629 (66.4
        minutes of processor time)
      - 34.1
+   * - the same under the integration of section 1.3, on commit 344c1b9
+       (36.5 minutes of processor time)
+     - 18.8
 
 The stages of ``.ci/run`` were timed on two cores and on six, from clean
 clones with an empty HOME, and are listed below. On two cores
