@@ -277,9 +277,10 @@ edge after the clock (hold), or with a pulse as long as the CLK ramp plus
 width is never less than the CLK ramp (the transition divided by 0.6), and
 a pass at that floor ends its search.
 
-Each point is searched in at most six runs, fewer once the bracket is 1 ps
-wide or less, and its table value is the least passing value tried. The
-first run is at the seed. Until a run has passed and another has failed,
+Each point is searched in six runs, fewer once the bracket is 1 ps wide or
+less, and up to eight more while a bracket is wider than 10 ps. Its table
+value is the least passing value tried, so it lies above the constraint by
+at most its bracket. The first run is at the seed. Until a run has passed and another has failed,
 each further run steps away from the seed toward the other outcome by the
 first step, then twice as far, and so on. Once the result is bracketed, a
 run is placed by a secant through the logarithm of the clock-to-Q excess of
@@ -315,24 +316,24 @@ line through the middle and the point across it.
      - 0.2 x the sum of those changes
 
 No first step is less than 0.02 ns. Widths are seeded by their excess over
-the floor, so the middle starts at its floor. The final brackets of the run
-named in section 4, from the least passing value down to the greatest
+the floor, so the middle starts at its floor. The final brackets of the
+Liberty in ``lib/``, from the least passing value down to the greatest
 failing one, are given below. The other points were widths that passed at
 their floor.
 
-=========  ========  ==============  ===========  ===============  ==========
-cell       brackets  median (ps)     widest (ps)  over 100 ps      floor
-=========  ========  ==============  ===========  ===============  ==========
-DFF_X1     120       8.4             62.2         0                24
-GQFF_X1    122       19.1            853.8        15               22
-=========  ========  ==============  ===========  ===============  ==========
+=========  ========  ==============  ===========  ==========
+cell       brackets  median (ps)     widest (ps)  floor
+=========  ========  ==============  ===========  ==========
+DFF_X1     120       5.8             9.8          24
+GQFF_X1    122       6.2             10.0         22
+=========  ========  ==============  ===========  ==========
 
-The setup of GQFF_X1 at the slow corner is near 1 ns, so its middle point
-takes five of its six runs to step from 0 ns past it (0, 0.1, 0.3, 0.7 and
-1.5 ns), and its points with Q rising end with brackets of up to 853.8 ps
-(D at 0.3294 ns, CLK at 2.5074 ns). Those table values are the least
-passing value tried and lie above the true setup by up to the width of
-their bracket.
+With six runs only, 15 of GQFF_X1's 122 brackets were wider than 100 ps,
+and its setup at the slow corner, near 1 ns, ended with a bracket of
+1436 ps (D at 0.3294 ns, CLK at 2.5074 ns), because the middle point takes
+five runs to step past it (0, 0.1, 0.3, 0.7 and 1.5 ns). The runs that
+narrow a wide bracket lowered GQFF_X1's constraints by up to 0.61 ns at
+slow, 0.20 ns at typ and 0.07 ns at fast, and DFF_X1's by up to 0.04 ns.
 
 4 CI budget
 ===========
@@ -353,21 +354,19 @@ MULLERC2_X1   tables A to Y, B to Y    2          98          98
 MULLERC2_X1   leakage                  1          6           6
 DFF_X1        table CLK to Q           1          49          49
 DFF_X1        leakage and pins         1          15          15
-DFF_X1        setup and hold tables    4          228         228, 228, 227
-DFF_X1        width tables             2          84          44
+DFF_X1        setup and hold tables    4          516         245, 269, 240
+DFF_X1        width tables             2          196         51, 55, 48
 GQFF_X1       table CLK to Q           1          49          49
 GQFF_X1       leakage and pins         1          15          15
-GQFF_X1       setup and hold tables    4          228         227, 228, 226
-GQFF_X1       width tables             2          84          44, 54, 44
-total                                  23         910         829, 840, 827
+GQFF_X1       setup and hold tables    4          516         267, 285, 256
+GQFF_X1       width tables             2          196         54, 75, 56
+total                                  23         1710        903, 970, 886
 ============  =======================  =========  ==========  =============
 
-Three corners take 69 processes and, in that run, 2496 runs. The fast
-corner's searches of DFF_X1 and GQFF_X1 made one and two runs fewer than
-those of the Liberty before it, whose transients stepped at a fixed 5 ps
-(commit 0ad4629). A run of the extracted GQFF_X1 takes 3 to 4 ms of
-processor time per time point, and the truncation-error test places about
-300 points on each input edge of the clock-to-Q table.
+Three corners take 69 processes and, in that run, 2759 runs. A run of the
+extracted GQFF_X1 takes 3 to 4 ms of processor time per time point, and
+the truncation-error test places about 300 points on each input edge of the
+clock-to-Q table.
 
 GQFF_X1 was characterised alone at three corners with 2 workers on two
 cores, by ``taskset -c 2,3 .venv/bin/bulqa cells char --cells GQFF_X1
@@ -469,11 +468,8 @@ in signoff/pending (``brief:case:ci_budget``), and no corner, table or check
 was dropped to shorten it.
 
 The Liberty and Verilog in ``lib/`` and ``verilog/`` were written by
-``taskset -c 0,1,5,6,7 .venv/bin/bulqa cells char --out build/lib --jobs 5``
-on commit 1bcc2bb, on the extracted netlists of the six cells with the
-widened C-element of GQFF_X1, in 28.7 minutes on five cores (102.6 minutes
-of processor time). The counts and process minutes of GQFF_X1 above come
-from runs on commit 0ad4629, on the netlist of its first layout (C-element
-0.30 / 0.45 um). Their entries of INV_X1, TAP, FILL, MULLERC2_X1 and DFF_X1
-lie within 0.21 % of those written before by the clock-pulse benches, at
-every corner.
+``taskset -c 0,1 .venv/bin/bulqa cells char --jobs 2`` on the search of
+section 3 with its narrowing runs (commit 2a0e1f3), on the extracted
+netlists of the six cells with the widened C-element of GQFF_X1 (layout of
+commit 1bcc2bb), in 21.8 minutes on two cores (43.0 minutes of processor
+time).

@@ -98,7 +98,7 @@ output inverter                           1.32 / 1.32  the drive of INV_X1
 On the write bench (rows transfer and transfer_q), with 5 fF on each slave
 node, the master nodes move by at most 3.87 % of VDD (fs, 1.32 V, -40 C)
 while the slave is written, and Q takes both values at the slow and skewed
-corners, in the sign-off run of commit 13e4747.
+corners, in the sign-off run in ``.ci/run`` of commit 6d1cb8b.
 
 5 GQFF_X1
 =========
@@ -147,10 +147,10 @@ C-element                       0.30 / 0.45  holds CE only while SB and SD disag
 output inverter                 1.32 / 1.32  the drive of INV_X1
 ==============================  ===========  ==========================================
 
-On the write bench (rows transfer and transfer_q) of the sign-off run of
-commit b5c9b88, with 5 fF on each slave node, the master nodes of the
-extracted GQFF_X1 moved by at most 8.09 % of VDD (fs, 1.32 V, -40 C) and Q
-took both values at all five slow and skewed corners. The NMOS pass devices
+On the write bench (rows transfer and transfer_q) of the sign-off run in
+``.ci/run`` of commit 6d1cb8b, with 5 fF on each slave node, the master
+nodes of the extracted GQFF_X1 moved by at most 8.92 % of VDD (fs, 1.32 V,
+-40 C) and Q took both values at all five slow and skewed corners. The NMOS pass devices
 are therefore kept.
 
 5.1 Layout
@@ -456,18 +456,18 @@ D changes 4 ns after every rising edge, so that each edge captures the
 opposite of Q. Clock-to-Q is the worse of the rising and falling Q, and the
 energy is that drawn from each cell's own supply over four cycles, divided
 by four. Leakage is taken at the operating point with CLK and D low. The
-figures below were printed by the sign-off run of commit 13e4747
-(``signoff run signoff/cells.toml``, stretch rows ``dff_clk_to_q`` and
-``dff_energy``). The areas are those of the layouts and of the kit's
-Liberty.
+figures below were printed by the sign-off run in ``.ci/run`` of commit
+6d1cb8b on two cores (``signoff run signoff/cells.toml``, stretch rows
+``dff_clk_to_q`` and ``dff_energy``). The areas are those of the layouts and
+of the kit's Liberty.
 
 =================================  ===========  ==============  =======
 figure                             DFF_X1       sg13g2_dfrbp_1  ratio
 =================================  ===========  ==============  =======
 area (um2)                         101.61       52.62           1.93
-clock-to-Q at 20 fF, typical (ps)  300.2        220.9           1.36
-clock-to-Q at 20 fF, slow (ps)     482.4        344.7           1.40
-energy per cycle, typical (fJ)     98.48        69.73           1.41
+clock-to-Q at 20 fF, typical (ps)  300.3        220.9           1.36
+clock-to-Q at 20 fF, slow (ps)     482.5        344.7           1.40
+energy per cycle, typical (fJ)     98.47        69.72           1.41
 leakage, typical (pW)              408.1        592.3           0.69
 =================================  ===========  ==============  =======
 

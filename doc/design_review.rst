@@ -43,7 +43,9 @@ none kept in the repository. Rows 55 and 56 were found while it was drawn,
 and rows 57 and 58 in the drain spacing report after it was drawn. Rows 59
 to 61 are findings 19 to 21 of the design review of the architecture,
 section "Third round, after GQFF_X1 was first drawn". Rows 62 and 63 were
-found while the strike benches of GQFF_X1 were run.
+found while the strike benches of GQFF_X1 were run, row 64 when the
+characterisation's transients were compared with runs at a finer step, and
+row 65 when GQFF_X1's constraint brackets were counted.
 
 .. list-table::
    :header-rows: 1
@@ -806,6 +808,20 @@ found while the strike benches of GQFF_X1 were run.
        energy of an RC fixture against its hand value);
        ``tests/test_char_sequential.py`` (clock-to-Q delays and slews
        against a 2.5 ps plain transient).
+
+   * - 65
+     - Six runs a point left 15 of GQFF_X1's 122 constraint brackets wider
+       than 100 ps, up to 1436 ps for its setup at slow (D at 0.3294 ns,
+       CLK at 2.5074 ns), where the middle point takes five runs to step
+       past a setup near 1 ns. The Liberty value is the bracket's passing
+       end, so those setups stood up to 0.61 ns above what a narrowed
+       search finds.
+     - major
+     - A bracket still wider than 10 ps after six runs gets up to eight
+       more. Every bracket of the committed Liberty is now 10 ps or less.
+     - ``tests/test_char_sequential.py`` (a wide bracket narrowed, a
+       bracket just past 10 ps, the count of narrowing runs);
+       doc/characterisation.rst section 3.
 
 2 Checked and found sound
 =========================

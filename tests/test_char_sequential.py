@@ -534,6 +534,34 @@ def test_secant_takes_the_tries_nearest_the_bracket(reverse):
     assert search._secant(found, 0.08, 0.12) == pytest.approx(0.10)
 
 
+def test_a_wide_bracket_is_narrowed_past_six_runs():
+    # The edge at 1.5 ns is first bracketed from 0.7 ns, with Q wrong below
+    # 1.48 ns, so only halving narrows it.
+    value, found = search.search(boundary(1.5), 0.0, 0.1)
+    assert search.RUNS < len(found) <= search.RUNS + search.NARROWING
+    assert not search.wide(found)
+    assert 1.5 <= value <= 1.5 + search.WIDE
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bracket_just_past_its_width_is_wide(order):
+    assert not search.wide(tries((0.1, False), (0.1 + search.WIDE, True))[::order])
+    assert search.wide(tries((0.1, False), (0.1 + search.WIDE + 1e-6, True))[::order])
+    assert not search.wide(tries((0.1, False), (0.5, False)))
+    assert not search.wide(tries((0.1, True), (0.5, True)))
+
+
+def test_narrowing_stops_at_its_count():
+    # A first step of 1000 ns leaves a 62.5 ns bracket after six runs, which
+    # eight halvings bring only to 0.24 ns.
+    def trial(value):
+        return search.Try(value, value >= 1.0, SETTLED_NS if value >= 1.0 else None, SETTLED_NS)
+    value, found = search.search(trial, 0.0, 1000.0)
+    assert len(found) == search.RUNS + search.NARROWING
+    assert search.wide(found)
+    assert value >= 1.0
+
+
 def test_a_fine_bracket_ends_the_search():
     found = tries((0.1, False), (0.1 + search.FINE / 2, True))
     assert search.next_value(found, 0.0, 0.1) is None

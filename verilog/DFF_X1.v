@@ -15,7 +15,7 @@ module DFF_X1 (D, CLK, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.535, 0.475);
     $setuphold(posedge CLK, posedge D, 0.113, -0.058);
-    $setuphold(posedge CLK, negedge D, 0.150, -0.081);
+    $setuphold(posedge CLK, negedge D, 0.134, -0.081);
     $width(posedge CLK, 0.549);
     $width(negedge CLK, 0.549);
   endspecify

@@ -14,8 +14,8 @@ module GQFF_X1 (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.837, 0.609);
-    $setuphold(posedge CLK, posedge D, 0.564, -0.175);
-    $setuphold(posedge CLK, negedge D, 0.529, -0.275);
+    $setuphold(posedge CLK, posedge D, 0.451, -0.175);
+    $setuphold(posedge CLK, negedge D, 0.529, -0.294);
     $width(posedge CLK, 0.549);
     $width(negedge CLK, 0.549);
   endspecify

@@ -13,6 +13,12 @@ RUNS       = 6
 FINE       = 0.001   # ns; a bracket this narrow ends the search
 GUARD      = 0.1     # share of the bracket kept clear of its ends by a secant step
 
+# A bracket still wider than WIDE after RUNS runs gets up to NARROWING more,
+# because the Liberty value is its passing end. Setups of GQFF_X1 near 1 ns
+# at the slow corner ended six runs with brackets of up to 1.44 ns.
+WIDE       = 0.010   # ns
+NARROWING  = 8
+
 
 class SearchError(ValueError):
     """A search that found no constraint; the message is one line."""
@@ -112,13 +118,21 @@ def next_value(tries: list[Try], seed: float, step: float, floor: float | None =
 
 def search(trial: Callable[[float], Try], seed: float, step: float, floor: float | None = None,
            runs: int = RUNS) -> tuple[float, list[Try]]:
-    """Least passing value within runs tries, from a seed and a first step (ns)."""
+    """Least passing value within runs tries, and up to NARROWING more while
+    the bracket is wide, from a seed and a first step (ns)."""
     if step <= 0:
         raise SearchError(f"step {step} ns is not positive")
     tries = []
-    while len(tries) < runs:
+    while len(tries) < runs or (len(tries) < runs + NARROWING and wide(tries)):
         value = next_value(tries, seed, step, floor)
         if value is None:
             break
         tries.append(trial(value))
     return decide(tries, floor), tries
+
+
+def wide(tries: list[Try]) -> bool:
+    """A bracket that holds a pass and a fail further apart than WIDE."""
+    passing = [t.value for t in tries if t.passed]
+    failing = [t.value for t in tries if not t.passed]
+    return bool(passing and failing) and min(passing) - max(failing) > WIDE
