@@ -148,30 +148,30 @@ index 0, 3 and 6, less two), the others all 49 points of a table. The figure
 is the greatest difference over the points, and the time that of one core
 for the seven GQFF_X1 points, both methods run at the same time.
 
-===================  ==============  =================  =================
-deck                 figure          trapezoidal, 5 ps  Gear, up to 50 ps
-===================  ==============  =================  =================
-GQFF_X1 CLK_Q typ    delay           0.03 %             0.04 %
-GQFF_X1 CLK_Q typ    slew            1.30 %             0.72 %
-GQFF_X1 CLK_Q typ    input charge    1.03 %             0.07 %
-GQFF_X1 CLK_Q typ    time            65.5 s             33.6 s
-INV_X1 A_Y typ       delay           0.96 %             0.50 %
-INV_X1 A_Y typ       slew            7.59 %             1.07 %
-INV_X1 A_Y typ       leakage read    147 nA             51.4 pA
-INV_X1 A_Y fast      delay           1.63 %             0.64 %
-INV_X1 A_Y fast      slew            12.62 %            1.29 %
-MULLERC2_X1 A_Y fast delay           0.13 %             0.08 %
-MULLERC2_X1 A_Y fast slew            1.97 %             0.58 %
-DFF_X1 CLK_Q fast    delay           0.12 %             0.10 %
-DFF_X1 CLK_Q fast    slew            3.60 %             0.87 %
-===================  ==============  =================  =================
+======================  ==============  =================  =================
+deck                    figure          trapezoidal, 5 ps  Gear, up to 50 ps
+======================  ==============  =================  =================
+GQFF_X1 CLK_Q typ       delay           0.03 %             0.04 %
+GQFF_X1 CLK_Q typ       slew            1.30 %             0.72 %
+GQFF_X1 CLK_Q typ       input charge    1.03 %             0.07 %
+GQFF_X1 CLK_Q typ       time            65.5 s             33.6 s
+INV_X1 A_Y typ          delay           0.96 %             0.50 %
+INV_X1 A_Y typ          slew            7.59 %             1.07 %
+INV_X1 A_Y typ          leakage read    147 nA             51.4 pA
+INV_X1 A_Y fast         delay           1.63 %             0.64 %
+INV_X1 A_Y fast         slew            12.62 %            1.29 %
+MULLERC2_X1 A_Y fast    delay           0.13 %             0.08 %
+MULLERC2_X1 A_Y fast    slew            1.97 %             0.58 %
+DFF_X1 CLK_Q fast       delay           0.12 %             0.10 %
+DFF_X1 CLK_Q fast       slew            3.60 %             0.87 %
+======================  ==============  =================  =================
 
-The reference runs stepped at 0.5 ps (GQFF_X1, DFF_X1) and 0.25 ps
-(INV_X1, MULLERC2_X1) under the trapezoidal rule, and read 51.4 pA as INV_X1's leakage at typ. The
-greatest slew errors of the 5 ps step lie at the lightest load, where
-INV_X1's output moves in 6 to 7 ps at the fastest input edge.
-``tests/test_char.py`` holds the leakage read against an operating point
-and the energy of an RC fixture against its hand value, and
+The reference runs stepped at 0.5 ps (GQFF_X1, DFF_X1) and 0.25 ps (INV_X1,
+MULLERC2_X1) under the trapezoidal rule, and read 51.4 pA as INV_X1's
+leakage at typ. The greatest slew errors of the 5 ps step lie at the
+lightest load, where INV_X1's output moves in 6 to 7 ps at the fastest input
+edge. ``tests/test_char.py`` holds the leakage read against an operating
+point and the energy of an RC fixture against its hand value, and
 ``tests/test_char_sequential.py`` holds DFF_X1's clock-to-Q delays and slews
 against a plain transient at a 2.5 ps step, within 1 %.
 
@@ -421,55 +421,55 @@ virtual environment already installed.
        (36.5 minutes of processor time)
      - 18.8
 
-The stages of ``.ci/run`` were timed on two cores and on six, from clean
-clones with an empty HOME, and are listed below. On two cores
-(``taskset -c 0,1``) the virtual environment and ``make cells`` ran in the
-CI run of commit 004e61d, and ``pytest``, ``make block`` and
-``signoff run signoff/cells.toml`` were then run in the same folder on
-commit ec253ac, whose cells, views and benches are those of 004e61d. On six
-cores (``taskset -c 2-7``) the whole ``.ci/run`` of commit f11dde6 ran at
-the same time, on the other cores.
+The stages of ``.ci/run`` were timed on two cores (``taskset -c 0,1``)
+from clean clones with an empty HOME, and are listed below for commit
+a528416 beside the figures before the integration of section 1.3. Those
+came from the CI run of commit 004e61d for the virtual environment and
+``make cells``, and from runs of ``pytest``, ``make block`` and
+``signoff run signoff/cells.toml`` on commit ec253ac in the same folder.
+The whole ``.ci/run`` of commit f11dde6 took 41.7 minutes on six cores
+(``taskset -c 2-7``).
 
 .. list-table::
    :header-rows: 1
    :widths: 60 20 20
 
    * - stage
-     - 2 cores (min)
-     - 6 cores (min)
-   * - virtual environment, and ``bulqa cells build`` (GQFF_X1 routes in
-       about 9 minutes on one core)
-     - 13.1
-     - 11.9
+     - 004e61d, ec253ac (min)
+     - a528416 (min)
+   * - virtual environment
+     - 13.1, with the layout
+     - 1.0
+   * - ``bulqa cells build``, GQFF_X1 drawn beside the other cells
+     - in the row above
+     - 4.8
    * - ``signoff extract`` and ``bulqa cells char`` of the six cells at
        three corners
      - 52.7
-     - 17.7
-   * - ``pytest`` (462 tests and one listed miss)
+     - 20.4
+   * - ``pytest`` (471 tests and one listed miss on a528416)
      - 5.5
-     - 4.5
+     - 2.8
    * - ``make block``
      - 1.4
-     - 1.7
+     - 0.9
    * - ``signoff run signoff/cells.toml``, with the strike benches and the
        three faults
      - 15.8
-     - 5.8
+     - 8.3
    * - total
      - 88.5
-     - 41.7
+     - 38.3
 
-CI on two cores takes 88.5 minutes against the 60 allowed, and the
-characterisation of GQFF_X1 alone takes about 35 of them. Its processes
-step at 5 ps at most on the extracted 80-device cell. A 10 ps step halved
-their time but moved the slews of DFF_X1 by 2 %, more than the 1 % by which
-a rebuilt Liberty may differ from the committed one. The budget stays open
-in signoff/pending (``brief:case:ci_budget``), and no corner, table or check
-was dropped to shorten it.
+The characterisation takes half of CI on two cores, and GQFF_X1 about three
+quarters of it. No corner, table or check was dropped to shorten it: the
+step follows the truncation-error test (section 1.3), the write and
+comparison benches integrate the same way, and the cells are drawn in
+parallel.
 
 The Liberty and Verilog in ``lib/`` and ``verilog/`` were written by
 ``taskset -c 0,1 .venv/bin/bulqa cells char --jobs 2`` on the search of
-section 3 with its narrowing runs (commit 2a0e1f3), on the extracted
+section 3 with its narrowing runs (commit a528416), on the extracted
 netlists of the six cells with the widened C-element of GQFF_X1 (layout of
 commit 1bcc2bb), in 21.8 minutes on two cores (43.0 minutes of processor
 time).
