@@ -45,7 +45,11 @@ to 61 are findings 19 to 21 of the design review of the architecture,
 section "Third round, after GQFF_X1 was first drawn". Rows 62 and 63 were
 found while the strike benches of GQFF_X1 were run, row 64 when the
 characterisation's transients were compared with runs at a finer step, and
-row 65 when GQFF_X1's constraint brackets were counted.
+row 65 when GQFF_X1's constraint brackets were counted. Rows 66 to 72 come
+from the review of the one-row generator before it is built, made by runs
+of the kit's DRC deck and its maximal rules on drawn cases, by OpenROAD's
+tapcell on the block's floorplan and by arithmetic, none kept in the
+repository.
 
 .. list-table::
    :header-rows: 1
@@ -822,6 +826,82 @@ row 65 when GQFF_X1's constraint brackets were counted.
      - ``tests/test_char_sequential.py`` (a wide bracket narrowed, a
        bracket just past 10 ps, the count of narrowing runs);
        doc/characterisation.rst section 3.
+
+   * - 66
+     - Keeping every layer inside the outline, the 65-site route to
+       gqff_area, breaks the kit's well rules. With the NWell of the built
+       cells cut back to their outlines the maximal deck finds FILL NW.a 1
+       (0.48 um against 0.62 um), TAP NW.e 3, INV_X1 NW.c 1 and NW.e 3,
+       MULLERC2_X1 NW.c 2 and NW.e 3 and DFF_X1 NW.c 1 and NW.e 3, and two
+       abutted rows still give NW.e 4 at the end taps (0.105 um against
+       0.24 um).
+     - major
+     - Open. Either every cell keeps its n-tap and PMOS Activ 0.24 and
+       0.31 um inside its side and top edges (0.41 um of GQFF_X1's width),
+       or GQFF_X1 fits 60 sites with the overhang kept.
+     - The one-row generator; ``cells:spec:gqff_area`` in signoff/pending.
+   * - 67
+     - 21 of the 42 rules that the generator reads or the one-row plan needs
+       (NW.a, NW.c, NW.d, NW.e, pSD.i, pSD.j, pSD.k, Act.d, Gat.c, Cnt.f and
+       M1.d among them) are checked only by the kit's maximal deck, not by
+       ``ihp-sg13g2.drc`` alone, which found nothing on the cells of row 66.
+     - minor
+     - Every own check of a drawn case runs the maximal rules too. The
+       sign-off drc check already runs them, as its ``extra`` run of
+       ``rule_decks/sg13g2_maximal.drc`` beside the main deck.
+     - ``signoff run signoff/cells.toml`` (drc).
+   * - 68
+     - One tap stripe between same-state pairs keeps them 1.02 um apart in a
+       one-row latch drawn clean in both decks, against 10.14 um (NMOS) and
+       8.13 um (PMOS) in the two-row GQFF_X1. Row 54 flipped the latch with
+       40 fC shared onto a same-state node.
+     - major
+     - Open. Each latch is ordered A, B, stripe, C, D or its mirror, so a
+       whole opposite-state group and a stripe lie between each same-state
+       pair, with a floor on the drain spacing held by a test, and
+       ``seu_pairs`` is run at typ and slow before the one-row cell is taken.
+     - The one-row generator; ``tests/test_nodes.py`` and ``seu_pairs``.
+   * - 69
+     - Metal1 over the device rows adds no track at GQFF_X1's widths. Two
+       Metal1 tracks pass a station whose NMOS and PMOS drains are linked,
+       both off the diffusion, and a track over the diffusion needs a device
+       of 0.62 um, which 6 of GQFF_X1's 80 devices are.
+     - major
+     - Open. The recipe check counts, before routing, the nets crossing each
+       column against 2 Metal1 tracks past a link and 5 Metal2 tracks
+       between the rail keep-outs, and stops the build past them.
+     - The one-row generator.
+   * - 70
+     - At the contacted gate pitch a gate contact between the rows cannot
+       stand beside a linked station: M1.b at 0.51 and 0.52 um pitch, none
+       at 0.68 um. GQFF_X1 has 27 nets whose NMOS and PMOS drains meet, so
+       at least 26 gates need 2.08 um more, against 1.21 um of slack at 60
+       sites from a tightest row of 57.5 sites.
+     - major
+     - Open. At 60 sites at least 11 of those gates take their contact
+       outside the span of the links or reach a neighbour on GatPoly. The
+       60-site width is a target that may fail, with row 66 as the fallback.
+     - The one-row generator; ``cells:spec:gqff_area``.
+   * - 71
+     - The block places no interior tap: OpenROAD's tapcell on its 96-site
+       core with ``-distance 100`` puts taps at the row ends only, and it
+       spaces taps at the distance given in alternate rows and twice it in
+       the others. With ``-distance 33`` and a 160-site core the interior
+       taps of the even rows lie 31.68 um apart, against 31.20 um for a
+       65-site GQFF_X1.
+     - major
+     - Open. The block takes a core and tap distance that leave an interior
+       gap wider than the one-row GQFF_X1, or places it and its two taps by
+       hand.
+     - ``cells:routed:uses/GQFF_X1`` in signoff/pending.
+   * - 72
+     - DFF_X1's target of 63 um2 (1.2 times sg13g2_dfrbp_1) is its outline;
+       read from the bounding box, as gqff_area is, 26 sites give 70.08 um2
+       (1.33 times).
+     - minor
+     - The goal ``dff_area_ratio`` reads the outline of both cells, DFF_X1's
+       and the kit's Liberty area, as ``gqff_area_ratio`` does.
+     - Goal ``dff_area_ratio`` in signoff/cells.toml.
 
 2 Checked and found sound
 =========================
