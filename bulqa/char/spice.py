@@ -19,21 +19,13 @@ class SimulationError(RuntimeError):
     """A failed or unreadable ngspice run; the message is one line."""
 
 
-# Integration and time step of every characterisation transient. The nodes of
-# these cells hold a few fC, below ngspice's default chgtol of 10 fC, so the
-# default truncation-error test hardly bounds the step on an edge; a chgtol
-# of 1e-17 C with trtol 1 and reltol 3e-4 lets that test set the step, and
-# the step may grow to TMAX_PS where nothing moves. TMAX_PS bounds the error
-# of a slew read between the time points of a slow edge: the 1.39 ns slew of
-# tests/cases/rc_fixture.spice came out 0.08 % short at 50 ps and 1.1 % short
-# at 200 ps. Gear integration, because the trapezoidal rule rings from step
-# to step in a capacitor's current: the supply current at the end of a
-# window, taken off the energy as leakage, read 0.15 uA under that rule at a
-# fixed 5 ps step where the extracted INV_X1 leaks 51 pA. On seven
-# clock-to-Q points of the extracted GQFF_X1 at typ these settings ran 1.9
-# times faster than that rule and step, and came within 0.72 % of a 0.5 ps
-# step in every delay, slew and input charge, where the 5 ps step came
-# within 1.3 % (doc/characterisation.rst section 4).
+# Characterisation transients. Node charges here are a few fC, under
+# ngspice's default chgtol of 10 fC, so a chgtol of 1e-17 C lets the
+# truncation-error test set the step on each edge. Gear's rule, because the
+# trapezoidal rule rings in a capacitor's current, and the leakage read at
+# the end of a window came out at 0.15 uA for INV_X1's 51 pA. TMAX_PS keeps
+# the slew of a slow edge, read between time points, within 0.1 %
+# (doc/characterisation.rst section 1.3).
 SOLVER   = ".options method=gear reltol=3e-4 chgtol=1e-17 trtol=1"
 TSTEP_PS = 1
 TMAX_PS  = 50
