@@ -69,7 +69,7 @@ def _draw_all(chosen: dict, workers: int) -> dict[str, bytes]:
     order given stops the build, once the cells being drawn are done.
     """
     from bulqa.layout import recipes
-    order = sorted(chosen, key=lambda name: -recipes.devices(chosen[name]))
+    order = sorted(chosen, key=lambda name: -recipes.gate_columns(chosen[name]))
     if workers <= 1 or len(order) <= 1:
         return {name: _draw(name, chosen[name]) for name in order}
     context = multiprocessing.get_context("spawn")
@@ -91,7 +91,7 @@ def build(out: Path, schematics: Path, chosen: str, jobs: int) -> None:
     try:
         kit.root()
         kit.layers()
-        from bulqa.layout import generator, recipes, rowcells, rules
+        from bulqa.layout import recipes, rowcells, rules
         from bulqa.views import cdl, lef
     except (kit.SetupError, ImportError) as error:
         fail(str(error).splitlines()[0])

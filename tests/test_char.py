@@ -21,13 +21,18 @@ RC_SUPPLY = catalog.Cell("RCSUP", (catalog.A, catalog.Y) + catalog.SUPPLY, "A", 
 # RC fixture against its hand values
 # ------------------------------------------------------------------------------
 
-def test_rc_delay_and_slew(tmp_path):
+def rc_tables(folder, fixture, cell):
+    """Tables of an RC fixture at one point, the fastest edge and lightest load."""
     grid = benches.Grid(slews=(0.0186,), loads=(0.001,), settle_ns=10)
-    netlist = benches.read_netlist(CASES / "rc_fixture.spice", "RCBUF")
-    arc = logic.arcs(RC_BUFFER)[("A", "Y")][0]
+    netlist = benches.read_netlist(CASES / fixture, cell.name)
+    arc = logic.arcs(cell)[("A", "Y")][0]
     deck = benches.table_deck(netlist, ["A"], arc, TYPICAL, grid)
-    output = spice.run(deck, tmp_path / "rc", "RCBUF")
-    tables = benches.table_results(output, arc, TYPICAL, grid, "RCBUF").tables
+    output = spice.run(deck, folder, cell.name)
+    return benches.table_results(output, arc, TYPICAL, grid, cell.name).tables
+
+
+def test_rc_delay_and_slew(tmp_path):
+    tables = rc_tables(tmp_path / "rc", "rc_fixture.spice", RC_BUFFER)
 
     rc = 1e3 * (1e-12 + 0.001e-12) * 1e9
     for edge in ("rise", "fall"):
@@ -40,12 +45,7 @@ def test_rc_energy_less_leakage(tmp_path):
     it, so the energy on the edges is -C2 VDD2 and +C2 VDD2, less the load's
     C VDD2 on the rising one. The 1.2 uA through the 1 Mohm would add 14 fJ a
     window if the leakage were not taken off, as much as C2 VDD2 itself."""
-    grid = benches.Grid(slews=(0.0186,), loads=(0.001,), settle_ns=10)
-    netlist = benches.read_netlist(CASES / "rc_supply_fixture.spice", "RCSUP")
-    arc = logic.arcs(RC_SUPPLY)[("A", "Y")][0]
-    deck = benches.table_deck(netlist, ["A"], arc, TYPICAL, grid)
-    output = spice.run(deck, tmp_path / "rc", "RCSUP")
-    tables = benches.table_results(output, arc, TYPICAL, grid, "RCSUP").tables
+    tables = rc_tables(tmp_path / "rc", "rc_supply_fixture.spice", RC_SUPPLY)
 
     vdd2 = TYPICAL.vdd ** 2
     coupled = 10e-15 * vdd2 * 1e12

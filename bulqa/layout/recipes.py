@@ -151,8 +151,8 @@ RECIPES = {
 }
 
 
-def devices(recipe: Recipe | Stack) -> int:
+def gate_columns(recipe: Recipe | Stack) -> int:
     """Gate columns of a recipe, both bands of a stack counted; a measure of its drawing time."""
     if isinstance(recipe, Stack):
-        return devices(recipe.lower) + devices(recipe.upper)
+        return gate_columns(recipe.lower) + gate_columns(recipe.upper)
     return sum(1 for gate in recipe.gates if isinstance(gate, Gate))
