@@ -902,6 +902,13 @@ repository.
      - The goal ``dff_area_ratio`` reads the outline of both cells, DFF_X1's
        and the kit's Liberty area, as ``gqff_area_ratio`` does.
      - Goal ``dff_area_ratio`` in signoff/cells.toml.
+   * - 73
+     - The leakage ratio of 0.69 set DFF_X1 with Q low against
+       sg13g2_dfrbp_1 with Q high, the states that the comparison bench's
+       operating point leaves.
+     - minor
+     - The ratio is withdrawn.
+     - Datasheet section 6.
 
 2 Checked and found sound
 =========================
