@@ -456,12 +456,11 @@ D changes 4 ns after every rising edge, so that each edge captures the
 opposite of Q. Clock-to-Q is the worse of the rising and falling Q, and the
 energy is that drawn from each cell's own supply over four cycles, divided
 by four. Leakage is taken at the operating point with CLK and D low, which
-leaves DFF_X1 with Q low and sg13g2_dfrbp_1 with Q high. The two leakage
-figures are of different stored states and are given no ratio. The figures
-below were printed by the sign-off run in ``.ci/run`` of commit 6d1cb8b on
-two cores (``signoff run signoff/cells.toml``, stretch rows ``dff_clk_to_q``
-and ``dff_energy``). The areas are those of the layouts and of the kit's
-Liberty.
+leaves DFF_X1 with Q low and sg13g2_dfrbp_1 with Q high, and the leakage row
+therefore gives no ratio. The figures below were printed by the sign-off run
+in ``.ci/run`` of commit 6d1cb8b on two cores
+(``signoff run signoff/cells.toml``, stretch rows ``dff_clk_to_q`` and
+``dff_energy``). The areas are those of the layouts and of the kit's Liberty.
 
 =================================  ===========  ==============  =======
 figure                             DFF_X1       sg13g2_dfrbp_1  ratio
